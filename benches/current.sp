@@ -1,0 +1,51 @@
+whole circuit analog supply current over a read period
+.include $ROOT/cells/top/event_generator.spice
+xdut clk rst_n gain0 gain1 test tp_pre tp_cur vth_h vth_l ibias vref iph evt_high evt_low vdda vddd 0 event_generator
+
+* logic supply first, then the analog one
+vdda vdda 0 pwl(0 0 0.5u 0 2.5u {vdd})
+vddd vddd 0 pwl(0 0 0.2u {vdd_logic})
+
+vclk clk_source 0 pulse(0 {vdd_logic} 1u 2n 2n 998n 2u)
+rclk clk_source clk 200
+vrst rst_source 0 pwl(0 0 4.5u 0 4.502u {vdd_logic})
+rrst rst_source rst_n 1k
+rgain0 0 gain0 1k
+rgain1 0 gain1 1k
+rtest 0 test 1k
+vtp tp_source 0 pwl(0 0 0.5u 0 2.5u 2.0)
+rtp_cur tp_source tp_cur 10k
+ctp_cur tp_cur 0 2p
+rtp_pre tp_source tp_pre 10k
+ctp_pre tp_pre 0 2p
+vref_source vref_drive 0 pwl(0 0 0.5u 0 2.5u 1.1)
+rvref vref_drive vref 1k
+vth_h_source vth_h_drive 0 pwl(0 0 0.5u 0 2.5u 2.45)
+rvth_h vth_h_drive vth_h 1k
+vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u 1.65)
+rvth_l vth_l_drive vth_l 1k
+
+* the reference current is drawn from vdda, so it is part of the supply current
+ibias_source vdda ibias 5u
+ribias vdda ibias 10meg
+
+* a mid-range scene, integrated in the integrate slot only
+iphoto iph 0 pulse(0 200n 11.05u 20n 20n 1.88u 8u)
+xload_high evt_high 0 cparasitic c=20f
+xload_low evt_low 0 cparasitic c=20f
+
+* the co-simulated sequencer would cut trtol to 1 and triple the time points
+.option method=trap reltol=1e-4 xtrtol=7 gmin=1e-15
+.save i(vdda) i(vddd)
+
+.control
+tran 50n 15.2u
+* read slot of frame 1, row selected
+meas tran analog_avg avg i(vdda) from=13u to=15u
+meas tran logic_avg avg i(vddd) from=13u to=15u
+let analog = -analog_avg * 1e6
+let logic = -logic_avg * 1e6
+echo "analog_ua = $&analog"
+echo "logic_ua = $&logic"
+.endc
+.end

@@ -1,0 +1,173 @@
+#!/usr/bin/env tclsh
+# whole circuit at gain ten: 64-pixel event pattern on transistors
+
+source [file join [file dirname [info script]] whole_circuit.tcl]
+
+set judged 64
+if {[lindex $argv 0] eq "--judged"} { set judged [lindex $argv 1] }
+if {$judged % 4 != 0 || $judged < 4} { error "--judged takes a multiple of four" }
+
+# pattern aims, volts at the column lines
+set large 0.066
+set small 0.014
+set large_bound 0.060
+set small_bound 0.020
+set threshold_offset 0.4
+set top_margin 0.02
+set seed 20261221
+
+# calibration: photocurrent staircase, about 3.2 mV at the column for each nA
+set transfer_steps 10
+set transfer_max 480e-9
+
+proc shuffle {items seed} {
+    set state $seed
+    for {set i [expr {[llength $items] - 1}]} {$i > 0} {incr i -1} {
+        set state [expr {(1103515245 * $state + 12345) % 2147483648}]
+        set j [expr {$state % ($i + 1)}]
+        set swap [lindex $items $i]
+        lset items $i [lindex $items $j]
+        lset items $j $swap
+    }
+    return $items
+}
+
+# piecewise-linear lookup on sorted x
+proc interpolate {xs ys x} {
+    set n [llength $xs]
+    if {$x <= [lindex $xs 0]} { set i 0 } elseif {$x >= [lindex $xs end]} { set i [expr {$n - 2}] } else {
+        for {set i 0} {$i < $n - 2} {incr i} {
+            if {$x < [lindex $xs [expr {$i + 1}]]} { break }
+        }
+    }
+    set x0 [lindex $xs $i]; set x1 [lindex $xs [expr {$i + 1}]]
+    set y0 [lindex $ys $i]; set y1 [lindex $ys [expr {$i + 1}]]
+    return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+}
+
+proc logic_high {value} {
+    return [expr {$value > [whole::env SIGNOFF_VDD_LOGIC] / 2.0}]
+}
+
+set dir [whole::prepare]
+set vdd [whole::env SIGNOFF_VDD]
+set cpu 0.0
+
+# calibration run: priming, rest level at D = 0 through the test pins, staircase
+set levels {}
+for {set j 0} {$j < $transfer_steps} {incr j} {
+    lappend levels [expr {$transfer_max * $j / ($transfer_steps - 1)}]
+}
+set photo [concat [lindex $levels 0] [lindex $levels 0] $levels]
+set frames [expr {[llength $photo] + 1}]
+set measures ""
+for {set k 1} {$k < $frames} {incr k} { append measures [whole::frame_measures $k] }
+set text [whole::deck "events calibration" $frames [whole::photocurrent $photo] {1} 2.0 $vdd 0 $measures]
+lassign [whole::run calibration $text] log seconds
+set cpu [expr {$cpu + $seconds}]
+set calibration [whole::records $log frame 5]
+set rest [lindex [dict get $calibration 1] 2]
+
+# transfer curves: frame k reads photo(k-1) on col_cur and photo(k-2) on col_pre
+set currents {}; set cur_levels {}; set pre_levels {}
+for {set j 0} {$j < $transfer_steps} {incr j} {
+    set k [expr {$j + 3}]
+    if {![dict exists $calibration [expr {$k + 1}]]} { continue }
+    lappend currents [lindex $levels $j]
+    lappend cur_levels [lindex [dict get $calibration $k] 0]
+    lappend pre_levels [lindex [dict get $calibration [expr {$k + 1}]] 1]
+}
+
+# the usable part falls monotonically; its inverse maps a level to a current
+set usable 1
+for {set j 1} {$j < [llength $cur_levels]} {incr j} {
+    if {[lindex $cur_levels $j] >= [lindex $cur_levels [expr {$j - 1}]] - 0.005} { break }
+    incr usable
+}
+set currents [lrange $currents 0 [expr {$usable - 1}]]
+set cur_levels [lrange $cur_levels 0 [expr {$usable - 1}]]
+set pre_levels [lrange $pre_levels 0 [expr {$usable - 1}]]
+if {$usable < 4} { error "transfer curve has only $usable usable points" }
+set cur_rising [lreverse $cur_levels]
+set current_rising [lreverse $currents]
+
+# pattern: up leg then down leg, each shuffled, 16 frames of each class per leg at 64 frames
+set quarter [expr {$judged / 4}]
+set up {}; set down {}
+for {set i 0} {$i < $quarter} {incr i} {
+    lappend up $large $small
+    lappend down [expr {-$large}] [expr {-$small}]
+}
+set steps [concat [shuffle $up $seed] [shuffle $down [expr {$seed + 1}]]]
+
+# start low enough that the up leg ends just below the dark level
+set rise 0.0
+foreach step [lrange $steps 0 [expr {2 * $quarter - 1}]] { set rise [expr {$rise + $step}] }
+set start_level [expr {[lindex $cur_levels 0] - $top_margin - $rise}]
+set photo [list [interpolate $cur_rising $current_rising $start_level]]
+foreach step $steps {
+    set stored [interpolate $currents $pre_levels [lindex $photo end]]
+    set target [expr {$stored + $step}]
+    set current [interpolate $cur_rising $current_rising $target]
+    if {$current < 0} { set current 0.0 }
+    lappend photo $current
+}
+
+# main run: priming frame, rest-level frame, judged frames
+set frames [expr {$judged + 2}]
+set measures ""
+for {set k 1} {$k < $frames} {incr k} { append measures [whole::frame_measures $k] }
+set vth_high [expr {$rest + $threshold_offset}]
+set vth_low [expr {$rest - $threshold_offset}]
+set text [whole::deck "events pattern" $frames [whole::photocurrent $photo] {1} 2.0 $vth_high $vth_low $measures]
+lassign [whole::run pattern $text] log seconds
+set cpu [expr {$cpu + $seconds}]
+set pattern [whole::records $log frame 5]
+
+# judge each frame
+set errors 0
+set stimulus 0
+set smallest_large 1.0
+set largest_small 0.0
+set base_min 10.0
+set base_max -10.0
+set table [format "%-6s %-8s %-10s %-10s %-6s %-6s %s\n" frame aim_mv d_mv col_cur_v high low verdict]
+for {set k 2} {$k < $frames} {incr k} {
+    if {![dict exists $pattern $k]} { error "frame $k missing from the log" }
+    lassign [dict get $pattern $k] cur pre shifted high low
+    set aim [lindex $steps [expr {$k - 2}]]
+    set difference [expr {$cur - $pre}]
+    set high [logic_high $high]
+    set low [logic_high $low]
+    set base_min [expr {min($base_min, $cur)}]
+    set base_max [expr {max($base_max, $cur)}]
+    if {abs($aim) > $large_bound} {
+        set smallest_large [expr {min($smallest_large, abs($difference))}]
+        set in_class [expr {abs($difference) >= $large_bound && $difference * $aim > 0}]
+        set right [expr {$aim > 0 ? ($high && !$low) : ($low && !$high)}]
+    } else {
+        set largest_small [expr {max($largest_small, abs($difference))}]
+        set in_class [expr {abs($difference) <= $small_bound}]
+        set right [expr {!$high && !$low}]
+    }
+    set verdict [expr {$right ? "right" : "wrong"}]
+    if {!$in_class} { set verdict "stimulus"; incr stimulus }
+    if {!$right} { incr errors }
+    append table [format "%-6d %-8.1f %-10.2f %-10.4f %-6d %-6d %s\n" \
+        $k [expr {$aim * 1e3}] [expr {$difference * 1e3}] $cur $high $low $verdict]
+}
+whole::write_file $dir/frames.txt $table
+puts stderr $table
+
+if {$stimulus > 0} {
+    puts stderr "$stimulus frames missed their class; see $dir/frames.txt"
+    exit 1
+}
+set rest_main [lindex [dict get $pattern 1] 2]
+puts "errors = $errors"
+puts "rest_v = [format %.4f $rest_main]"
+puts "rest_shift_mv = [format %.3f [expr {($rest_main - $rest) * 1e3}]]"
+puts "span_v = [format %.4f [expr {$base_max - $base_min}]]"
+puts "smallest_large_mv = [format %.2f [expr {$smallest_large * 1e3}]]"
+puts "largest_small_mv = [format %.2f [expr {$largest_small * 1e3}]]"
+puts "cpu_s = [format %.1f $cpu]"

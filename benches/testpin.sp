@@ -1,0 +1,196 @@
+trip points through the test pins against those through the pixel path, whole circuit
+.include $ROOT/cells/top/event_generator.spice
+xdut clk rst_n gain0 gain1 test tp_pre tp_cur vth_h vth_l ibias vref iph evt_high evt_low vdda vddd 0 event_generator
+
+* logic supply first, then the analog one
+vdda vdda 0 pwl(0 0 0.5u 0 2.5u {vdd})
+vddd vddd 0 pwl(0 0 0.2u {vdd_logic})
+
+vclk clk_source 0 pulse(0 {vdd_logic} 1u 2n 2n 998n 2u)
+rclk clk_source clk 200
+vrst rst_source 0 pwl(0 0 4.5u 0 4.502u {vdd_logic})
+rrst rst_source rst_n 1k
+rgain0 0 gain0 1k
+rgain1 0 gain1 1k
+
+* frames 0 to 13 through the test pins, then the pixel path; frame k reads from 5 + 8k us
+vtest test_source 0 pwl(0 0 2u 0 2.002u {vdd_logic} 111.5u {vdd_logic} 111.502u 0)
+rtest test_source test 1k
+
+* tp_cur = tp_pre + difference, moved by the search after each decision
+* both paths near 1.45 V, just above the handover of the buffer's input pairs
+vtp_pre tp_pre_drive 0 pwl(0 0 0.5u 0 2.5u 1.45)
+vdifference tp_cur_drive tp_pre_drive dc 0
+rtp_cur tp_cur_drive tp_cur 10k
+ctp_cur tp_cur 0 2p
+rtp_pre tp_pre_drive tp_pre 10k
+ctp_pre tp_pre 0 2p
+
+* thresholds 0.4 V either side of the rest level at typical
+vref_source vref_drive 0 pwl(0 0 0.5u 0 2.5u 1.1)
+rvref vref_drive vref 1k
+vth_h_source vth_h_drive 0 pwl(0 0 0.5u 0 2.5u {vth_high})
+rvth_h vth_h_drive vth_h 1k
+vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u {vth_low})
+rvth_l vth_l_drive vth_l 1k
+.param vth_high=2.4639 vth_low=1.6639
+ibias_source vdda ibias 5u
+ribias vdda ibias 10meg
+
+* photocurrent of 1 nA per volt of level, in the integrate slot of every frame only
+vlevel level 0 dc 420
+vwindow window 0 pulse(0 1 11.05u 20n 20n 1.88u 8u)
+bphoto iph 0 i = 1e-9 * v(level) * v(window)
+xload_high evt_high 0 cparasitic c=20f
+xload_low evt_low 0 cparasitic c=20f
+
+* the co-simulated sequencer would cut trtol to 1 and triple the time points
+.option method=trap reltol=1e-4 xtrtol=7 gmin=1e-15
+.save v(xdut.col_cur) v(xdut.col_pre) v(xdut.q_high) v(xdut.q_low)
+
+.control
+let steps = 7
+let high_lo = 0.030
+let high_hi = 0.055
+let low_lo = -0.055
+let low_hi = -0.030
+let difference = (high_lo + high_hi) / 2
+alter vdifference dc = $&difference
+
+* test pins: frame k decides at 5 + 8k + 2 us, the next difference is set right after
+let k = 0
+let stop_at = 7.1u
+delete all
+stop when time ge $&stop_at
+tran 50n 239.5u
+while k lt 2 * steps
+  let q_high = v(xdut.q_high)
+  let q_low = v(xdut.q_low)
+  let high = q_high[length(q_high) - 1]
+  let low = q_low[length(q_low) - 1]
+  if k lt steps
+    if high gt 0.6
+      let high_hi = difference
+    else
+      let high_lo = difference
+    end
+  else
+    if low gt 0.6
+      let low_lo = difference
+    else
+      let low_hi = difference
+    end
+  end
+  let k = k + 1
+  if k lt steps
+    let difference = (high_lo + high_hi) / 2
+  else
+    let difference = (low_lo + low_hi) / 2
+  end
+  alter vdifference dc = $&difference
+  let stop_at = stop_at + 8u
+  delete all
+  stop when time ge $&stop_at
+  resume
+end
+let test_high = (high_lo + high_hi) / 2
+let test_low = (low_lo + low_hi) / 2
+
+* pixel path: frames 14 and 15 prime at the base level, then up frames aim at +(40 + s), down frames at -(40 + s)
+let high_lo = test_high - 0.006
+let high_hi = test_high + 0.006
+let low_lo = test_low - 0.006
+let low_hi = test_low + 0.006
+let current = 420
+let previous_current = 420
+let slope = -3.2e-3
+let pedestal = 0
+let no_high = 0
+let yes_high = 1
+let no_low = 0
+let yes_low = -1
+let cur_last = 0
+let aim = 0
+while k lt 4 * steps + 2
+  let read = stop_at - 2.1u
+  let cur_time = read + 1.003u
+  let pre_time = read + 1.999u
+  meas tran cur_now find v(xdut.col_cur) at=$&cur_time
+  meas tran pre_now find v(xdut.col_pre) at=$&pre_time
+  let measured = cur_now - pre_now
+  let q_high = v(xdut.q_high)
+  let q_low = v(xdut.q_low)
+  let high = q_high[length(q_high) - 1]
+  let low = q_low[length(q_low) - 1]
+  if k gt 2 * steps + 1
+    if aim gt 0
+      if high gt 0.6
+        let high_hi = aim
+        if measured lt yes_high
+          let yes_high = measured
+        end
+      else
+        let high_lo = aim
+        if measured gt no_high
+          let no_high = measured
+        end
+      end
+    else
+      if low gt 0.6
+        let low_lo = aim
+        if measured gt yes_low
+          let yes_low = measured
+        end
+      else
+        let low_hi = aim
+        if measured lt no_low
+          let no_low = measured
+        end
+      end
+    end
+  end
+  if k gt 2 * steps
+    let pedestal = pre_now - cur_last
+    let step = current - previous_current
+    if abs(step) gt 2
+      let slope = (cur_now - cur_last) / step
+    end
+  end
+  let cur_last = cur_now
+  let k = k + 1
+* frame k + 1 is read after this frame's integrate slot; even frames from 16 go up, odd ones down
+  if k gt 2 * steps
+    let frame_aimed = k
+    if frame_aimed - 2 * floor(frame_aimed / 2) lt 0.5
+      let aim = (high_lo + high_hi) / 2
+    else
+      let aim = (low_lo + low_hi) / 2
+    end
+    let target = cur_now + pedestal + aim
+    let previous_current = current
+    let current = previous_current + (target - cur_now) / slope
+    alter vlevel dc = $&current
+  end
+  let stop_at = stop_at + 8u
+  if k lt 4 * steps + 2
+    delete all
+    stop when time ge $&stop_at
+  end
+  resume
+end
+let pixel_high = (no_high + yes_high) / 2
+let pixel_low = (no_low + yes_low) / 2
+let error_high = abs(pixel_high - test_high) * 1e3
+let error_low = abs(pixel_low - test_low) * 1e3
+let worst = max(error_high, error_low)
+let test_high_mv = test_high * 1e3
+let test_low_mv = test_low * 1e3
+let pixel_high_mv = pixel_high * 1e3
+let pixel_low_mv = pixel_low * 1e3
+echo "difference_mv = $&worst"
+echo "test_high_mv = $&test_high_mv"
+echo "test_low_mv = $&test_low_mv"
+echo "pixel_high_mv = $&pixel_high_mv"
+echo "pixel_low_mv = $&pixel_low_mv"
+.endc
+.end

@@ -1,0 +1,233 @@
+# deck writing and ngspice runs for the whole-circuit benches
+
+namespace eval whole {
+    variable root [pwd]
+    variable period 2e-6
+    variable frame 8e-6
+    # first rising clock edge, and reset held over two clock periods
+    variable clock_start 1e-6
+    variable reset_release 4.5e-6
+    # read slot of frame 0 starts at the first rising edge after reset
+    variable first_read 5e-6
+    # integrate window inside a frame, with 20 ns edges
+    variable window_start 6.05e-6
+    variable window_end 7.95e-6
+    variable edge 20e-9
+}
+
+proc whole::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "environment variable $name is not set"
+    }
+    return $::env($name)
+}
+
+proc whole::read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc whole::write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc whole::read_start {index} {
+    variable first_read
+    variable frame
+    return [expr {$first_read + $index * $frame}]
+}
+
+# the run folder gets the kit's OSDI models, one thread, and the compiled sequencer
+proc whole::prepare {} {
+    variable root
+    set dir [env SIGNOFF_DIR]
+    set pdk [env PDK_ROOT]/ihp-sg13g2/libs.tech/ngspice/osdi
+    set init "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+    foreach model {psp103 psp103_nqs r3_cmc mosvar} {
+        if {![file exists $pdk/$model.osdi]} { error "missing $pdk/$model.osdi" }
+        append init "osdi $pdk/$model.osdi\n"
+    }
+    write_file $dir/.spiceinit $init
+    set logic $root/build/rtl/sequencer.vvp
+    if {![file exists $logic]} { error "missing $logic, run make rtl first" }
+    return $dir
+}
+
+# top-level netlists with the project path filled in
+proc whole::netlist {} {
+    variable root
+    set text ""
+    foreach file {cells/top/core.spice cells/top/event_generator.spice} {
+        set body [read_file $root/$file]
+        regsub -all -line {^\.include \$ROOT/cells/top/core\.spice$} $body "" body
+        append text [string map [list {$ROOT} $root] $body] "\n"
+    }
+    return $text
+}
+
+# piecewise-linear photocurrent: one level per frame, integrate slot only
+proc whole::photocurrent {levels} {
+    variable window_start
+    variable window_end
+    variable edge
+    set points "0 0"
+    set index 0
+    foreach level $levels {
+        set start [expr {[read_start $index] + $window_start}]
+        set end [expr {[read_start $index] + $window_end}]
+        append points [format " %.9e 0 %.9e %.6e %.9e %.6e %.9e 0" \
+            $start [expr {$start + $edge}] $level [expr {$end - $edge}] $level $end]
+        incr index
+    }
+    return $points
+}
+
+# test pin high around the read slot of the listed frames
+proc whole::test_wave {frames supply} {
+    set points "0 0"
+    foreach index [lsort -integer $frames] {
+        set start [expr {[read_start $index] - 0.5e-6}]
+        set end [expr {[read_start $index] + 2.5e-6}]
+        append points [format " %.9e 0 %.9e %s %.9e %s %.9e 0" \
+            $start [expr {$start + 2e-9}] $supply $end $supply [expr {$end + 2e-9}]]
+    }
+    return $points
+}
+
+# one deck of the whole circuit; measurements are ngspice control lines
+proc whole::deck {title frames photo test_frames test_level vth_high vth_low measures {gain 0}} {
+    variable clock_start
+    variable reset_release
+    set vdd [env SIGNOFF_VDD]
+    set logic [env SIGNOFF_VDD_LOGIC]
+    set stop [expr {[read_start $frames] + 0.2e-6}]
+    set gain0 [expr {($gain & 1) ? $logic : 0}]
+    set gain1 [expr {($gain & 2) ? $logic : 0}]
+    set text "$title\n"
+    append text ".include [env SIGNOFF_HEADER]\n"
+    append text ".include [env SIGNOFF_NETLIST]\n"
+    append text [netlist]
+    append text "
+xdut clk rst_n gain0 gain1 test tp_pre tp_cur vth_h vth_l ibias vref iph evt_high evt_low vdda vddd 0 event_generator
+
+* logic supply first, then the analog one; at a dc start the photodiode and the latches float
+vdda vdda 0 pwl(0 0 0.5u 0 2.5u $vdd)
+vddd vddd 0 pwl(0 0 0.2u $logic)
+
+* clock with 2 ns edges, reset held over two periods
+vclk clk_source 0 pulse(0 $logic $clock_start 2n 2n 998n 2u)
+rclk clk_source clk 200
+vrst rst_source 0 pwl(0 0 $reset_release 0 [expr {$reset_release + 2e-9}] $logic)
+rrst rst_source rst_n 1k
+vgain0 gain0_source 0 $gain0
+rgain0 gain0_source gain0 1k
+vgain1 gain1_source 0 $gain1
+rgain1 gain1_source gain1 1k
+vtest test_source 0 pwl([test_wave $test_frames $logic])
+rtest test_source test 1k
+
+* analog inputs ramp with vdda, so no junction is forward biased during power-up
+
+* test pins through 10 kohm and 2 pF
+vtp tp_source 0 pwl(0 0 0.5u 0 2.5u $test_level)
+rtp_cur tp_source tp_cur 10k
+ctp_cur tp_cur 0 2p
+rtp_pre tp_source tp_pre 10k
+ctp_pre tp_pre 0 2p
+
+* references through 1 kohm, bias current with 10 Mohm across
+vref_source vref_drive 0 pwl(0 0 0.5u 0 2.5u 1.1)
+rvref vref_drive vref 1k
+vth_h_source vth_h_drive 0 pwl(0 0 0.5u 0 2.5u $vth_high)
+rvth_h vth_h_drive vth_h 1k
+vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u $vth_low)
+rvth_l vth_l_drive vth_l 1k
+ibias_source vdda ibias 5u
+ribias vdda ibias 10meg
+
+* photocurrent sunk from the photodiode cathode
+iphoto iph 0 pwl($photo)
+
+* output loads
+xload_high evt_high 0 cparasitic c=20f
+xload_low evt_low 0 cparasitic c=20f
+
+* the co-simulated sequencer would cut trtol to 1 and triple the time points; a gmin of 1e-15
+* keeps the photodiode junction from stopping the run with 'timestep too small'
+.option method=trap reltol=1e-4 xtrtol=7 gmin=1e-15
+.save v(xdut.col_cur) v(xdut.col_pre) v(evt_high) v(evt_low) v(xdut.xcore.shifted) v(xdut.xcore.amplifier_out)
+
+.control
+tran 50n $stop
+$measures
+.endc
+.end
+"
+    return $text
+}
+
+# ngspice in the run folder; the log is returned for the caller to parse. The kit's photodiode junction
+# now and then stops a run with "timestep too small" at a point that moves with the print step, so such a
+# run is repeated with a shorter step, twice at most; every other failure ends the bench.
+proc whole::run {name text} {
+    set dir [env SIGNOFF_DIR]
+    set seconds 0.0
+    foreach step {50n 40n 30n} {
+        set deck [regsub -line {^tran 50n } $text "tran $step "]
+        write_file $dir/$name.sp $deck
+        set start [clock milliseconds]
+        set here [pwd]
+        cd $dir
+        set status [catch {exec ngspice -b $name.sp >& $name.log} message]
+        cd $here
+        set seconds [expr {$seconds + ([clock milliseconds] - $start) / 1000.0}]
+        set log [read_file $dir/$name.log]
+        if {[string first {Timestep too small} $log] < 0} { break }
+        puts stderr "$name: timestep too small with a print step of $step, repeated"
+    }
+    if {$status} {
+        error "ngspice failed on $name.sp: [string range $message 0 200]"
+    }
+    foreach pattern {{failed!} {Error:} {doAnalyses: } {Timestep too small} {no such vector}} {
+        if {[string first $pattern $log] >= 0} {
+            error "ngspice reported '$pattern' in $dir/$name.log"
+        }
+    }
+    return [list $log $seconds]
+}
+
+# lines "tag index value value ..." from a log
+proc whole::records {log tag count} {
+    set result [dict create]
+    foreach line [split $log "\n"] {
+        if {[lindex $line 0] ne $tag} { continue }
+        set values [lrange $line 1 end]
+        if {[llength $values] != $count + 1} {
+            error "garbled line in the log: $line"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "garbled value in the log: $line"
+            }
+        }
+        dict set result [lindex $values 0] [lrange $values 1 end]
+    }
+    return $result
+}
+
+# measure lines for frame index: col_cur as phi1 opens, col_pre at the strobe, events while registered
+proc whole::frame_measures {index} {
+    set read [read_start $index]
+    set lines ""
+    append lines [format "meas tran cur_%d find v(xdut.col_cur) at=%.9e\n" $index [expr {$read + 1.003e-6}]]
+    append lines [format "meas tran pre_%d find v(xdut.col_pre) at=%.9e\n" $index [expr {$read + 1.999e-6}]]
+    append lines [format "meas tran shifted_%d find v(xdut.xcore.shifted) at=%.9e\n" $index [expr {$read + 1.995e-6}]]
+    append lines [format "meas tran high_%d find v(evt_high) at=%.9e\n" $index [expr {$read + 4e-6}]]
+    append lines [format "meas tran low_%d find v(evt_low) at=%.9e\n" $index [expr {$read + 4e-6}]]
+    append lines "echo \"frame $index \$&cur_$index \$&pre_$index \$&shifted_$index \$&high_$index \$&low_$index\"\n"
+    return $lines
+}

@@ -1,0 +1,26 @@
+.subckt column col_cur col_pre vbn ib vdda vss
+
+* reference and pixel bias line
+xdiode ib ib vss vss sg13_hv_nmos w=2u l=2u $ 2 uA reference for the pixel loads
+xfilter ib vbn vss rppd w=0.5u l=5u $ about 3 kohm, keeps row-select kicks on vbn off the diode
+xvbn_wire vbn vss cparasitic c=150f $ 64 load gates and the line
+
+* column current sources
+xsink source_gate ib vss vss sg13_hv_nmos w=1u l=2u $ 1 uA into the pmos diode
+xsource_diode source_gate source_gate vdda vdda sg13_hv_pmos w=2u l=2u $ 1 uA reference
+xsource_current col_cur source_gate vdda vdda sg13_hv_pmos w=12u l=2u ng=3 $ 8 uA, saturated 0.3 v below vdda
+xsource_previous col_pre source_gate vdda vdda sg13_hv_pmos w=12u l=2u ng=3 $ matched to the current-frame source
+
+* idle rows
+* the 63 idle follower inputs have their gates at vss, the worst case for the line
+* capacitance, because every idle channel is then inverted.
+xrows_current idle_current_drain vss col_cur col_cur sg13_hv_pmos w=8u l=0.5u m=63 $ idle inputs on col_cur
+xrows_current_access idle_current_drain vss vss vss sg13_hv_nmos w=0.5u l=0.45u m=63 $ idle access switches, open
+xrows_previous idle_previous_drain vss col_pre col_pre sg13_hv_pmos w=8u l=0.5u m=63 $ idle inputs on col_pre
+xrows_previous_access idle_previous_drain vss vss vss sg13_hv_nmos w=0.5u l=0.45u m=63 $ idle access switches, open
+
+* wire and well loads
+xcurrent_wire col_cur vss cparasitic c=400f $ 2.5 mm of metal2 and 64 follower wells
+xprevious_wire col_pre vss cparasitic c=400f $ 2.5 mm of metal2 and 64 follower wells
+
+.ends column

@@ -1,0 +1,28 @@
+.subckt pixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vdda vss
+
+* photodiode and reset
+* the kit junction carries a fixed breakdown-tail current (0.45 nA at 3.2 V and 27 C,
+* 1.35 nA at 85 C) whatever its area, so the diode is made large to slow that drift.
+xpd vss iph dantenna w=30u l=30u $ 900 um2 n+ junction, about 520 fF at 3 v
+xreset iph reset_n vdda vdda sg13_hv_pmos w=1u l=0.45u $ resets 520 fF from ground to the rail inside 900 ns
+
+* source follower with row select and load
+xfollow vdda iph follow vss sg13_hv_nmos w=1u l=1u $ 3 uA near weak inversion, keeps the photodiode range above 1.1 v
+xselect follow sel load vss sg13_hv_nmos w=0.5u l=0.45u $ a few mV at 3 uA
+xload load vbn vss vss sg13_hv_nmos w=3u l=2u $ 1.5 times the column diode, 3 uA
+
+* sample and hold
+* comp is a series nmos switch between the follower and store. store opens first and
+* isolates the hold node while comp still ties its other side to the driven follower
+* output, then comp opens 40 ns later, so its own charge never reaches the hold node.
+xcomp follow comp middle vss sg13_hv_nmos w=0.3u l=0.45u $ low resistance, its charge stays off the hold node
+xstore middle store hold vss sg13_hv_nmos w=0.15u l=0.45u $ minimum width for the least charge and junction leak
+xhold vdda hold vdda vdda sg13_hv_pmos w=8u l=8u $ about 270 fF in inversion, sets the pedestal
+
+* column follower inputs with row access
+xcurrent_in current_drain follow col_cur col_cur sg13_hv_pmos w=8u l=0.5u $ weak inversion at 8 uA, small gate for the idle-row load
+xcurrent_access current_drain sel vss vss sg13_hv_nmos w=0.5u l=0.45u $ drain near ground at 8 uA
+xprevious_in previous_drain hold col_pre col_pre sg13_hv_pmos w=8u l=0.5u $ matched to the current-frame input
+xprevious_access previous_drain sel vss vss sg13_hv_nmos w=0.5u l=0.45u $ matched to the current-frame access
+
+.ends pixel

@@ -1,0 +1,101 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix now in the design or the
+benches. Figures are from the schematic with estimated wire loads.
+
+Whole circuit
+-------------
+
+Sequencer outputs glitched through the bridges
+   With the analog-to-digital bridges at 0.4 and 0.8 V, every clock edge passed through an unknown
+   state for about 1 ns. Unknown levels reached the level shifters as half-supply inputs and a
+   measurement at half supply never crossed. The input bridges now switch at one threshold, half the
+   logic supply.
+
+Flip-flops stayed unknown after a short reset
+   The co-simulated sequencer sees rst_n low from time zero without an edge, so its asynchronous reset
+   never fires if rst_n is released before the first clock edge. Every bench holds rst_n low over two
+   clock periods, and the ports table says that the reset must span a clock period.
+
+No operating point for the whole circuit
+   At a DC start the photodiode, the hold node and the latches float, and the operating point failed
+   and silently turned into a transient one. The benches now ramp the logic supply first and the analog
+   supply after it, hold every analog input at zero until the analog supply rises (so no junction of
+   the mux or the comparator inputs is forward biased), and give unknown logic outputs a low level. The
+   sequencer also holds the photodiode in reset while rst_n is low, so the photodiode never floats at
+   power-up.
+
+Transient steps too small in the whole circuit
+   With the default tolerances the whole-circuit runs stopped with "timestep too small" at the
+   photodiode or at an idle column line, at different times depending on the step. Gear integration
+   with reltol of 1e-4 runs through every bench. ngspice also cuts trtol to 1 when XSPICE devices are
+   present, which tripled the time points of the co-simulated runs; xtrtol=7 keeps the usual value.
+   The print step of 50 ns keeps the largest internal step from being set by the print step.
+
+Events bench on transistors took an hour
+   The first whole circuit had 391 transistors, of which the 15 level shifters and 17 kit output
+   buffers were more than half. The buffers between the co-simulated logic and the level shifters were
+   dropped, because the level shifter has its own kit inverter at the input.
+
+Pixel
+-----
+
+Photodiode drift during the hold
+   In the kit's model the dantenna junction leaks a fixed 0.45 nA at typical (1.35 nA at fast) whatever
+   its area, so a small photodiode kept discharging between the col_cur sample and the store, and a
+   still scene read as +12 mV of D at typical. The photodiode is 30 um x 30 um (about 520 fF), which
+   leaves 1.9 to 2.3 mV of still-scene offset at typical and up to 6.7 mV at fast. The events bench takes
+   this offset into its aim, because it measures both column lines on its own transfer curve.
+
+Photodiode stopped the simulator near 0.1 V
+   The same model has a step in its leakage near 0.08 V, and a photodiode drained that far stops the run.
+   Every bench keeps the photodiode above 0.4 V.
+
+Large pedestal on the held level
+   With the store switch on the follower side and the compensation switch on the hold side, col_pre
+   sat 6 to 11 mV low. The switches were swapped: store, a minimum-width switch, is on the hold side and
+   opens first, so the charge of the compensation switch never reaches the hold node. The pedestal is
+   now -1.3 to -1.4 mV with a 270 fF hold capacitor.
+
+Failed operating point faked a hold droop
+   In 4 of 10 mismatch samples of the hold bench the operating point failed, and the floating hold node
+   was left on a leak of a few pS, which read as 173 mV of droop. The hold bench starts with every switch
+   closed.
+
+Long switches leaked more
+   The plan asked for long-channel store and compensation switches. With the held level above 0.3 V both
+   open switches have a negative gate-source voltage and leak only through one junction, a few fA, while
+   a 1 um switch at zero gate-source voltage leaked 200 fA at fast and 85 C. The switches are 0.45 um
+   long, and the droop at fast over 8.2 ms is 0.19 mV.
+
+Mux moved on the sampling edges
+   Switching the mux on the very edge at which a column line is sampled shared 5 mV of charge with the
+   buffer input. The sequencer moves the mux 40 ns after each sampling edge and 40 ns before the next.
+
+Buffer
+------
+
+Noise spread to 100 MHz
+   Compensating into the cascode sources of the summing stage gave 70 degrees of margin but left the
+   output noise flat to about 100 MHz, about 300 uV rms in total. Plain Miller capacitors of 0.5 pF,
+   each behind a 16 kOhm zero resistor (a MOS in triode), bring the integrated noise to 190 uV at
+   typical.
+
+No operating point for the buffer
+   Gmin and source stepping failed with NaN on ib. Three causes were found by bisection: an rppd
+   resistor as the zero resistor, the bulk of the pMOS pair and current switch tied to their common
+   source, and filter capacitors on the cascode bias nodes. The zero resistor is a MOS in triode, the
+   bulks are at vdda, and the filter capacitors were removed.
+
+Slew rate below the plan
+   The input pairs must stay in weak inversion to hold their gm within 15% over the range, which ties
+   the slew rate to the unity-gain frequency at about 1.8 per volt. The buffer slews at about 9 V/us,
+   not 20 V/us, so slewing takes 250 ns of the 294 ns settling at slow.
+
+Low margin at fast and cold
+   At fast and -20 C the margin was 57.5 degrees with a 14 kOhm zero resistor. 16 kOhm gives 62 degrees.
+
+Stability bench at half bias
+   The first stability deck fed both buffer copies from one ib node, so each ran at 1 uA. Each copy has
+   its own bias source.

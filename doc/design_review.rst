@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. Each finding below is a
+case worked through the plan that failed, with the fix taken into the design and the bench or run in this
+repository that covers it. A second reading of the plan added the cases R1 to R3. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At slow, -20 C and 3.0 V the dark column level sits near 2.8 V while a buffer with a 0.5 to 2.5 V
+       range clips it, so a +60 mV frame near the dark level reaches the amplifier as almost nothing.
+     - blocks events at slow
+     - Buffer range of 0.3 to 2.85 V at 3.0 V, and the dark column level at least 0.3 V below vdda at slow.
+     - ``range`` bench (buffer sweep at slow), ``transfer`` bench (dark level), up leg of ``events``
+   * - 2
+     - A 5 ns gap between the strobe and phi2 opening is shorter than a near-trip decision at slow, and the
+       0.8 V kick of phi2 opening then decides instead of D.
+     - loses offset and test-pin margin
+     - A guard of at least 30 ns from the strobe to any move of the amplifier, from an RC delay cell.
+     - ``decision`` bench (1 mV overdrive at slow), ``timing`` bench (guard at every corner)
+   * - 3
+     - A minimum store switch at fast and 85 C leaks 0.1 to 1 pA off a 30 fF hold node, which droops by far
+       more than 15 mV over an 8.2 ms frame, and the leak follows the scene.
+     - blocks real frames when hot
+     - Long-channel store and compensation switches and a hold capacitor sized to the leak.
+     - ``hold`` bench at fast (droop at the column over 8.2 ms)
+   * - 4
+     - The level shifter at 1.08 V drive against a 3.6 V load, ss and -20 C, and the shortest gap at ff,
+       cold and 1.32 V, lie outside the three corners.
+     - may stop switching
+     - Long-channel pMOS loads, and gaps from an RC cell instead of gate delays.
+     - crossing runs of ``level`` and ``delay`` (not run yet, listed in signoff/pending)
+   * - 5
+     - The first judged frame compares against a hold node left by the operating point, and set-reset
+       latches without reset register a power-up state.
+     - false event at power-up
+     - A priming frame, latches cleared by rst_n, no capture before the first strobe after reset.
+     - priming frame of ``events``, ``timing`` bench (power-up from zero supplies)
+   * - 6
+     - A 2 V step runs between the ends of the range where only one input pair is on, so settling takes
+       about 465 ns, and doubling the gain instead costs phase margin.
+     - blocks settling or stability
+     - Input-pair gm held within 15% across the range, settling in both directions, phase margin at three
+       input levels.
+     - ``settling`` and ``stability`` benches
+   * - 7
+     - A 5 ns gap built from kit delay cells needs about 105 of them, and the events run became 20 to 80
+       CPU minutes long.
+     - blocks the CI time
+     - RC delay cell, unselected rows as kit devices with m=63, and a four-frame deck timed first.
+     - CPU seconds printed by ``events``
+   * - 8
+     - A 0.5 mV staircase over both trip points needs about 185 periods a sample, so 30 samples take
+       hours, and the pixel path cannot step by 0.5 mV at all.
+     - blocks the offset rows or the CI time
+     - Bisection inside one run, and alternating frames of +(40 + s) and -(40 + s) mV on the pixel path.
+     - ``offset`` and ``testpin`` benches (not built yet)
+   * - 9
+     - With the photocurrent on through read and store, the stored level keeps integrating, so a still
+       scene reads as a difference.
+     - blocks events on a correct circuit
+     - Photocurrent only in the integrate slot, with real edges.
+     - ``events`` (every frame's D measured at the column lines)
+   * - 10
+     - A shuffled balanced pattern covers only 0.4 V of the column range, and stimuli aimed exactly at
+       60 and 20 mV land on either side of the judging bounds.
+     - the row does not measure its claim
+     - Up leg and down leg, photocurrents aimed at 66 and 14 mV from a transfer curve of the same corner,
+       and a stimulus that misses its class fails the bench.
+     - ``events`` prints the base-level span and the smallest and largest difference of each class
+   * - 11
+     - Reset closing on the edge that opens the store pulls the held level towards dark, and the store
+       closing during a decision kicks col_pre.
+     - blocks events
+     - Row select opens before reset closes, store closes only after phi2 opens, 10 ns at the switch
+       gates.
+     - ``timing`` bench (every ordered gap at every corner)
+   * - 12
+     - In phi2 the amplifier input has no DC path, so .noise and .ac find a railed operating point.
+     - the noise and stability rows measure nothing
+     - A large resistor marked noisy=0, and a check that the output rests at vref.
+     - ``stability`` bench, ``noise`` bench (not built yet)
+   * - 13
+     - The noise budget left out the pixel and column followers, and the buffer alone gives about 200 uV.
+     - loses margin
+     - Budget revised to 330 uV; the stretch goal needs a larger C_in and a band-limited buffer.
+     - ``noise`` bench (not built yet)
+   * - 14
+     - Gating Evt_high against Evt_low after the registers lets both be high for a moment.
+     - breaks the rule of never both
+     - Gating ahead of the registers.
+     - sequencer RTL; logic bench with swapped thresholds (not built yet)
+   * - 15
+     - Averaging the current over a period without the row selected drops about 19 uA.
+     - understates the current
+     - Average over a read period with the row selected.
+     - ``current`` bench (not built yet)
+   * - 16
+     - A gain from one point picks up the offset of the rest level.
+     - loses gain accuracy
+     - Slope between D = -30 and +30 mV.
+     - ``gain`` bench
+   * - 17
+     - The kit's dantenna has its anode on the substrate, so an injected current integrates the wrong way.
+     - the pixel integrates backwards
+     - Cathode at the photodiode node, the bench sinks the photocurrent.
+     - ``transfer`` bench and the ``events`` transfer curve
+   * - 18
+     - A dummy compensation transistor opened after store adds injection instead of cancelling it.
+     - loses pedestal margin
+     - The compensation device is a series switch on the hold side that opens after store.
+     - ``hold`` bench (store pedestal)
+   * - 19
+     - A group of one or three units cannot be common-centroid in a 4x4 array.
+     - cosmetic
+     - Capacitors written as half units for a 4x8 array with a dummy ring.
+     - amplifier netlist; layout (not drawn yet)
+   * - R1
+     - The noise limit names no gain, but the budget holds only at ten. The comparators' noise through a
+       gain of two reaches the whole 400 uV at the column.
+     - ships a setting that misses the limit
+     - Noise judged at all three gain settings, comparator noise budgeted at 0.4 mV rms at its input.
+     - ``noise`` bench (not built yet)
+   * - R2
+     - With the strobe firing every period, a store period pulls col_pre towards vdda and flags a false
+       Evt_low; with the decision held, an event would be registered for four clocks.
+     - false or merged events
+     - The strobe fires only at the end of the read slot, and the registers capture at the following
+       falling edge and clear at the next one, so an event lasts one clock.
+     - sequencer RTL; ``events`` samples the registers in the clock after capture
+   * - R3
+     - Gain settings five and two are never measured, so swapped controls of the second and third
+       feedback groups would pass every row while setting five gives 2.5.
+     - wrong trip points at setting five
+     - Gain measured at all three settings through the gain pins on the whole circuit at typical.
+     - ``gain`` bench prints all three; whole-circuit gain rows (not built yet)

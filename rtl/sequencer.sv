@@ -1,0 +1,99 @@
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic       clk,
+    input  logic       clk_d1,
+    input  logic       clk_d2,
+    input  logic       rst_n,
+    input  logic [1:0] gain,
+    input  logic       test,
+    input  logic       cmp_high,
+    input  logic       cmp_low,
+    output logic       phi1,
+    output logic       phi2,
+    output logic       g2_out,
+    output logic       g2_ref,
+    output logic       g3_out,
+    output logic       g3_ref,
+    output logic       en_cur,
+    output logic       en_pre,
+    output logic       en_tcur,
+    output logic       en_tpre,
+    output logic       strobe,
+    output logic       reset,
+    output logic       store,
+    output logic       comp,
+    output logic       sel,
+    output logic       evt_high,
+    output logic       evt_low
+);
+
+  localparam logic [1:0] READ = 2'd0;
+  localparam logic [1:0] STORE = 2'd1;
+  localparam logic [1:0] RESET = 2'd2;
+  localparam logic [1:0] INTEGRATE = 2'd3;
+
+  logic [1:0] slot;
+  logic       strobe_en;
+  logic       sel_q;
+  logic       g2_sel;
+  logic       g3_sel;
+  logic       cur_window;
+  logic       pre_window;
+
+  // frame slot, advanced on the rising edge
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) slot <= INTEGRATE;
+    else slot <= slot + 2'd1;
+
+  // strobe only at the end of the read slot; the enable moves while clk is low, so the strobe cannot glitch
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) strobe_en <= 1'b0;
+    else strobe_en <= (slot == READ);
+
+  assign strobe = clk & strobe_en;
+
+  // row select spans two slot changes, so it is a register on the late tap instead of a slot decode
+  always_ff @(negedge clk_d2 or negedge rst_n)
+    if (!rst_n) sel_q <= 1'b1;
+    else sel_q <= (slot == INTEGRATE) || (slot == READ);
+
+  assign sel = sel_q;
+
+  // amplifier phases
+  assign phi1 = clk & clk_d2;
+  assign phi2 = ~clk_d1;
+
+  // feedback groups
+  assign g2_sel = (gain == 2'd1) || (gain == 2'd2);
+  assign g3_sel = (gain == 2'd2);
+  assign g2_out = phi2 & g2_sel;
+  assign g2_ref = phi1 | ~g2_sel;
+  assign g3_out = phi2 & g3_sel;
+  assign g3_ref = phi1 | ~g3_sel;
+
+  // mux, break before make on both taps
+  assign cur_window = clk_d1 & clk_d2;
+  assign pre_window = ~clk_d1 & ~clk_d2;
+  assign en_cur = cur_window & ~test;
+  assign en_pre = pre_window & ~test;
+  assign en_tcur = cur_window & test;
+  assign en_tpre = pre_window & test;
+
+  // pixel switches; the slot changes only while clk_d2 is low, so these cannot glitch
+  assign store = (slot == STORE) & clk & clk_d2;
+  assign comp = (slot == STORE) & clk_d1 & clk_d2;
+  // the photodiode is held in reset while the chip is, so it never floats
+  assign reset = ((slot == RESET) & clk & clk_d2) | ~rst_n;
+
+  // events, gated ahead of the registers and held for one clock
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      evt_high <= 1'b0;
+      evt_low  <= 1'b0;
+    end else begin
+      evt_high <= strobe_en & cmp_high & ~cmp_low;
+      evt_low  <= strobe_en & cmp_low & ~cmp_high;
+    end
+
+endmodule

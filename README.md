@@ -1,0 +1,75 @@
+# hopspan-events
+
+hopspan-events is the temporal-difference event generator of a 64x64 motion-trigger vision chip in IHP SG13G2.
+A pixel holds its previous frame on an in-pixel capacitor, both frames are read through two column pMOS
+followers, and one class-AB buffer passes them in turn to a switched-capacitor amplifier with correlated
+double sampling. The amplifier resets its feedback capacitor to vref while it samples the present frame, so
+its output in the next phase is vref + (C_in/C_fb)·D with D = V(col_cur) − V(col_pre), free of its own
+offset. A pMOS follower lifts that level into the range of two clocked comparators, which flag Evt_high above
+V_th,H and Evt_low below V_th,L. A SystemVerilog sequencer makes the phases from the 500 kHz pixel clock and
+two taps of an RC delay cell, and registers the events.
+
+```
+ iph -> pixel --col_pre--> mux --> buffer --> C_in --> amplifier --> shift follower --> comparator H --+
+        (3T, S/H) --col_cur-->  ^                  (C_fb, phi1/phi2)                  --> comparator L --+
+                   tp_pre, tp_cur (test)                                                               |
+ clk -> delay cell -> sequencer (1.2 V) --> level shifters (3.3 V) --> switches       evt_high, evt_low <-+
+```
+
+## Ports
+
+| port | direction | domain | function |
+|---|---|---|---|
+| vdda, vddd, vss | supply | | 3.0 to 3.6 V analog, 1.08 to 1.32 V logic, common ground |
+| clk | input | 1.2 V | 500 kHz pixel clock, 50% duty |
+| rst_n | input | 1.2 V | asynchronous reset, active low; must be low over at least one clock period |
+| gain1, gain0 | input | 1.2 V | C_in/C_fb: 00 and 11 give ten, 01 five, 10 two |
+| test | input | 1.2 V | high selects tp_cur and tp_pre in place of the column lines |
+| tp_pre, tp_cur | input | 3.3 V | analog test pins |
+| vth_h, vth_l | input | 3.3 V | comparator thresholds |
+| ibias | input | 3.3 V | 5 uA reference current sunk by the block |
+| vref | input | 3.3 V | 1.1 V rest level of the amplifier output |
+| iph | input | pixel | photodiode cathode; the photocurrent is sunk from it |
+| evt_high, evt_low | output | 1.2 V | registered events, never both high, each lasting one clock |
+
+An event of a pixel whose read slot starts at a rising clock edge is registered at the falling edge 1.5
+periods later and cleared at the next falling edge.
+
+## Results
+
+Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the
+named bench of `signoff sim signoff/events.toml BENCH --corner CORNER` or `signoff run signoff/events.toml`.
+Figures not yet met or not yet measured stand in signoff/pending with their reason.
+
+| row | specification | figure | run |
+|---|---|---|---|
+
+## Use
+
+```
+make events     # the whole circuit at typical: calibration run, 64-pixel pattern, frame table
+make check      # builds the sequencer, runs signoff on every configuration, prints signoff/pending, runs the tests
+```
+
+`make events CORNER=slow` runs the same pattern at another corner. `make trip` reads both trip points from a
+test-pin staircase with `scripts/trip.py`.
+
+## Tools
+
+The project needs ngspice 45 with XSPICE and the Icarus co-simulation bridge (d_cosim), Icarus Verilog,
+tclsh with tcllib, Python 3 with pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off
+command installed on the machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| cells/ | one SPICE subcircuit for each leaf block |
+| cells/top/ | the core (mux to comparators) and the whole circuit, included by the benches |
+| rtl/ | the sequencer |
+| benches/ | ngspice decks and the Tcl drivers of the whole-circuit benches |
+| scripts/ | the trip-point reader |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the project's own measurement code; inputs in tests/cases/ |
+| doc/ | design notes and the design review |

@@ -19,8 +19,8 @@ events: rtl
 	cat build/signoff/events.sim.events/spec/events/$(CORNER)/frames.txt
 
 trip: rtl
-	$(SIGNOFF) sim signoff/events.toml staircase --corner $(CORNER)
-	$(PYTHON) scripts/trip.py build/signoff/events.sim.staircase/spec/staircase/$(CORNER)/staircase.txt
+	$(SIGNOFF) sim benches/trip.toml staircase --corner $(CORNER)
+	$(PYTHON) scripts/trip.py build/signoff/trip.sim.staircase/spec/staircase/$(CORNER)/staircase.txt
 
 signoff: rtl
 	@status=0; for config in $(CONFIGS); do \

@@ -48,6 +48,9 @@ xup_strobe l_strobe strobe strobe_n vdda vddd 0 level_up
 vcolumn column_drive 0 pwl(0 0 0.5u 0 2.5u 2.0)
 rcol_cur column_drive col_cur 10k
 rcol_pre column_drive col_pre 10k
+* line capacitance, as on a real column; a line with only junctions on it stopped some runs
+xw_col_cur col_cur 0 cparasitic c=400f
+xw_col_pre col_pre 0 cparasitic c=400f
 
 * test pins through 10 kohm and 2 pF; tp_cur = tp_pre + difference
 vtp_pre tp_pre_drive 0 pwl(0 0 0.5u 0 2.5u {level})
@@ -65,5 +68,6 @@ rvth_h vth_h_drive vth_h 1k
 vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u {vth_low})
 rvth_l vth_l_drive vth_l 1k
 
-* the co-simulated sequencer is absent, but the same options keep the figures comparable
-.option method=gear reltol=1e-4
+* the same options as the whole-circuit benches; a gmin of 1e-15 keeps some mismatch samples from
+* stopping with "timestep too small"
+.option method=trap reltol=1e-4 gmin=1e-15

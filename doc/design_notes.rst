@@ -99,3 +99,57 @@ Low margin at fast and cold
 Stability bench at half bias
    The first stability deck fed both buffer copies from one ib node, so each ran at 1 uA. Each copy has
    its own bias source.
+
+Amplifier and comparators
+-------------------------
+
+Floating bias pin
+   The amplifier's bias diode first sat on an internal node, so ib floated. It now terminates on ib.
+
+Comparator kickback decided the wrong way
+   With the input pair's gates on the pins, the strobe pulled the shift-follower output down by 0.8 V
+   and a 23 mV input was decided the wrong way. Both inputs are now sampled onto 150 fF, and the sampling
+   switches open about 1 ns before the tail turns on, so the charge of the input pair comes from the
+   capacitors.
+
+Injection offset of the sampling switches
+   The sampling switches then left a systematic offset above 1 mV. Minimum-size switches on 150 fF bring
+   it to 0.1 to 0.3 mV.
+
+Comparator offset sigma of 4.9 mV
+   Turning mismatch off device by device showed that the input pair and the latch both matter. A
+   current-limiting tail, a 40 um / 1 um input pair and 8 um / 1 um latch devices bring the sigma to
+   2.1 mV at the rest level, at the cost of decision time (up to 7.9 ns, inside the 10 ns budget).
+
+Release kick on the shift follower
+   Reconnecting the sampling switches while the tail was still on disturbed the follower output by
+   0.3 V. The switches are driven by a NOR of the strobe and the tail clock, which leaves about 0.2 V
+   at the start of phi2, settled long before the strobe.
+
+Rest level off by the auto-zero injection
+   With a half-size dummy on the auto-zero switch the rest level sat 6 mV high. A 0.36 um dummy keeps it
+   within 1.2 mV of vref at every corner.
+
+Cascode bias and currents differ from the plan
+   The nMOS cascode gate sits near 1.2 V, not vdda/2, because its source must stay near 0.3 V for the
+   output to reach 0.5 V. The amplifier draws 20.5 uA and the follower 11.5 uA, against 12 and 8 uA
+   in the plan, and the whole circuit draws 109 uA at typical.
+
+Noise above the limit
+   The first noise estimate at typical is 512 uV rms at gain ten and 581 uV at gain two, against the
+   specification's 400 uV. The largest parts are the noise frozen on C_in when phi1 opens (350 uV,
+   buffer and auto-zero), the phi2 noise at the comparator input (290 uV at ten, 391 uV at two) and the
+   two column lines (174 and 158 uV, integrated over their own bandwidth, so an overestimate). The
+   buffer alone gives 190 uV against the 150 uV it was given. This is the first recorded attempt on
+   the noise row.
+
+Offset runs stopped at an idle column line
+   Two of 30 mismatch samples of the offset bench stopped with "timestep too small" at a column line
+   that was driven only through 10 kOhm. The bench now gives the parked lines their 400 fF of line
+   capacitance.
+
+Whole-circuit runs stopped at the photodiode
+   The events pattern stopped with "timestep too small" at the photodiode, 300 ns after the row select
+   closed, at a time that moved with the print step and the tolerances. Trapezoidal integration with
+   reltol of 1e-4 and a gmin of 1e-15 runs through most patterns, and the whole-circuit driver repeats
+   a stopped run with a shorter print step, twice at most.

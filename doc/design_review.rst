@@ -62,7 +62,7 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
        hours, and the pixel path cannot step by 0.5 mV at all.
      - blocks the offset rows or the CI time
      - Bisection inside one run, and alternating frames of +(40 + s) and -(40 + s) mV on the pixel path.
-     - ``offset`` and ``testpin`` benches (not built yet)
+     - ``offset`` (core, bisection inside one run) and ``testpin`` (whole circuit) benches
    * - 9
      - With the photocurrent on through read and store, the stored level keeps integrating, so a still
        scene reads as a difference.
@@ -87,12 +87,12 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
      - In phi2 the amplifier input has no DC path, so .noise and .ac find a railed operating point.
      - the noise and stability rows measure nothing
      - A large resistor marked noisy=0, and a check that the output rests at vref.
-     - ``stability`` bench, ``noise`` bench (not built yet)
+     - ``stability`` and ``noise`` benches
    * - 13
      - The noise budget left out the pixel and column followers, and the buffer alone gives about 200 uV.
      - loses margin
      - Budget revised to 330 uV; the stretch goal needs a larger C_in and a band-limited buffer.
-     - ``noise`` bench (not built yet)
+     - ``noise`` bench, which prints each contribution
    * - 14
      - Gating Evt_high against Evt_low after the registers lets both be high for a moment.
      - breaks the rule of never both
@@ -102,7 +102,7 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
      - Averaging the current over a period without the row selected drops about 19 uA.
      - understates the current
      - Average over a read period with the row selected.
-     - ``current`` bench (not built yet)
+     - ``current`` bench
    * - 16
      - A gain from one point picks up the offset of the rest level.
      - loses gain accuracy
@@ -128,7 +128,7 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
        gain of two reaches the whole 400 uV at the column.
      - ships a setting that misses the limit
      - Noise judged at all three gain settings, comparator noise budgeted at 0.4 mV rms at its input.
-     - ``noise`` bench (not built yet)
+     - ``noise`` bench, worst of the three gains
    * - R2
      - With the strobe firing every period, a store period pulls col_pre towards vdda and flags a false
        Evt_low; with the decision held, an event would be registered for four clocks.
@@ -141,4 +141,4 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
        feedback groups would pass every row while setting five gives 2.5.
      - wrong trip points at setting five
      - Gain measured at all three settings through the gain pins on the whole circuit at typical.
-     - ``gain`` bench prints all three; whole-circuit gain rows (not built yet)
+     - ``gain`` bench prints all three; ``gain_pins`` bench with the rows gain_five and gain_two

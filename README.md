@@ -41,8 +41,30 @@ Every figure below comes from the schematic with estimated wire loads (no layout
 named bench of `signoff sim signoff/events.toml BENCH --corner CORNER` or `signoff run signoff/events.toml`.
 Figures not yet met or not yet measured stand in signoff/pending with their reason.
 
-| row | specification | figure | run |
+| row | specification | figure (schematic) | run |
 |---|---|---|---|
+| events_typ, events | 0 pixels wrong of 64 at gain ten | see signoff/pending | `events` (Tcl driver, calibration run and pattern run) |
+| gain | within 6% of C_in/C_fb at ten | 0.85% at tt, 0.81% at slow, 0.92% at fast | `gain` |
+| gain_five, gain_two (project rows) | within 6% through the gain pins | 0.41% and 0.17% at tt | `gain_pins` |
+| noise | at most 400 uV rms | 581 uV at tt (worst gain, two); 512 uV at ten | `noise` (estimate from .noise plus sampled kT/C) |
+| offset_high, offset_low | sigma at most 3 mV | see signoff/pending | `offset`, 30 fixed-seed samples at tt |
+| settling | 1 mV within 400 ns at slow | 294 ns | `settling` |
+| testpin | within 5 mV at tt and slow | 0.16 mV at tt | `testpin` |
+| current | at most 170 uA at tt | 108.7 uA | `current` |
+| stability_buffer | at least 60 degrees | 76.0 at tt, 71.3 at fast | `stability` |
+| stability_amplifier | at least 60 degrees | 77.3 at tt, 75.3 at fast | `stability` |
+| guard (project row) | at least 30 ns | 45.4 ns at tt | `timing` |
+| edge_gaps (project row) | at least 10 ns | 40.9 ns at tt | `timing` |
+| power_up (project row) | no event | 0 at tt | `timing` |
+| hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.19 mV | `hold` |
+| decision_time (project row) | at most 10 ns at slow | 5.3 ns | `decision` |
+| delay_step (project row) | at least 30 ns | 34.8 ns at fast | `delay` |
+
+The figures above come from single runs of `signoff sim signoff/events.toml BENCH --corner CORNER` on
+the schematic with estimated wire loads; `make check` runs every row at every corner it names and prints
+the verdict. The noise row is an estimate, since ngspice has no periodic noise analysis. A whole-circuit
+frame of four pixel periods takes about 26 CPU seconds at typical, so the 64-pixel pattern with its
+calibration run takes about 40 CPU minutes a corner.
 
 ## Use
 

@@ -192,7 +192,8 @@ proc whole::run {name text} {
     if {$status} {
         error "ngspice failed on $name.sp: [string range $message 0 200]"
     }
-    foreach pattern {{failed!} {Error:} {doAnalyses: } {Timestep too small} {no such vector}} {
+    # a stop of a bench's own search interrupts the run and resumes it; an aborted run is a failure
+    foreach pattern {{failed!} {Error:} {Timestep too small} {no such vector} {simulation(s) aborted}} {
         if {[string first $pattern $log] >= 0} {
             error "ngspice reported '$pattern' in $dir/$name.log"
         }

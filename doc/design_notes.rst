@@ -145,11 +145,16 @@ Noise above the limit
 
 Offset runs stopped at an idle column line
    Two of 30 mismatch samples of the offset bench stopped with "timestep too small" at a column line
-   that was driven only through 10 kOhm. The bench now gives the parked lines their 400 fF of line
-   capacitance.
+   that was driven only through 10 kOhm, and after the lines were given their 400 fF of line
+   capacitance three samples still stopped at other nodes. The bench runs through the project's deck
+   runner, which repeats a stopped run with a shorter print step, and all 30 samples now finish.
 
 Whole-circuit runs stopped at the photodiode
    The events pattern stopped with "timestep too small" at the photodiode, 300 ns after the row select
-   closed, at a time that moved with the print step and the tolerances. Trapezoidal integration with
-   reltol of 1e-4 and a gmin of 1e-15 runs through most patterns, and the whole-circuit driver repeats
-   a stopped run with a shorter print step, twice at most.
+   closed, at a time that moved with the print step and the tolerances. Printing the last time points
+   before a stop showed the switch gates and an idle column node alternating by 0.1 mV from one point to
+   the next, the ringing of trapezoidal integration. The benches use trapezoidal integration with reltol
+   of 1e-4 and a gmin of 1e-15, and the whole-circuit driver repeats a stopped run with a print step of
+   40 ns and then 30 ns. In the sign-off run the typical corner needed the third try and slow the
+   second. Gear integration ran the first 150 us of the typical pattern without a stop but takes about
+   40% longer and has not been run over the whole pattern.

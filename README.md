@@ -32,8 +32,33 @@ two taps of an RC delay cell, and registers the events.
 | iph | input | pixel | photodiode cathode; the photocurrent is sunk from it |
 | evt_high, evt_low | output | 1.2 V | registered events, never both high, each lasting one clock |
 
+## Timing
+
+The sequencer runs on clk and on two copies of it delayed by the RC cell (clk_d1 and clk_d2, about 42
+and 84 ns at typical, at least 30 ns a step at every corner), so no gap depends on a gate delay. Every
+pixel period is split the same way:
+
+| interval of the period | phi1 | phi2 | mux | strobe, in the period after a read slot |
+|---|---|---|---|---|
+| rising edge of clk to that of clk_d1 | open | closed | col_pre | high |
+| clk_d1 rising to clk_d2 rising | open | open | none | high |
+| clk_d2 rising to clk falling | closed | open | col_cur | high |
+| clk falling to clk_d1 falling | open | open | col_cur | low |
+| clk_d1 falling to clk_d2 falling | open | closed | none | low |
+| clk_d2 falling to the next rising edge | open | closed | col_pre | low |
+
+The comparators decide on the strobe's rising edge, 40 ns before phi2 opens. A pixel takes four periods,
+or slots, in the benches:
+
+| slot | pixel switches |
+|---|---|
+| read | row select closed, the amplifier samples col_cur and then col_pre, the strobe follows at the next edge |
+| store | store and compensation close as clk_d2 rises; store opens as clk falls, compensation as clk_d1 falls, row select as clk_d2 falls |
+| reset | reset closes as clk_d2 rises and opens as clk falls |
+| integrate | the photocurrent integrates; row select closes as clk_d2 falls |
+
 An event of a pixel whose read slot starts at a rising clock edge is registered at the falling edge 1.5
-periods later and cleared at the next falling edge.
+periods later and cleared at the next falling edge. While rst_n is low the photodiode is held in reset.
 
 ## Results
 
@@ -43,28 +68,34 @@ Figures not yet met or not yet measured stand in signoff/pending with their reas
 
 | row | specification | figure (schematic) | run |
 |---|---|---|---|
-| events_typ, events | 0 pixels wrong of 64 at gain ten | see signoff/pending | `events` (Tcl driver, calibration run and pattern run) |
+| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt and at fast; slow as in signoff/pending | `events` |
 | gain | within 6% of C_in/C_fb at ten | 0.85% at tt, 0.81% at slow, 0.92% at fast | `gain` |
 | gain_five, gain_two (project rows) | within 6% through the gain pins | 0.41% and 0.17% at tt | `gain_pins` |
-| noise | at most 400 uV rms | 581 uV at tt (worst gain, two); 512 uV at ten | `noise` (estimate from .noise plus sampled kT/C) |
-| offset_high, offset_low | sigma at most 3 mV | see signoff/pending | `offset`, 30 fixed-seed samples at tt |
+| noise | at most 400 uV rms | 581 uV at tt, 530 uV at slow, 644 uV at fast (worst gain, two); not met | `noise` (estimate from .noise plus sampled kT/C) |
+| offset_high, offset_low | sigma at most 3 mV | 0.76 and 0.72 mV over 30 samples | `offset`, fixed-seed samples at tt |
 | settling | 1 mV within 400 ns at slow | 294 ns | `settling` |
-| testpin | within 5 mV at tt and slow | 0.16 mV at tt | `testpin` |
+| testpin | within 5 mV at tt and slow | 0.27 mV at tt, 0.10 mV at slow | `testpin` |
 | current | at most 170 uA at tt | 108.7 uA | `current` |
-| stability_buffer | at least 60 degrees | 76.0 at tt, 71.3 at fast | `stability` |
-| stability_amplifier | at least 60 degrees | 77.3 at tt, 75.3 at fast | `stability` |
-| guard (project row) | at least 30 ns | 45.4 ns at tt | `timing` |
-| edge_gaps (project row) | at least 10 ns | 40.9 ns at tt | `timing` |
-| power_up (project row) | no event | 0 at tt | `timing` |
+| stability_buffer | at least 60 degrees | 76.0 at tt, 83.7 at slow, 71.3 at fast | `stability` |
+| stability_amplifier | at least 60 degrees | 77.3 at tt, 79.7 at slow, 75.3 at fast | `stability` |
+| guard (project row) | at least 30 ns | 45.3 ns at tt, 56.0 ns at slow, 36.6 ns at fast | `timing` |
+| edge_gaps (project row) | at least 10 ns | 40.9 ns at tt, 51.5 ns at slow, 33.4 ns at fast | `timing` |
+| power_up (project row) | no event | 0 at every corner | `timing` |
 | hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.19 mV | `hold` |
+| buffer_range (project row) | at most 2 mV over 0.3 to 2.85 V at slow | 0.05 mV | `range` |
 | decision_time (project row) | at most 10 ns at slow | 5.3 ns | `decision` |
-| delay_step (project row) | at least 30 ns | 34.8 ns at fast | `delay` |
+| delay_step (project row) | at least 30 ns | 42.4 ns at tt, 53.3 ns at slow, 34.8 ns at fast | `delay` |
+| logic_reset | no unknown output after reset | 0 | `logic` (Icarus) |
 
-The figures above come from single runs of `signoff sim signoff/events.toml BENCH --corner CORNER` on
-the schematic with estimated wire loads; `make check` runs every row at every corner it names and prints
-the verdict. The noise row is an estimate, since ngspice has no periodic noise analysis. A whole-circuit
-frame of four pixel periods takes about 26 CPU seconds at typical, so the 64-pixel pattern with its
-calibration run takes about 40 CPU minutes a corner.
+At typical the events run judged every frame right with a base-level span of 1.33 V, the smallest
++/-60 mV class difference at 63.8 mV and the largest +/-20 mV class difference at 14.2 mV; at fast the
+same figures are 1.40 V, 62.1 mV and 14.9 mV.
+
+The figures above come from one run of `make check` on a clean clone (`signoff run
+signoff/events.toml`), on the schematic with estimated wire loads; the offset figures come from
+`signoff sim signoff/events.toml offset`. The noise row is an estimate, since ngspice has no periodic noise analysis. A frame of four pixel periods
+takes about 26 CPU seconds at typical with the co-simulated sequencer, and the events bench (a 12-frame
+calibration run and the 66-frame pattern) took 41 CPU minutes at typical and 37 at fast in that run.
 
 ## Use
 

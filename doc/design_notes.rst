@@ -146,8 +146,9 @@ Noise above the limit
 Offset runs stopped at an idle column line
    Two of 30 mismatch samples of the offset bench stopped with "timestep too small" at a column line
    that was driven only through 10 kOhm, and after the lines were given their 400 fF of line
-   capacitance three samples still stopped at other nodes. The bench runs through the project's deck
-   runner, which repeats a stopped run with a shorter print step, and all 30 samples now finish.
+   capacitance three samples still stopped at other nodes. The test-pin bench also stopped once at typical,
+   at the corner diode of the photodiode. Both benches run through the project's deck runner, which
+   repeats a stopped run with a shorter print step, and all 30 offset samples now finish.
 
 Whole-circuit runs stopped at the photodiode
    The events pattern stopped with "timestep too small" at the photodiode, 300 ns after the row select

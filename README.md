@@ -62,13 +62,12 @@ periods later and cleared at the next falling edge. While rst_n is low the photo
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn yet), from the
-named bench of `signoff sim signoff/events.toml BENCH --corner CORNER` or `signoff run signoff/events.toml`.
+Every figure below comes from the schematic with estimated wire loads, since no layout is drawn yet.
 Figures not yet met or not yet measured stand in signoff/pending with their reason.
 
 | row | specification | figure (schematic) | run |
 |---|---|---|---|
-| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt and at fast; slow as in signoff/pending | `events` |
+| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast | `events` |
 | gain | within 6% of C_in/C_fb at ten | 0.85% at tt, 0.81% at slow, 0.92% at fast | `gain` |
 | gain_five, gain_two (project rows) | within 6% through the gain pins | 0.41% and 0.17% at tt | `gain_pins` |
 | noise | at most 400 uV rms | 581 uV at tt, 530 uV at slow, 644 uV at fast (worst gain, two); not met | `noise` (estimate from .noise plus sampled kT/C) |
@@ -87,15 +86,21 @@ Figures not yet met or not yet measured stand in signoff/pending with their reas
 | delay_step (project row) | at least 30 ns | 42.4 ns at tt, 53.3 ns at slow, 34.8 ns at fast | `delay` |
 | logic_reset | no unknown output after reset | 0 | `logic` (Icarus) |
 
-At typical the events run judged every frame right with a base-level span of 1.33 V, the smallest
-+/-60 mV class difference at 63.8 mV and the largest +/-20 mV class difference at 14.2 mV; at fast the
-same figures are 1.40 V, 62.1 mV and 14.9 mV.
+| corner | base-level span | smallest +/-60 mV difference | largest +/-20 mV difference | rest level |
+|---|---|---|---|---|
+| tt | 1.33 V | 63.8 mV | 14.2 mV | 2.065 V |
+| slow | 1.31 V | 64.0 mV | 14.3 mV | 2.142 V |
+| fast | 1.40 V | 62.1 mV | 14.9 mV | 1.978 V |
 
-The figures above come from one run of `make check` on a clean clone (`signoff run
-signoff/events.toml`), on the schematic with estimated wire loads; the offset figures come from
-`signoff sim signoff/events.toml offset`. The noise row is an estimate, since ngspice has no periodic noise analysis. A frame of four pixel periods
-takes about 26 CPU seconds at typical with the co-simulated sequencer, and the events bench (a 12-frame
-calibration run and the 66-frame pattern) took 41 CPU minutes at typical and 37 at fast in that run.
+The events run judged every frame right at each corner. Each figure above comes from one run of `make
+check` on a clean clone (`signoff run signoff/events.toml`), except the offset and test-pin figures,
+which come from `signoff sim signoff/events.toml offset` and `signoff sim signoff/events.toml testpin`
+after those benches were moved onto the deck runner. The noise row is an estimate, since ngspice has
+no periodic noise analysis.
+
+A frame of four pixel periods takes about 26 CPU seconds at typical with the co-simulated sequencer.
+The events bench (a 12-frame calibration run and the 66-frame pattern) took 41 CPU minutes at typical
+and 37 at fast; at slow its first try stopped and the bench took 83 CPU minutes.
 
 ## Use
 

@@ -170,14 +170,16 @@ $measures
     return $text
 }
 
-# ngspice in the run folder; the log is returned for the caller to parse. The kit's photodiode junction
-# now and then stops a run with "timestep too small" at a point that moves with the print step, so such a
-# run is repeated with a shorter step, twice at most; every other failure ends the bench.
+# ngspice in the run folder; the log is returned for the caller to parse. Trapezoidal integration now and
+# then stops a run with "timestep too small" at a point that moves with the print step, so such a run is
+# repeated with a shorter step, twice, and then once with gear integration; every other failure ends the
+# bench.
 proc whole::run {name text} {
     set dir [env SIGNOFF_DIR]
     set seconds 0.0
-    foreach step {50n 40n 30n} {
+    foreach {step method} {50n trap 40n trap 30n trap 50n gear} {
         set deck [regsub -line {^tran 50n } $text "tran $step "]
+        set deck [regsub -all -line {^(\.option method=)trap } $deck "\\1$method "]
         write_file $dir/$name.sp $deck
         set start [clock milliseconds]
         set here [pwd]
@@ -187,7 +189,7 @@ proc whole::run {name text} {
         set seconds [expr {$seconds + ([clock milliseconds] - $start) / 1000.0}]
         set log [read_file $dir/$name.log]
         if {[string first {Timestep too small} $log] < 0} { break }
-        puts stderr "$name: timestep too small with a print step of $step, repeated"
+        puts stderr "$name: timestep too small with $method and a print step of $step, repeated"
     }
     if {$status} {
         error "ngspice failed on $name.sp: [string range $message 0 200]"

@@ -156,6 +156,7 @@ Whole-circuit runs stopped at the photodiode
    before a stop showed the switch gates and an idle column node alternating by 0.1 mV from one point to
    the next, the ringing of trapezoidal integration. The benches use trapezoidal integration with reltol
    of 1e-4 and a gmin of 1e-15, and the whole-circuit driver repeats a stopped run with a print step of
-   40 ns and then 30 ns. In the sign-off run the typical corner needed the third try and slow the
-   second. Gear integration ran the first 150 us of the typical pattern without a stop but takes about
-   40% longer and has not been run over the whole pattern.
+   40 ns and then 30 ns, and last with gear integration. In the sign-off run the events bench needed the
+   third try at typical and the second at slow, and the test-pin bench at typical stopped on its first
+   two tries. Gear integration ran the first 150 us of the typical pattern without a stop but takes
+   about 40% longer and has not been run over a whole bench.

@@ -73,7 +73,7 @@ Figures not yet met or not yet measured stand in signoff/pending with their reas
 | noise | at most 400 uV rms | 581 uV at tt, 530 uV at slow, 644 uV at fast (worst gain, two); not met | `noise` (estimate from .noise plus sampled kT/C) |
 | offset_high, offset_low | sigma at most 3 mV | 0.76 and 0.72 mV over 30 samples | `offset`, fixed-seed samples at tt |
 | settling | 1 mV within 400 ns at slow | 294 ns | `settling` |
-| testpin | within 5 mV at tt and slow | 0.27 mV at tt, 0.10 mV at slow | `testpin` |
+| testpin | within 5 mV at tt and slow | 0.10 mV at slow; at tt three trapezoidal tries stopped and the gear try has not been run here | `testpin` |
 | current | at most 170 uA at tt | 108.7 uA | `current` |
 | stability_buffer | at least 60 degrees | 76.0 at tt, 83.7 at slow, 71.3 at fast | `stability` |
 | stability_amplifier | at least 60 degrees | 77.3 at tt, 79.7 at slow, 75.3 at fast | `stability` |

@@ -2,6 +2,7 @@
 # whole circuit at gain ten: 64-pixel event pattern on transistors
 
 source [file join [file dirname [info script]] whole_circuit.tcl]
+source [file join [file dirname [info script]] judge.tcl]
 
 set judged 64
 if {[lindex $argv 0] eq "--judged"} { set judged [lindex $argv 1] }
@@ -10,8 +11,7 @@ if {$judged % 4 != 0 || $judged < 4} { error "--judged takes a multiple of four"
 # pattern aims, volts at the column lines
 set large 0.066
 set small 0.014
-set large_bound 0.060
-set small_bound 0.020
+set large_bound $judge::large_bound
 set threshold_offset 0.4
 set top_margin 0.02
 set seed 20261221
@@ -143,16 +143,12 @@ for {set k 2} {$k < $frames} {incr k} {
     set base_max [expr {max($base_max, $cur)}]
     if {abs($aim) > $large_bound} {
         set smallest_large [expr {min($smallest_large, abs($difference))}]
-        set in_class [expr {abs($difference) >= $large_bound && $difference * $aim > 0}]
-        set right [expr {$aim > 0 ? ($high && !$low) : ($low && !$high)}]
     } else {
         set largest_small [expr {max($largest_small, abs($difference))}]
-        set in_class [expr {abs($difference) <= $small_bound}]
-        set right [expr {!$high && !$low}]
     }
-    set verdict [expr {$right ? "right" : "wrong"}]
-    if {!$in_class} { set verdict "stimulus"; incr stimulus }
-    if {!$right} { incr errors }
+    set verdict [judge::frame $aim $difference $high $low]
+    if {$verdict eq "stimulus"} { incr stimulus }
+    if {$verdict ne "right"} { incr errors }
     append table [format "%-6d %-8.1f %-10.2f %-10.4f %-6d %-6d %s\n" \
         $k [expr {$aim * 1e3}] [expr {$difference * 1e3}] $cur $high $low $verdict]
 }

@@ -13,16 +13,17 @@ rrst rst_source rst_n 1k
 vtest test_source 0 pwl(0 0 2u 0 2.002u {vdd_logic})
 rtest test_source test 1k
 
-* frames 0 and 1 at ten (00), 2 and 3 at five (01), 4 and 5 at two (10); pins move in the integrate slot
-vgain0 gain0_source 0 pwl(0 0 20u 0 20.002u {vdd_logic} 36u {vdd_logic} 36.002u 0)
+* frames 2 and 3 at ten (00), 4 and 5 at five (01), 6 and 7 at two (10); pins move in the integrate slot.
+* The first two frames let the filtered bias gates settle after power-up.
+vgain0 gain0_source 0 pwl(0 0 36u 0 36.002u {vdd_logic} 52u {vdd_logic} 52.002u 0)
 rgain0 gain0_source gain0 1k
-vgain1 gain1_source 0 pwl(0 0 36u 0 36.002u {vdd_logic})
+vgain1 gain1_source 0 pwl(0 0 52u 0 52.002u {vdd_logic})
 rgain1 gain1_source gain1 1k
 
 * tp_cur = tp_pre + D, D = +30 mV in even frames and -30 mV in odd ones
 vtp_pre tp_pre_drive 0 pwl(0 0 0.5u 0 2.5u 1.9)
-vdifference tp_cur_drive tp_pre_drive pwl(0 0.03 12u 0.03 12.02u -0.03 20u -0.03 20.02u 0.03
-+ 28u 0.03 28.02u -0.03 36u -0.03 36.02u 0.03 44u 0.03 44.02u -0.03)
+vdifference tp_cur_drive tp_pre_drive pwl(0 0.03 28u 0.03 28.02u -0.03 36u -0.03 36.02u 0.03
++ 44u 0.03 44.02u -0.03 52u -0.03 52.02u 0.03 60u 0.03 60.02u -0.03)
 rtp_cur tp_cur_drive tp_cur 10k
 ctp_cur tp_cur 0 2p
 rtp_pre tp_pre_drive tp_pre 10k
@@ -41,18 +42,19 @@ xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
 * the co-simulated sequencer would cut trtol to 1 and triple the time points
-.option method=trap reltol=1e-4 xtrtol=7 gmin=1e-15
+* plain trapezoidal steps ring on the switch gates and stop runs, so they are damped a little (xmu)
+.option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
 .save v(xdut.xcore.amplifier_out)
 
 .control
-tran 50n 53.2u
+tran 50n 69.2u
 * amplifier output just before the strobe that ends each read slot
-meas tran ten_up find v(xdut.xcore.amplifier_out) at=6.995u
-meas tran ten_down find v(xdut.xcore.amplifier_out) at=14.995u
-meas tran five_up find v(xdut.xcore.amplifier_out) at=22.995u
-meas tran five_down find v(xdut.xcore.amplifier_out) at=30.995u
-meas tran two_up find v(xdut.xcore.amplifier_out) at=38.995u
-meas tran two_down find v(xdut.xcore.amplifier_out) at=46.995u
+meas tran ten_up find v(xdut.xcore.amplifier_out) at=22.995u
+meas tran ten_down find v(xdut.xcore.amplifier_out) at=30.995u
+meas tran five_up find v(xdut.xcore.amplifier_out) at=38.995u
+meas tran five_down find v(xdut.xcore.amplifier_out) at=46.995u
+meas tran two_up find v(xdut.xcore.amplifier_out) at=54.995u
+meas tran two_down find v(xdut.xcore.amplifier_out) at=62.995u
 let ten = (ten_up - ten_down) / 0.06
 let five = (five_up - five_down) / 0.06
 let two = (two_up - two_down) / 0.06

@@ -2,6 +2,7 @@
 # input-referred noise estimate from .noise in each phase plus sampled kT/C, at the three gains
 
 source [file join [file dirname [info script]] whole_circuit.tcl]
+source [file join [file dirname [info script]] judge.tcl]
 
 # Each phase is held with static switch gates, the way the level shifters hold them between edges, and
 # simulated in a run of its own: the operating point of all of them together does not converge.
@@ -40,25 +41,16 @@ $measures
     return $text
 }
 
-proc figure {log name} {
-    foreach line [split $log "\n"] {
-        if {[regexp "^$name = (\\S+)" $line -> value] && [string is double -strict $value]} {
-            return $value
-        }
-    }
-    error "no figure $name in the log"
-}
-
-# core in one phase; the column lines come from noiseless sources with the follower's output impedance
+# pixel, column and core in one phase; the photodiode and hold node are held by noiseless sources,
+# and a series source at the core's previous-frame input measures the path gain
 proc core_body {controls} {
     return "
-vline_cur line_cur 0 2.0
-rline_cur line_cur col_cur 4k noisy=0
-xw_cur col_cur 0 cparasitic c=400f
-vline_pre line_pre 0 2.0
-rline_pre line_pre col_pre 4k noisy=0
-xw_pre col_pre 0 cparasitic c=400f
-xcore col_cur col_pre tp tp vref vth vth $controls
+xpixel iph col_cur col_pre 0 high 0 high 0 high high 0 vbn vdda 0 pixel
+xcolumn col_cur col_pre vbn ib_column vdda 0 column
+vphoto iph 0 2.4
+vhold xpixel.hold 0 1.4
+vac_pre core_pre col_pre dc 0 ac 1
+xcore col_cur core_pre tp tp vref vth vth $controls
 + 0 high rst_n q_high q_low ib_buffer ib_amplifier ib_shift vdda vddd 0 core
 * dc path of the floating amplifier input: a short for the operating point, open above a few Hz
 linput xcore.xamplifier.xloop.x xcore.amplifier_out 1e9
@@ -77,23 +69,7 @@ set phase2(ten) "0 high high 0 0 high 0 high 0 high high 0 0 high high 0 0 high 
 set phase2(five) "0 high high 0 0 high 0 high 0 high high 0 high 0 0 high 0 high high 0"
 set phase2(two) "0 high high 0 0 high 0 high 0 high high 0 high 0 0 high high 0 0 high"
 
-# pixel and column followers, read state, photodiode and hold node held by noiseless sources
-set body "
-xpixel iph col_cur col_pre 0 high 0 high 0 high high 0 vbn vdda 0 pixel
-xcolumn col_cur col_pre vbn ib_column vdda 0 column
-vphoto iph 0 2.4
-vhold xpixel.hold 0 1.4
-"
-set measures "
-noise v(col_cur) vnoise_ref dec 20 1k 20g
-echo \"cur = \$&onoise_total\"
-noise v(col_pre) vnoise_ref dec 20 1k 20g
-echo \"pre = \$&onoise_total\"
-"
-lassign [whole::run noise_pixel [deck "pixel noise" $body $measures]] log seconds
-set column_cur [figure $log cur]
-set column_pre [figure $log pre]
-set cpu $seconds
+set cpu 0.0
 
 # phi1: the sample frozen on C_in when phi1 opens, referred to the column line; it is the plate noise
 # less the inverter input scaled by C_total/C_in, plus each selected feedback plate by its share of C_in
@@ -117,31 +93,31 @@ foreach gain {ten five two} {
 }
 lassign [whole::run noise_phase1 [deck "phi1 noise" "[core_body $phase1]\n$sample_lines" $measures]] log seconds
 set cpu [expr {$cpu + $seconds}]
-foreach gain {ten five two} { set sample($gain) [figure $log sample_$gain] }
+foreach gain {ten five two} { set sample($gain) [judge::figure $log sample_$gain] }
 
-# phi2: the noise at the comparator input at the strobe, referred through the gain of the path
+# phi2: the difference across each comparator's two sampling capacitors, which is what the latch
+# decides at the strobe, referred through the gain of the path; it holds the sampling switches' kT/C
 foreach gain {ten five two} {
     set measures "
 let rest = v(xcore.amplifier_out)
 echo \"rest = \$&rest\"
 ac lin 1 100k 100k
-let path = abs(v(xcore.shifted))
+let path = abs(v(xcore.xcompare_high.gp, xcore.xcompare_high.gn))
 echo \"path = \$&path\"
-noise v(xcore.shifted) vnoise_ref dec 20 1k 20g
-echo \"output = \$&onoise_total\"
+noise v(xcore.xcompare_high.gp, xcore.xcompare_high.gn) vnoise_ref dec 20 1k 20g
+echo \"high = \$&onoise_total\"
+noise v(xcore.xcompare_low.gp, xcore.xcompare_low.gn) vnoise_ref dec 20 1k 20g
+echo \"low = \$&onoise_total\"
 "
-    set body "[core_body $phase2($gain)]\nvac_pre line_pre_ac line_pre dc 0 ac 1\n"
-    set body [string map {"vline_pre line_pre 0 2.0" "vline_pre line_pre_ac 0 2.0"} $body]
+    set body [core_body $phase2($gain)]
     lassign [whole::run noise_$gain [deck "phi2 noise at $gain" $body $measures]] log seconds
     set cpu [expr {$cpu + $seconds}]
-    set rest($gain) [figure $log rest]
-    set path($gain) [figure $log path]
-    set output($gain) [figure $log output]
+    set rest($gain) [judge::figure $log rest]
+    set path($gain) [judge::figure $log path]
+    set output($gain) [judge::worst [list [judge::figure $log high] [judge::figure $log low]]]
 }
 
-# comparator: kT/C of its two 150 fF sampling capacitors; its latch noise is not simulated
-set comparator [expr {sqrt(2 * $boltzmann * $kelvin / 150e-15)}]
-
+# the latch's own noise at the decision is not simulated
 # calculated, not bound: photodiode reset, hold capacitor (about 520 fF and 270 fF) through the follower gain
 set follower 0.83
 set reset_noise [expr {$follower * sqrt($boltzmann * $kelvin / 520e-15)}]
@@ -151,8 +127,7 @@ set shot_noise [expr {$follower * sqrt(1.602177e-19 * 200e-9 * 1.9e-6) / 520e-15
 
 set worst 0.0
 foreach gain {ten five two} {
-    set total [expr {sqrt(pow($column_cur, 2) + pow($column_pre, 2) + pow($sample($gain), 2)
-                      + pow($output($gain) / $path($gain), 2) + pow($comparator / $path($gain), 2))}]
+    set total [judge::input_noise $sample($gain) $output($gain) $path($gain)]
     set total_uv($gain) [expr {$total * 1e6}]
     set worst [expr {max($worst, $total_uv($gain))}]
 }
@@ -162,12 +137,9 @@ foreach gain {ten five two} {
     puts "${gain}_uv = [format %.1f $total_uv($gain)]"
     puts "${gain}_sample_uv = [format %.1f [expr {$sample($gain) * 1e6}]]"
     puts "${gain}_phase2_uv = [format %.1f [expr {$output($gain) / $path($gain) * 1e6}]]"
-    puts "${gain}_comparator_uv = [format %.1f [expr {$comparator / $path($gain) * 1e6}]]"
     puts "${gain}_path = [format %.3f $path($gain)]"
     puts "${gain}_rest_v = [format %.4f $rest($gain)]"
 }
-puts "column_cur_uv = [format %.1f [expr {$column_cur * 1e6}]]"
-puts "column_pre_uv = [format %.1f [expr {$column_pre * 1e6}]]"
 puts "reset_calculated_uv = [format %.1f [expr {$reset_noise * 1e6}]]"
 puts "hold_calculated_uv = [format %.1f [expr {$hold_noise * 1e6}]]"
 puts "shot_calculated_uv = [format %.1f [expr {$shot_noise * 1e6}]]"

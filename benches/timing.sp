@@ -37,7 +37,8 @@ xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
 * the co-simulated sequencer would cut trtol to 1 and triple the time points
-.option method=trap reltol=1e-4 xtrtol=7 gmin=1e-15
+* plain trapezoidal steps ring on the switch gates and stop runs, so they are damped a little (xmu)
+.option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
 .save v(xdut.phi1) v(xdut.phi2) v(xdut.en_tcur) v(xdut.en_tpre) v(xdut.strobe) v(xdut.store) v(xdut.comp)
 + v(xdut.sel) v(xdut.reset) v(evt_high) v(evt_low) v(vdda) v(vddd)
 
@@ -55,11 +56,12 @@ meas tran pre_open when v(xdut.en_tpre)=half fall=1 td=14.5u
 meas tran cur_close when v(xdut.en_tcur)=half rise=1 td=14.5u
 meas tran phi1_close when v(xdut.phi1)=half rise=1 td=14.5u
 meas tran store_close when v(xdut.store)=half rise=1 td=14.5u
+* falling edge at 14 us, in the read slot, the only one in which the amplifier phases move
+meas tran phi1_open when v(xdut.phi1)=half fall=1 td=13.5u
+meas tran phi2_close when v(xdut.phi2)=half rise=1 td=13.5u
+meas tran cur_open when v(xdut.en_tcur)=half fall=1 td=13.5u
+meas tran pre_close when v(xdut.en_tpre)=half rise=1 td=13.5u
 * falling edge at 16 us
-meas tran phi1_open when v(xdut.phi1)=half fall=1 td=15.5u
-meas tran phi2_close when v(xdut.phi2)=half rise=1 td=15.5u
-meas tran cur_open when v(xdut.en_tcur)=half fall=1 td=15.5u
-meas tran pre_close when v(xdut.en_tpre)=half rise=1 td=15.5u
 meas tran store_open when v(xdut.store)=half fall=1 td=15.5u
 meas tran comp_open when v(xdut.comp)=half fall=1 td=15.5u
 meas tran sel_open when v(xdut.sel)=half fall=1 td=15.5u

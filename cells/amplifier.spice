@@ -15,10 +15,16 @@ xmb4 casp casp vdda vdda sg13_hv_pmos w=0.6u l=4u ng=1 $ low w/l, casp near vdda
 xmb5 casn bias_p vdda vdda sg13_hv_pmos w=2u l=4u ng=1 $ 2 uA copy
 xmb6 casn casn vss vss sg13_hv_nmos w=0.5u l=4u ng=1 $ low w/l, casn near 1.2 v holds the input drain near 0.3 v
 
+* source gate filter
+* The noise of the bias chain modulates xm4 and is frozen on C_in at the end of phi1, so
+* the source gate is filtered to about 130 kHz, where the double sampling removes it.
+xrfilter bias_p bias_f vss rhigh w=0.5u l=110u $ 300 kohm, 220 squares
+xcfilter vdda bias_f vdda vdda sg13_hv_pmos w=24u l=20u ng=2 $ about 2 pF in inversion, kT/C under 50 uV
+
 * cascoded inverter
 * The nMOS cascode sits well below vdda/2, because its source must stay near 0.3 V
 * for the output to reach 0.5 V.
-xm4 source bias_p vdda vdda sg13_hv_pmos w=12u l=4u ng=6 $ six units, 12 uA
+xm4 source bias_f vdda vdda sg13_hv_pmos w=12u l=4u ng=6 $ six units, 12 uA
 xm3 drive casp source vdda sg13_hv_pmos w=8u l=1u ng=2 $ cascode, wide for a low saturation voltage
 xm2 drive casn fold vss sg13_hv_nmos w=6u l=1u ng=2 $ cascode, wide for a low saturation voltage
 xm1 fold x vss vss sg13_hv_nmos w=6u l=2u ng=2 $ trip point near 0.9 v at 12 uA

@@ -8,8 +8,13 @@ xvbn_wire vbn vss cparasitic c=150f $ 64 load gates and the line
 * column current sources
 xsink source_gate ib vss vss sg13_hv_nmos w=1u l=2u $ 1 uA into the pmos diode
 xsource_diode source_gate source_gate vdda vdda sg13_hv_pmos w=2u l=2u $ 1 uA reference
-xsource_current col_cur source_gate vdda vdda sg13_hv_pmos w=12u l=2u ng=3 $ 8 uA, saturated 0.3 v below vdda
-xsource_previous col_pre source_gate vdda vdda sg13_hv_pmos w=12u l=2u ng=3 $ matched to the current-frame source
+xsource_current col_cur source_filtered vdda vdda sg13_hv_pmos w=12u l=2u ng=3 $ 8 uA, saturated 0.3 v below vdda
+xsource_previous col_pre source_filtered vdda vdda sg13_hv_pmos w=12u l=2u ng=3 $ matched to the current-frame source
+
+* source gate filter
+* the reference noise would otherwise reach both lines at eight times its current
+xrfilter source_gate source_filtered vss rhigh w=0.5u l=110u $ 300 kohm, 220 squares
+xcfilter vdda source_filtered vdda vdda sg13_hv_pmos w=24u l=20u ng=2 $ about 2 pF in inversion
 
 * idle rows
 * the 63 idle follower inputs have their gates at vss, the worst case for the line

@@ -143,6 +143,33 @@ Noise above the limit
    buffer alone gives 190 uV against the 150 uV it was given. This is the first recorded attempt on
    the noise row.
 
+Bias noise through the current sources
+   The device listing of the noise runs (the summary of ngspice's noise command) showed that about
+   two thirds of the phi1 sample and of the phi2 noise came from the bias chains, not from the signal
+   path. The noise of the bias generator and of each block's own mirror reached the gate of the
+   amplifier's current source (xm4), the shift follower's source and the column sources, and went on
+   to x and to the comparator inputs at the full bandwidth of the bias nodes. Each of those gates is
+   now fed through 300 kOhm of rhigh and held by about 2 pF of pMOS capacitance to vdda. The filter
+   corner of about 130 kHz lies well below the frame rate, where the double sampling removes what
+   remains. This is the second recorded attempt on the noise row.
+
+   The bench was corrected at the same time. The column lines are now driven by the pixel and column
+   in the phase runs, so their noise reaches the sampled nodes through the mux and buffer bandwidth,
+   instead of being counted once more over the lines' own bandwidth. The phi2 noise is taken across
+   each comparator's two sampling capacitors, which holds the sampling switches' kT/C, so the kT/C of
+   150 fF is no longer added a second time.
+
+Pixel trip points moved by the bias filters
+   With the filters in place the pixel-path trip points of the test-pin bench at typical moved by
+   about +1.3 mV against the test-pin ones, which had not moved (0.07 mV apart before). While a row
+   was idle the column line sat at vdda, the amplifier in phi2 railed its output, and the drain of
+   its current source went to vdda. That kicked the filtered gate by about 10 mV, and the gate was
+   still recovering (about 1 us) between the end of phi1 and the strobe, so the inverter's trip point
+   moved within the read. The shift follower's source saw the same kick from its railing output.
+   Runs with one filter removed at a time showed both contributions, of opposite sign. The sequencer
+   now holds the amplifier in phi1 from the slot after the read until phi1 opens in the next read,
+   so the output rests at the trip point and the filtered gates stay within 0.1 mV.
+
 Offset runs stopped at an idle column line
    Two of 30 mismatch samples of the offset bench stopped with "timestep too small" at a column line
    that was driven only through 10 kOhm, and after the lines were given their 400 fF of line
@@ -160,3 +187,9 @@ Whole-circuit runs stopped at the photodiode
    third try at typical and the second at slow, and the test-pin bench at typical stopped on its first
    two tries. Gear integration ran the first 150 us of the typical pattern without a stop but takes
    about 40% longer and has not been run over a whole bench.
+
+   A damped trapezoidal rule (xmu of 0.45 in place of 0.5) removed the alternation. The test-pin run
+   at typical that had stopped at 50 ns and again at 40 ns ran through on its first try with it, while
+   an xmu of 0.49 still stopped, at 220 us. Every trapezoidal bench now runs with xmu of 0.45, the
+   short whole-circuit decks (timing, current and gain pins) go through the repeating deck runner as
+   well, and the retries stay as a fallback.

@@ -127,8 +127,9 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
      - The noise limit names no gain, but the budget holds only at ten. The comparators' noise through a
        gain of two reaches the whole 400 uV at the column.
      - ships a setting that misses the limit
-     - Noise judged at all three gain settings, comparator noise budgeted at 0.4 mV rms at its input.
-     - ``noise`` bench, worst of the three gains
+     - Noise judged at all three gain settings. The bias gates of the amplifier, shift follower and
+       column sources are filtered, which brings gain two under the limit at every corner.
+     - ``noise`` bench, worst of the three gains and of the two comparators
    * - R2
      - With the strobe firing every period, a store period pulls col_pre towards vdda and flags a false
        Evt_low; with the decision held, an event would be registered for four clocks.

@@ -40,6 +40,8 @@ module sequencer (
   logic       g3_sel;
   logic       cur_window;
   logic       pre_window;
+  logic       idle_d1;
+  logic       idle_d2;
 
   // frame slot, advanced on the rising edge
   always_ff @(posedge clk or negedge rst_n)
@@ -61,8 +63,19 @@ module sequencer (
   assign sel = sel_q;
 
   // amplifier phases
-  assign phi1 = clk & clk_d2;
-  assign phi2 = ~clk_d1;
+  // Outside the read slot the amplifier is held in phi1, because an idle column line would rail
+  // its output and kick the filtered bias gates. The idle flags change on the same taps as the
+  // phases they extend, and only while those phases already agree, so neither phase can glitch.
+  always_ff @(posedge clk_d1 or negedge rst_n)
+    if (!rst_n) idle_d1 <= 1'b1;
+    else idle_d1 <= (slot != READ);
+
+  always_ff @(posedge clk_d2 or negedge rst_n)
+    if (!rst_n) idle_d2 <= 1'b1;
+    else idle_d2 <= (slot != READ);
+
+  assign phi1 = (clk & clk_d2) | idle_d2;
+  assign phi2 = ~clk_d1 & ~idle_d1;
 
   // feedback groups
   assign g2_sel = (gain == 2'd1) || (gain == 2'd2);

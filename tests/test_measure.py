@@ -1,0 +1,79 @@
+import pathlib
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def tcl(script):
+    # tclsh goes on after an error in a script read from stdin, so the exit status is set here
+    body = f"source {ROOT / 'benches' / 'whole_circuit.tcl'}\nsource {ROOT / 'benches' / 'judge.tcl'}\n{script}"
+    text = f"if {{[catch {{\n{body}\n}} message]}} {{ puts stderr $message; exit 1 }}\nexit 0\n"
+    return subprocess.run(["tclsh"], input=text, capture_output=True, text=True)
+
+
+def value(script):
+    result = tcl(f"puts [{script}]")
+    assert result.returncode == 0, result.stderr
+    return result.stdout.strip()
+
+
+def fails(script):
+    return tcl(script).returncode != 0
+
+
+# frame verdicts, with the measured difference and the aim in volts
+@pytest.mark.parametrize("aim, difference, high, low, verdict", [
+    (0.066, 0.064, 1, 0, "right"),
+    (-0.066, -0.064, 0, 1, "right"),
+    (0.066, 0.064, 0, 1, "wrong"),
+    (0.066, 0.064, 1, 1, "wrong"),
+    (0.066, 0.064, 0, 0, "wrong"),
+    (-0.066, -0.064, 1, 0, "wrong"),
+    (0.014, 0.014, 0, 0, "right"),
+    (-0.014, -0.014, 0, 1, "wrong"),
+    (0.014, 0.014, 1, 0, "wrong"),
+    (0.066, -0.064, 1, 0, "stimulus"),
+    (0.066, 0.032, 1, 0, "stimulus"),
+    (0.014, 0.028, 0, 0, "stimulus"),
+])
+def test_frame_verdict(aim, difference, high, low, verdict):
+    assert value(f"judge::frame {aim} {difference} {high} {low}") == verdict
+
+
+def test_worst_in_both_orders():
+    assert float(value("judge::worst {3.1e-4 2.2e-4}")) == pytest.approx(3.1e-4)
+    assert float(value("judge::worst {2.2e-4 3.1e-4}")) == pytest.approx(3.1e-4)
+
+
+@pytest.mark.parametrize("values", ["{}", "{2.2e-4 abc}"])
+def test_worst_fails_on_bad_input(values):
+    assert fails(f"judge::worst {values}")
+
+
+def test_input_noise_known_answer():
+    # 300 uV sampled and 4 mV at the comparators through a gain of ten give 500 uV
+    assert float(value("judge::input_noise 3e-4 4e-3 10.0")) == pytest.approx(5e-4, rel=1e-9)
+    assert fails("judge::input_noise 3e-4 4e-3 0.0")
+
+
+def test_figure_from_log():
+    log = "Reference value : 1e-6\\nsample_ten = 0.000349775\\nsample_two = 0.0003\\n"
+    assert float(value(f'judge::figure "{log}" sample_ten')) == pytest.approx(3.49775e-4)
+    assert float(value(f'judge::figure "{log}" sample_two')) == pytest.approx(3e-4)
+
+
+@pytest.mark.parametrize("log", ["sample_five = 0.1\\n", "sample_ten = \\n", "sample_ten = 3.4e-4x\\n", ""])
+def test_figure_fails_on_missing_or_garbled(log):
+    assert fails(f'judge::figure "{log}" sample_ten')
+
+
+def test_frame_records():
+    log = "frame 2 2.10 2.04 1.9 1.2 0.0\\nframe 3 2.00 2.06 1.8 0.0 1.2\\n"
+    assert value(f'dict get [whole::records "{log}" frame 5] 3') == "2.00 2.06 1.8 0.0 1.2"
+
+
+@pytest.mark.parametrize("log", ["frame 2 2.10 2.04 1.9 1.2\\n", "frame 2 2.10 $&pre_2 1.9 1.2 0.0\\n"])
+def test_frame_records_fail_on_garbled(log):
+    assert fails(f'whole::records {{{log}}} frame 5')

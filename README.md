@@ -35,8 +35,9 @@ two taps of an RC delay cell, and registers the events.
 ## Timing
 
 The sequencer runs on clk and on two copies of it delayed by the RC cell (clk_d1 and clk_d2, about 42
-and 84 ns at typical, at least 30 ns a step at every corner), so no gap depends on a gate delay. Every
-pixel period is split the same way:
+and 84 ns at typical, at least 30 ns a step at every corner), so no gap depends on a gate delay. The
+read slot and the first interval of the slot after it are split as follows, and the mux follows the
+same pattern in every period:
 
 | interval of the period | phi1 | phi2 | mux | strobe, in the period after a read slot |
 |---|---|---|---|---|
@@ -47,8 +48,10 @@ pixel period is split the same way:
 | clk_d1 falling to clk_d2 falling | open | closed | none | low |
 | clk_d2 falling to the next rising edge | open | closed | col_pre | low |
 
-The comparators decide on the strobe's rising edge, 40 ns before phi2 opens. A pixel takes four periods,
-or slots, in the benches:
+The comparators decide on the strobe's rising edge, 40 ns before phi2 opens. From the rise of clk_d2
+after the strobe to the fall of clk in the next read slot, phi1 stays closed and phi2 open, so the
+amplifier rests in reset while the column lines are idle. Its output then never rails, and its filtered
+bias gates are not kicked. A pixel takes four periods, or slots, in the benches:
 
 | slot | pixel switches |
 |---|---|
@@ -70,7 +73,7 @@ Figures not yet met or not yet measured stand in signoff/pending with their reas
 | events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast | `events` |
 | gain | within 6% of C_in/C_fb at ten | 0.85% at tt, 0.81% at slow, 0.92% at fast | `gain` |
 | gain_five, gain_two (project rows) | within 6% through the gain pins | 0.41% and 0.17% at tt | `gain_pins` |
-| noise | at most 400 uV rms | 581 uV at tt, 530 uV at slow, 644 uV at fast (worst gain, two); not met | `noise` (estimate from .noise plus sampled kT/C) |
+| noise | at most 400 uV rms | 326 uV at tt, 282 uV at slow, 376 uV at fast (worst gain, two) | `noise` (estimate from .noise plus sampled kT/C) |
 | offset_high, offset_low | sigma at most 3 mV | 0.76 and 0.72 mV over 30 samples | `offset`, fixed-seed samples at tt |
 | settling | 1 mV within 400 ns at slow | 294 ns | `settling` |
 | testpin | within 5 mV at tt and slow | 0.10 mV at slow; at tt three trapezoidal tries stopped and the gear try has not been run here | `testpin` |
@@ -96,7 +99,10 @@ The events run judged every frame right at each corner. Each figure above comes 
 check` on a clean clone (`signoff run signoff/events.toml`), except the offset and test-pin figures,
 which come from `signoff sim signoff/events.toml offset` and `signoff sim signoff/events.toml testpin`
 after those benches were moved onto the deck runner. The noise row is an estimate, since ngspice has
-no periodic noise analysis.
+no periodic noise analysis. It takes the noise frozen on C_in as phi1 opens and the noise across each
+comparator's sampling capacitors in phi2, with the pixel and column in both runs. The gates of the
+amplifier's current source, the shift follower's source and the column sources are fed through RC
+filters with a corner near 130 kHz, because the bias chains' noise otherwise dominated.
 
 A frame of four pixel periods takes about 26 CPU seconds at typical with the co-simulated sequencer.
 The events bench (a 12-frame calibration run and the 66-frame pattern) took 41 CPU minutes at typical

@@ -35,7 +35,8 @@ xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
 * the co-simulated sequencer would cut trtol to 1 and triple the time points
-.option method=trap reltol=1e-4 xtrtol=7 gmin=1e-15
+* plain trapezoidal steps ring on the switch gates and stop runs, so they are damped a little (xmu)
+.option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
 .save i(vdda) i(vddd)
 
 .control

@@ -45,7 +45,8 @@ xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
 * the co-simulated sequencer would cut trtol to 1 and triple the time points
-.option method=trap reltol=1e-4 xtrtol=7 gmin=1e-15
+* plain trapezoidal steps ring on the switch gates and stop runs, so they are damped a little (xmu)
+.option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
 .save v(xdut.col_cur) v(xdut.col_pre) v(xdut.q_high) v(xdut.q_low)
 
 .control

@@ -157,8 +157,9 @@ xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
 * the co-simulated sequencer would cut trtol to 1 and triple the time points; a gmin of 1e-15
-* keeps the photodiode junction from stopping the run with 'timestep too small'
-.option method=trap reltol=1e-4 xtrtol=7 gmin=1e-15
+* keeps the photodiode junction from stopping the run with 'timestep too small', and plain trapezoidal
+* steps ring on the switch gates and stop runs, so they are damped a little (xmu)
+.option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
 .save v(xdut.col_cur) v(xdut.col_pre) v(evt_high) v(evt_low) v(xdut.xcore.shifted) v(xdut.xcore.amplifier_out)
 
 .control

@@ -188,8 +188,10 @@ Whole-circuit runs stopped at the photodiode
    two tries. Gear integration ran the first 150 us of the typical pattern without a stop but takes
    about 40% longer and has not been run over a whole bench.
 
-   A damped trapezoidal rule (xmu of 0.45 in place of 0.5) removed the alternation. The test-pin run
-   at typical that had stopped at 50 ns and again at 40 ns ran through on its first try with it, while
-   an xmu of 0.49 still stopped, at 220 us. Every trapezoidal bench now runs with xmu of 0.45, the
-   short whole-circuit decks (timing, current and gain pins) go through the repeating deck runner as
-   well, and the retries stay as a fallback.
+   A damped trapezoidal rule (xmu of 0.45 in place of 0.5) makes stops rarer but does not end them.
+   The test-pin run at typical that had stopped at 50 ns and again at 40 ns ran through on its first
+   try with it, while an xmu of 0.49 still stopped, at 220 us at the photodiode. In the clean-clone
+   sign-off run with xmu of 0.45 the events pattern at typical and one of 30 offset samples still
+   stopped once and ran through on a repeat. Every trapezoidal bench runs with xmu of 0.45, the short
+   whole-circuit decks (timing, current and gain pins) go through the repeating deck runner as well,
+   and the events and test-pin benches have time for a repeated try.

@@ -71,19 +71,19 @@ Figures not yet met or not yet measured stand in signoff/pending with their reas
 | row | specification | figure (schematic) | run |
 |---|---|---|---|
 | events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast | `events` |
-| gain | within 6% of C_in/C_fb at ten | 0.85% at tt, 0.81% at slow, 0.92% at fast | `gain` |
-| gain_five, gain_two (project rows) | within 6% through the gain pins | 0.41% and 0.17% at tt | `gain_pins` |
+| gain | within 6% of C_in/C_fb at ten | 0.84% at tt, 0.81% at slow, 0.92% at fast | `gain` |
+| gain_five, gain_two (project rows) | within 6% through the gain pins | 0.41% and 0.16% at tt (0.84% at ten) | `gain_pins` |
 | noise | at most 400 uV rms | 326 uV at tt, 282 uV at slow, 376 uV at fast (worst gain, two) | `noise` (estimate from .noise plus sampled kT/C) |
-| offset_high, offset_low | sigma at most 3 mV | 0.76 and 0.72 mV over 30 samples | `offset`, fixed-seed samples at tt |
+| offset_high, offset_low | sigma at most 3 mV | 0.77 and 0.71 mV over 30 samples | `offset`, fixed-seed samples at tt |
 | settling | 1 mV within 400 ns at slow | 294 ns | `settling` |
-| testpin | within 5 mV at tt and slow | 0.10 mV at slow; at tt three trapezoidal tries stopped and the gear try has not been run here | `testpin` |
-| current | at most 170 uA at tt | 108.7 uA | `current` |
+| testpin | within 5 mV at tt and slow | 0.064 mV at tt, 0.066 mV at slow | `testpin` |
+| current | at most 170 uA at tt | 109.4 uA | `current` |
 | stability_buffer | at least 60 degrees | 76.0 at tt, 83.7 at slow, 71.3 at fast | `stability` |
-| stability_amplifier | at least 60 degrees | 77.3 at tt, 79.7 at slow, 75.3 at fast | `stability` |
-| guard (project row) | at least 30 ns | 45.3 ns at tt, 56.0 ns at slow, 36.6 ns at fast | `timing` |
-| edge_gaps (project row) | at least 10 ns | 40.9 ns at tt, 51.5 ns at slow, 33.4 ns at fast | `timing` |
+| stability_amplifier | at least 60 degrees | 77.4 at tt, 79.9 at slow, 75.3 at fast | `stability` |
+| guard (project row) | at least 30 ns | 45.4 ns at tt, 56.2 ns at slow, 36.7 ns at fast | `timing` |
+| edge_gaps (project row) | at least 10 ns | 41.1 ns at tt, 51.9 ns at slow, 33.5 ns at fast | `timing` |
 | power_up (project row) | no event | 0 at every corner | `timing` |
-| hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.19 mV | `hold` |
+| hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.45 mV | `hold` |
 | buffer_range (project row) | at most 2 mV over 0.3 to 2.85 V at slow | 0.05 mV | `range` |
 | decision_time (project row) | at most 10 ns at slow | 5.3 ns | `decision` |
 | delay_step (project row) | at least 30 ns | 42.4 ns at tt, 53.3 ns at slow, 34.8 ns at fast | `delay` |
@@ -91,22 +91,29 @@ Figures not yet met or not yet measured stand in signoff/pending with their reas
 
 | corner | base-level span | smallest +/-60 mV difference | largest +/-20 mV difference | rest level |
 |---|---|---|---|---|
-| tt | 1.33 V | 63.8 mV | 14.2 mV | 2.065 V |
-| slow | 1.31 V | 64.0 mV | 14.3 mV | 2.142 V |
-| fast | 1.40 V | 62.1 mV | 14.9 mV | 1.978 V |
+| tt | 1.35 V | 63.4 mV | 14.2 mV | 2.065 V |
+| slow | 1.33 V | 63.4 mV | 14.2 mV | 2.142 V |
+| fast | 1.41 V | 62.2 mV | 14.2 mV | 1.977 V |
 
 The events run judged every frame right at each corner. Each figure above comes from one run of `make
-check` on a clean clone (`signoff run signoff/events.toml`), except the offset and test-pin figures,
-which come from `signoff sim signoff/events.toml offset` and `signoff sim signoff/events.toml testpin`
-after those benches were moved onto the deck runner. The noise row is an estimate, since ngspice has
-no periodic noise analysis. It takes the noise frozen on C_in as phi1 opens and the noise across each
-comparator's sampling capacitors in phi2, with the pixel and column in both runs. The gates of the
-amplifier's current source, the shift follower's source and the column sources are fed through RC
-filters with a corner near 130 kHz, because the bias chains' noise otherwise dominated.
+check` on a clean clone (`signoff run signoff/events.toml`). The noise row is an estimate, since ngspice
+has no periodic noise analysis. It takes the noise frozen on C_in as phi1 opens and the noise across each
+comparator's sampling capacitors in phi2, with the pixel and column in both runs. The latch's own noise
+at the decision is not simulated. The gates of the amplifier's current source, the shift follower's
+source and the column sources are fed through RC filters with a corner near 130 kHz, because the bias
+chains' noise otherwise dominated. These filters settle within two frames after power-up, so the benches
+judge nothing in the first two frames.
 
-A frame of four pixel periods takes about 26 CPU seconds at typical with the co-simulated sequencer.
-The events bench (a 12-frame calibration run and the 66-frame pattern) took 41 CPU minutes at typical
-and 37 at fast; at slow its first try stopped and the bench took 83 CPU minutes.
+The same run took 51 minutes on 8 cores and 211 CPU minutes. CPU time of each bench in it:
+
+| bench | CPU time |
+|---|---|
+| events | 34 min at tt (first try stopped, second ran through), 50 min at slow, 34 min at fast |
+| testpin | 12 min at tt, 17 min at slow |
+| offset | 52 min over 30 samples (one sample stopped twice and ran through on its third try) |
+| gain_pins, timing, current | 3.3 min, 1 to 2 min a corner, 0.8 min |
+| noise, stability | under 1 min a corner |
+| gain, settling, hold, range, decision, delay | under 1 min each (wall time of the run) |
 
 ## Use
 

@@ -1,12 +1,14 @@
 SIGNOFF ?= signoff
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN := buffer_core amplifier_loop
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all rtl events trip check signoff pending test clean
+.PHONY: all rtl layout events trip crossings check signoff pending test clean
 
-all: rtl
+all: rtl layout
 
 rtl: build/rtl/sequencer.vvp
 
@@ -14,7 +16,14 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-events: rtl
+# gds for the sign-off runs, png of each for the documents
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p $(dir $@) doc/figures
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$*.py $@ doc/figures/$*.png
+
+events: rtl layout
 	$(SIGNOFF) sim signoff/events.toml events --corner $(CORNER)
 	cat build/signoff/events.sim.events/spec/events/$(CORNER)/frames.txt
 
@@ -22,7 +31,7 @@ trip: rtl
 	$(SIGNOFF) sim benches/trip.toml staircase --corner $(CORNER)
 	$(PYTHON) scripts/trip.py build/signoff/trip.sim.staircase/spec/staircase/$(CORNER)/staircase.txt
 
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
@@ -34,7 +43,7 @@ pending:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl
+check: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config || status=1; \
 	done; \

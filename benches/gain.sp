@@ -1,4 +1,5 @@
 closed-loop gain of the switched-capacitor amplifier
+.include $ROOT/cells/top/amplifier.spice
 
 .option method=gear reltol=1e-4
 

@@ -1,4 +1,5 @@
 buffer input and output range
+.include $ROOT/cells/top/buffer.spice
 
 .option method=gear reltol=1e-4
 vdd vdda 0 {vdd}

@@ -4,23 +4,11 @@
 
 source [file join [file dirname [info script]] whole_circuit.tcl]
 
-proc inline {path} {
-    set text ""
-    foreach line [split [whole::read_file $path] "\n"] {
-        if {[regexp {^\.include \$ROOT/(\S+)$} $line -> file]} {
-            append text [inline $whole::root/$file] "\n"
-        } else {
-            append text [string map [list {$ROOT} $whole::root] $line] "\n"
-        }
-    }
-    return $text
-}
-
 if {[llength $argv] == 0} { error "usage: run_deck.tcl DECK ..." }
 set dir [whole::prepare]
 set cpu 0.0
 foreach deck $argv {
-    set body [inline $whole::root/benches/$deck.sp]
+    set body [whole::inline $whole::root/benches/$deck.sp]
     set title [string range $body 0 [string first "\n" $body]]
     set text $title
     append text ".include [whole::env SIGNOFF_HEADER]\n"

@@ -1,4 +1,5 @@
 buffer settling of a 2 V step into the amplifier input
+.include $ROOT/cells/top/buffer.spice
 
 .option method=gear reltol=1e-4
 vdd vdda 0 {vdd}

@@ -1,7 +1,5 @@
 phase margin of the switched-capacitor amplifier in phi2
 
-.include $ROOT/cells/amplifier.spice
-
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd_logic}
 vin in_src 0 1.5

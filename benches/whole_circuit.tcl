@@ -57,16 +57,24 @@ proc whole::prepare {} {
     return $dir
 }
 
-# top-level netlists with the project path filled in
-proc whole::netlist {} {
+# a project file with its $ROOT includes written in place
+proc whole::inline {path} {
     variable root
     set text ""
-    foreach file {cells/top/core.spice cells/top/event_generator.spice} {
-        set body [read_file $root/$file]
-        regsub -all -line {^\.include \$ROOT/cells/top/core\.spice$} $body "" body
-        append text [string map [list {$ROOT} $root] $body] "\n"
+    foreach line [split [read_file $path] "\n"] {
+        if {[regexp {^\.include \$ROOT/(\S+)$} $line -> file]} {
+            append text [inline $root/$file] "\n"
+        } else {
+            append text [string map [list {$ROOT} $root] $line] "\n"
+        }
     }
     return $text
+}
+
+# the whole circuit down to the listed cells, which signoff supplies
+proc whole::netlist {} {
+    variable root
+    return [inline $root/cells/top/event_generator.spice]
 }
 
 # piecewise-linear photocurrent: one level per frame, integrate slot only

@@ -1,3 +1,6 @@
+.include $ROOT/cells/top/buffer.spice
+.include $ROOT/cells/top/amplifier.spice
+
 .subckt core col_cur col_pre tp_cur tp_pre vref vth_h vth_l
 + en_cur en_cur_n en_pre en_pre_n en_tcur en_tcur_n en_tpre en_tpre_n
 + phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n

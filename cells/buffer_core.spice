@@ -1,7 +1,3 @@
-.subckt buffer in out ib vdda vss
-xcore in out out ib vdda vss buffer_core
-.ends buffer
-
 .subckt buffer_core inp inn out ib vdda vss
 
 * bias reference
@@ -65,11 +61,5 @@ xmiller_p comp_p out cap_cmim w=18.2u l=18.2u $ 0.5 pF
 xzero_n comp_n vdda gn vss sg13_hv_nmos w=1u l=3.5u ng=1 $ 16 kohm in triode
 xmiller_n comp_n out cap_cmim w=18.2u l=18.2u $ 0.5 pF
 
-* wiring
-xw_out out vss cparasitic c=20f
-xw_psource psource vss cparasitic c=10f
-xw_nsource nsource vss cparasitic c=5f
-xw_gp gp vss cparasitic c=5f
-xw_gn gn vss cparasitic c=5f
 
 .ends buffer_core

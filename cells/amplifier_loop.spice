@@ -1,7 +1,3 @@
-.subckt amplifier in out vref phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n ib vdda vss
-xloop in out out vref phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n ib vdda vss amplifier_loop
-.ends amplifier
-
 * The inverter output (drive) and the feedback side (out) are separate pins so that
 * the stability testbench can break the loop between them.
 .subckt amplifier_loop in out drive vref phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n ib vdda vss
@@ -85,12 +81,4 @@ xs3op out g3_out_n plate3 vdda sg13_hv_pmos w=1.2u l=0.45u ng=1 $ twice the grou
 xs3rn vref g3_ref plate3 vss sg13_hv_nmos w=1.2u l=0.45u ng=1 $ twice the group 1 width for three times its capacitance
 xs3rp vref g3_ref_n plate3 vdda sg13_hv_pmos w=1.2u l=0.45u ng=1 $ twice the group 1 width for three times its capacitance
 
-* wire loads
-xcwx x vss cparasitic c=15f $ estimated wire
-xcwin in vss cparasitic c=20f $ estimated wire
-xcwout out vss cparasitic c=15f $ estimated wire
-xcwd drive vss cparasitic c=5f $ estimated wire
-xcwp1 plate1 vss cparasitic c=5f $ estimated wire
-xcwp2 plate2 vss cparasitic c=5f $ estimated wire
-xcwp3 plate3 vss cparasitic c=10f $ estimated wire
 .ends amplifier_loop

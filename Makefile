@@ -31,6 +31,13 @@ trip: rtl
 	$(SIGNOFF) sim benches/trip.toml staircase --corner $(CORNER)
 	$(PYTHON) scripts/trip.py build/signoff/trip.sim.staircase/spec/staircase/$(CORNER)/staircase.txt
 
+# block benches once at the crossings of process, supply and temperature, outside ci
+crossings:
+	$(SIGNOFF) sim benches/crossings.toml level delay decision range settling gain hold -j 2 \
+	  --corner slow_cold_high,fast_hot_low,slow_fast_passives,fast_slow_passives,fast_cold_logic_high \
+	  --out build/signoff/crossings; \
+	status=$$?; cat build/signoff/crossings/spec/table.md; exit $$status
+
 signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $$config"; $(SIGNOFF) run $$config || status=1; \

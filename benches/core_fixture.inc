@@ -21,6 +21,9 @@ vstrobe l_strobes 0 pulse(0 {vdd_logic} 5u 2n 2n 998n 2u)
 ven_tcur l_en_tcurs 0 pulse(0 {vdd_logic} 5.08u 2n 2n 958n 2u)
 ven_tpre l_en_tpres 0 pulse(0 {vdd_logic} 4.08u 2n 2n 958n 2u)
 vhigh l_highs 0 {vdd_logic}
+* feedback groups 2 and 3 switched with group 1 at gain two (two = 1), reset to vref at gain ten
+vgain_out l_gain_outs 0 pulse(0 {vdd_logic*two} 4.04u 2n 2n 998n 2u)
+vgain_ref l_gain_refs 0 pulse({vdd_logic*(1-two)} {vdd_logic} 5.08u 2n 2n 918n 2u)
 vrst l_rst_ns 0 pwl(0 0 4.5u 0 4.502u {vdd_logic})
 rphi1 l_phi1s l_phi1 500
 rphi2 l_phi2s l_phi2 500
@@ -29,13 +32,15 @@ ren_tcur l_en_tcurs l_en_tcur 500
 ren_tpre l_en_tpres l_en_tpre 500
 rhigh l_highs l_high 500
 rlow 0 l_low 500
+rgain_out l_gain_outs l_gain_out 500
+rgain_ref l_gain_refs l_gain_ref 500
 rrst l_rst_ns rst_n 500
 xup_phi1 l_phi1 phi1 phi1_n vdda vddd 0 level_up
 xup_phi2 l_phi2 phi2 phi2_n vdda vddd 0 level_up
-xup_g2_out l_low g2_out g2_out_n vdda vddd 0 level_up
-xup_g2_ref l_high g2_ref g2_ref_n vdda vddd 0 level_up
-xup_g3_out l_low g3_out g3_out_n vdda vddd 0 level_up
-xup_g3_ref l_high g3_ref g3_ref_n vdda vddd 0 level_up
+xup_g2_out l_gain_out g2_out g2_out_n vdda vddd 0 level_up
+xup_g2_ref l_gain_ref g2_ref g2_ref_n vdda vddd 0 level_up
+xup_g3_out l_gain_out g3_out g3_out_n vdda vddd 0 level_up
+xup_g3_ref l_gain_ref g3_ref g3_ref_n vdda vddd 0 level_up
 xup_en_cur l_low en_cur en_cur_n vdda vddd 0 level_up
 xup_en_pre l_low en_pre en_pre_n vdda vddd 0 level_up
 xup_en_tcur l_en_tcur en_tcur en_tcur_n vdda vddd 0 level_up

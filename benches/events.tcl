@@ -91,38 +91,44 @@ if {$usable < 4} { error "transfer curve has only $usable usable points" }
 set cur_rising [lreverse $cur_levels]
 set current_rising [lreverse $currents]
 
-# pattern: up leg then down leg, each shuffled, 16 frames of each class per leg at 64 frames
+# pattern: an up leg and a down leg, each shuffled, 16 frames of each class per leg at 64 frames
 set quarter [expr {$judged / 4}]
 set up {}; set down {}
 for {set i 0} {$i < $quarter} {incr i} {
     lappend up $large $small
     lappend down [expr {-$large}] [expr {-$small}]
 }
-set steps [concat [shuffle $up $seed] [shuffle $down [expr {$seed + 1}]]]
+set legs [dict create up [shuffle $up $seed] down [shuffle $down [expr {$seed + 1}]]]
 
-# start low enough that the up leg ends just below the dark level
-set rise 0.0
-foreach step [lrange $steps 0 [expr {2 * $quarter - 1}]] { set rise [expr {$rise + $step}] }
-set start_level [expr {[lindex $cur_levels 0] - $top_margin - $rise}]
-set photo [list [interpolate $cur_rising $current_rising $start_level]]
-foreach step $steps {
-    set stored [interpolate $currents $pre_levels [lindex $photo end]]
-    set target [expr {$stored + $step}]
-    set current [interpolate $cur_rising $current_rising $target]
-    if {$current < 0} { set current 0.0 }
-    lappend photo $current
+# the up leg starts low enough to end just below the dark level, the down leg starts there
+proc leg_currents {steps start_level} {
+    global cur_rising current_rising currents pre_levels
+    set photo [list [interpolate $cur_rising $current_rising $start_level]]
+    foreach step $steps {
+        set stored [interpolate $currents $pre_levels [lindex $photo end]]
+        set current [interpolate $cur_rising $current_rising [expr {$stored + $step}]]
+        if {$current < 0} { set current 0.0 }
+        lappend photo $current
+    }
+    return $photo
 }
+set top [expr {[lindex $cur_levels 0] - $top_margin}]
+set rise 0.0
+foreach step [dict get $legs up] { set rise [expr {$rise + $step}] }
 
-# main run: priming frame, rest-level frame, judged frames
-set frames [expr {$judged + 2}]
+# both legs side by side: priming frame, rest-level frame, judged frames
+set frames [expr {$judged / 2 + 2}]
 set measures ""
 for {set k 1} {$k < $frames} {incr k} { append measures [whole::frame_measures $k] }
 set vth_high [expr {$rest + $threshold_offset}]
 set vth_low [expr {$rest - $threshold_offset}]
-set text [whole::deck "events pattern" $frames [whole::photocurrent $photo] {1} 2.0 $vth_high $vth_low $measures]
-lassign [whole::run pattern $text] log seconds
-set cpu [expr {$cpu + $seconds}]
-set pattern [whole::records $log frame 5]
+set texts {}
+foreach leg {up down} start [list [expr {$top - $rise}] $top] {
+    set photo [leg_currents [dict get $legs $leg] $start]
+    lappend texts [whole::deck "events $leg leg" $frames [whole::photocurrent $photo] {1} 2.0 $vth_high $vth_low $measures]
+}
+lassign [whole::run_all {up down} $texts] log(up) seconds_up log(down) seconds_down
+set cpu [expr {$cpu + $seconds_up + $seconds_down}]
 
 # judge each frame
 set errors 0
@@ -131,26 +137,31 @@ set smallest_large 1.0
 set largest_small 0.0
 set base_min 10.0
 set base_max -10.0
-set table [format "%-6s %-8s %-10s %-10s %-6s %-6s %s\n" frame aim_mv d_mv col_cur_v high low verdict]
-for {set k 2} {$k < $frames} {incr k} {
-    if {![dict exists $pattern $k]} { error "frame $k missing from the log" }
-    lassign [dict get $pattern $k] cur pre shifted high low
-    set aim [lindex $steps [expr {$k - 2}]]
-    set difference [expr {$cur - $pre}]
-    set high [logic_high $high]
-    set low [logic_high $low]
-    set base_min [expr {min($base_min, $cur)}]
-    set base_max [expr {max($base_max, $cur)}]
-    if {abs($aim) > $large_bound} {
-        set smallest_large [expr {min($smallest_large, abs($difference))}]
-    } else {
-        set largest_small [expr {max($largest_small, abs($difference))}]
+set table [format "%-6s %-6s %-8s %-10s %-10s %-6s %-6s %s\n" leg frame aim_mv d_mv col_cur_v high low verdict]
+foreach leg {up down} {
+    set pattern [whole::records $log($leg) frame 5]
+    set steps [dict get $legs $leg]
+    for {set k 2} {$k < $frames} {incr k} {
+        if {![dict exists $pattern $k]} { error "frame $k of the $leg leg missing from the log" }
+        lassign [dict get $pattern $k] cur pre shifted high low
+        set aim [lindex $steps [expr {$k - 2}]]
+        set difference [expr {$cur - $pre}]
+        set high [logic_high $high]
+        set low [logic_high $low]
+        set base_min [expr {min($base_min, $cur)}]
+        set base_max [expr {max($base_max, $cur)}]
+        if {abs($aim) > $large_bound} {
+            set smallest_large [expr {min($smallest_large, abs($difference))}]
+        } else {
+            set largest_small [expr {max($largest_small, abs($difference))}]
+        }
+        set verdict [judge::frame $aim $difference $high $low]
+        if {$verdict eq "stimulus"} { incr stimulus }
+        if {$verdict ne "right"} { incr errors }
+        append table [format "%-6s %-6d %-8.1f %-10.2f %-10.4f %-6d %-6d %s\n" \
+            $leg $k [expr {$aim * 1e3}] [expr {$difference * 1e3}] $cur $high $low $verdict]
     }
-    set verdict [judge::frame $aim $difference $high $low]
-    if {$verdict eq "stimulus"} { incr stimulus }
-    if {$verdict ne "right"} { incr errors }
-    append table [format "%-6d %-8.1f %-10.2f %-10.4f %-6d %-6d %s\n" \
-        $k [expr {$aim * 1e3}] [expr {$difference * 1e3}] $cur $high $low $verdict]
+    set rest_leg($leg) [lindex [dict get $pattern 1] 2]
 }
 whole::write_file $dir/frames.txt $table
 puts stderr $table
@@ -159,10 +170,10 @@ if {$stimulus > 0} {
     puts stderr "$stimulus frames missed their class; see $dir/frames.txt"
     exit 1
 }
-set rest_main [lindex [dict get $pattern 1] 2]
+set rest_shift [expr {max(abs($rest_leg(up) - $rest), abs($rest_leg(down) - $rest))}]
 puts "errors = $errors"
-puts "rest_v = [format %.4f $rest_main]"
-puts "rest_shift_mv = [format %.3f [expr {($rest_main - $rest) * 1e3}]]"
+puts "rest_v = [format %.4f $rest]"
+puts "rest_shift_mv = [format %.3f [expr {$rest_shift * 1e3}]]"
 puts "span_v = [format %.4f [expr {$base_max - $base_min}]]"
 puts "smallest_large_mv = [format %.2f [expr {$smallest_large * 1e3}]]"
 puts "largest_small_mv = [format %.2f [expr {$largest_small * 1e3}]]"

@@ -12,10 +12,9 @@ set boltzmann 1.380649e-23
 # the integration starts at 1 kHz, above the corner of the input's dc path
 set kelvin [expr {273.15 + [whole::env SIGNOFF_TEMP]}]
 
-# feedback and input capacitance in half units, and the share of parasitics at the inverter input
+# feedback and input capacitance in half units
 set input_units 20.0
 set feedback_units {ten {2} five {2 2} two {2 2 6}}
-set total_ratio 1.59
 
 proc deck {title body measures} {
     set text "$title\n"
@@ -52,8 +51,10 @@ vhold xpixel.hold 0 1.4
 vac_pre core_pre col_pre dc 0 ac 1
 xcore col_cur core_pre tp tp vref vth vth $controls
 + 0 high rst_n q_high q_low ib_buffer ib_amplifier ib_shift vdda vddd 0 core
-* dc path of the floating amplifier input: a short for the operating point, open above a few Hz
-linput xcore.xamplifier.xloop.x xcore.amplifier_out 1e9
+* dc path of the floating amplifier input: a short for the operating point, open above a few Hz; the
+* source in it moves the output to the rest level that vref sets in the chain
+linput xcore.xamplifier.xloop.x rest_path 1e9
+vrest_shift rest_path xcore.amplifier_out dc 0
 vtp tp 0 1.9
 vref vref 0 1.1
 vth vth 0 2.05
@@ -70,6 +71,42 @@ set phase2(five) "0 high high 0 0 high 0 high 0 high high 0 high 0 0 high 0 high
 set phase2(two) "0 high high 0 0 high 0 high 0 high high 0 high 0 0 high high 0 0 high"
 
 set cpu 0.0
+
+# capacitance at the inverter input against C_in, from the simulated amplifier with every feedback plate
+# switched to the output and held at ac ground: the current of the source at x gives C_x, that of the
+# input source C_in
+set vdd [whole::env SIGNOFF_VDD]
+set text "capacitance at x
+.include [whole::env SIGNOFF_HEADER]
+.include [whole::env SIGNOFF_NETLIST]
+vdda vdda 0 $vdd
+iib vdda ib 2u
+vin in 0 dc 1.5
+vx xamplifier.x 0 dc 0.9 ac 1
+vdrive drive 0 dc 0.9
+vout out 0 dc 0.9
+vref vref 0 dc 1.1
+vhigh high 0 $vdd
+xamplifier in out drive vref 0 high high 0 high 0 0 high high 0 0 high ib vdda 0 amplifier_loop
+.option method=gear reltol=1e-4
+.control
+op
+ac lin 1 1meg 1meg
+let c_x = abs(i(vx)) / (2 * pi * 1meg)
+let c_in = abs(i(vin)) / (2 * pi * 1meg)
+echo \"c_x = \$&c_x\"
+echo \"c_in = \$&c_in\"
+.endc
+.end
+"
+lassign [whole::run capacitance $text] log seconds
+set cpu [expr {$cpu + $seconds}]
+set capacitance_x [judge::figure $log c_x]
+set capacitance_in [judge::figure $log c_in]
+if {$capacitance_in < 100e-15 || $capacitance_x < $capacitance_in} {
+    error "capacitance at x [expr {$capacitance_x * 1e15}] fF against C_in [expr {$capacitance_in * 1e15}] fF"
+}
+set total_ratio [expr {$capacitance_x / $capacitance_in}]
 
 # phi1: the sample frozen on C_in when phi1 opens, referred to the column line; it is the plate noise
 # less the inverter input scaled by C_total/C_in, plus each selected feedback plate by its share of C_in
@@ -99,6 +136,13 @@ foreach gain {ten five two} { set sample($gain) [judge::figure $log sample_$gain
 # decides at the strobe, referred through the gain of the path; it holds the sampling switches' kT/C
 foreach gain {ten five two} {
     set measures "
+let shift = v(xcore.amplifier_out) - 1.1
+set shift = \"\$&shift\"
+alter vrest_shift dc = \$shift
+op
+let shift = \$shift + v(xcore.amplifier_out) - 1.1
+alter vrest_shift dc = \$&shift
+op
 let rest = v(xcore.amplifier_out)
 echo \"rest = \$&rest\"
 ac lin 1 100k 100k
@@ -117,7 +161,206 @@ echo \"low = \$&onoise_total\"
     set output($gain) [judge::worst [list [judge::figure $log high] [judge::figure $log low]]]
 }
 
-# the latch's own noise at the decision is not simulated
+# decision noise of the latch: the high comparator behind the shift follower at the rest level, its
+# input pair's bias taken halfway through the integration of a decision at the trip point, when the
+# drains of the pair have fallen by half a threshold
+proc comparator_deck {title sources measures {load 1}} {
+    set vdd [whole::env SIGNOFF_VDD]
+    set text "$title\n"
+    append text ".include [whole::env SIGNOFF_HEADER]\n"
+    append text ".include [whole::env SIGNOFF_NETLIST]\n"
+    append text "
+vdda vdda 0 $vdd
+vddd vddd 0 [whole::env SIGNOFF_VDD_LOGIC]
+iib vdda ib 2u
+rib vdda ib 10meg
+vamp amp_source 0 1.1
+ramp amp_source amp 1k
+xfollow amp sig ib vdda 0 shift_follower
+rth th_source th 1k
+vlow low_source 0 1.5
+rlow low_source low 1k
+xhigh sig th strobe strobe_n rst_n q vdda vddd 0 comparator
+xcq q 0 cparasitic c=10f
+[expr {$load ? "xlow low sig strobe strobe_n rst_n q_low vdda vddd 0 comparator\nxcql q_low 0 cparasitic c=10f" : ""}]
+$sources
+.option method=gear reltol=1e-4
+.control
+$measures
+.endc
+.end
+"
+    return $text
+}
+
+# trip point by bisection, one decision a run, then a decision at the trip point
+set vdd [whole::env SIGNOFF_VDD]
+set strobe_sources "
+vth th_source 0 dc 2.05
+vstrobe strobe_source 0 pulse(0 $vdd 1u 2n 2n 998n 2u)
+rstrobe strobe_source strobe 2k
+vstrobe_n strobe_n_source 0 pulse($vdd 0 1u 2n 2n 998n 2u)
+rstrobe_n strobe_n_source strobe_n 2k
+vrst rst_source 0 pwl(0 0 0.3u 0 0.302u [whole::env SIGNOFF_VDD_LOGIC])
+rrst rst_source rst_n 2k
+"
+set measures "
+save v(q) v(sig) v(vddd) v(xhigh.clock) v(xhigh.dp) v(xhigh.dn) v(xhigh.gp) v(xhigh.gn) v(xhigh.tail) v(xhigh.xp) v(xhigh.xn)
+let low_mv = -8
+let high_mv = 8
+let middle_mv = 0
+let step = 0
+op
+set level = \"\$&v(sig)\"
+while const.step < 12
+  let const.middle_mv = (const.low_mv + const.high_mv)/2
+  let threshold = \$level - const.middle_mv*1m
+  alter vth dc = \$&threshold
+  tran 10n 1.05u
+  let decided = 0
+  meas tran decided find v(q) at=1.04u
+  if decided > v(vddd)\[0\]/2
+    let const.high_mv = const.middle_mv
+  else
+    let const.low_mv = const.middle_mv
+  end
+  let const.step = const.step + 1
+end
+let trip_mv = (const.low_mv + const.high_mv)/2
+echo \"trip_mv = \$&trip_mv\"
+let threshold = \$level - trip_mv*1m
+set threshold = \"\$&threshold\"
+alter vth dc = \$threshold
+tran 1n 1.02u
+let t_start = 0
+let t_middle = 0
+let t_end = 0
+meas tran t_start when v(xhigh.dp)=[expr {$vdd - 0.05}] fall=1 from=1u
+meas tran t_middle when v(xhigh.dp)=[expr {$vdd - 0.35}] fall=1 from=1u
+meas tran t_end when v(xhigh.dp)=[expr {$vdd - 0.7}] fall=1 from=1u
+let integration_ns = (t_end - t_start)*1e9
+echo \"integration_ns = \$&integration_ns\"
+echo \"threshold_v = \$threshold\"
+"
+foreach node {gp gn tail dp dn xp xn clock} {
+    append measures "let bias_$node = -99\nmeas tran bias_$node find v(xhigh.$node) at=\$&t_middle\necho \"bias_$node = \$&bias_$node\"\n"
+}
+lassign [whole::run decision_bias [comparator_deck "comparator bias in the integration" $strobe_sources $measures]] log seconds
+set cpu [expr {$cpu + $seconds}]
+set trip_mv [judge::figure $log trip_mv]
+if {abs($trip_mv) > 7.9} { error "the comparator trip point lies at the edge of its search window" }
+set integration [expr {[judge::figure $log integration_ns] * 1e-9}]
+if {$integration <= 0 || $integration > 20e-9} { error "integration time [expr {$integration * 1e9}] ns out of range" }
+set threshold [judge::figure $log threshold_v]
+foreach node {gp gn tail dp dn xp xn clock} {
+    set bias($node) [judge::figure $log bias_$node]
+    if {$bias($node) < -1} { error "no bias of $node halfway through the integration" }
+}
+
+# current noise into the drains of the input pair with every latch node held at that bias; the
+# difference of the two drain currents is read through current-controlled sources
+set held ""
+foreach node {gp gn dp dn xp xn clock} {
+    append held "vhold_$node xhigh.$node 0 dc $bias($node)\n"
+}
+set held [string map [list "vhold_gp xhigh.gp 0 dc $bias(gp)" "vhold_gp xhigh.gp 0 dc $bias(gp) ac 1"] $held]
+append held "
+vhold_q xhigh.q_n 0 dc [whole::env SIGNOFF_VDD_LOGIC]
+vhold_held xhigh.held 0 dc 0
+hdifference difference 0 poly(2) vhold_dp vhold_dn 0 1 -1
+vth th_source 0 dc $threshold
+vstrobe strobe 0 dc $vdd
+vstrobe_n strobe_n 0 dc 0
+vrst rst_n 0 dc [whole::env SIGNOFF_VDD_LOGIC]
+"
+set measures "
+op
+noise v(difference) vhold_gp lin 1 1g 1g
+setplot noise1
+let current_density = mean(onoise_spectrum)
+let input_density = mean(inoise_spectrum)
+echo \"current_density = \$&current_density\"
+echo \"input_density = \$&input_density\"
+"
+# the low comparator and the output latch are left out or held, since a latch has no unique operating point
+lassign [whole::run decision_density [comparator_deck "comparator noise in the integration" $held $measures 0]] log seconds
+set cpu [expr {$cpu + $seconds}]
+set current_density [judge::figure $log current_density]
+set input_density [judge::figure $log input_density]
+if {$current_density <= 0 || $input_density <= 0} { error "comparator noise density is not positive" }
+# an integrator over the integration time has a noise bandwidth of 1/(2 T)
+set decision_guess [expr {$input_density / sqrt(2.0 * $integration)}]
+
+# S-curve: decisions at seven offsets around the trip point, in turn, with seeded white noise current
+# into each drain of the input pair around every decision; half the density on each side
+set period 200e-9
+set first 1e-6
+set levels {-2.4 -1.2 -0.6 0 0.6 1.2 2.4}
+set repeats 30
+set noise_step 50e-12
+set window [expr {min(3.0 * $integration + 3e-9, 40e-9)}]
+set sigma_current [expr {$current_density / sqrt(2.0) / sqrt(2.0 * $noise_step)}]
+expr {srand(20261222)}
+proc gaussian {} {
+    set u [expr {max(rand(), 1e-12)}]
+    return [expr {sqrt(-2.0 * log($u)) * cos(6.283185307179586 * rand())}]
+}
+set decisions [expr {[llength $levels] * $repeats}]
+set threshold_points "0 [expr {$threshold - [lindex $levels 0] * $decision_guess}]"
+set noise_points(p) "0 0"
+set noise_points(n) "0 0"
+for {set k 0} {$k < $decisions} {incr k} {
+    set start [expr {$first + $k * $period}]
+    set offset [expr {[lindex $levels [expr {$k % [llength $levels]}]] * $decision_guess}]
+    # the threshold moves while the strobe is low, 50 ns before the decision
+    append threshold_points [format " %.6e %.9f %.6e %.9f" [expr {$start - 52e-9}] [lindex $threshold_points end] \
+        [expr {$start - 50e-9}] [expr {$threshold - $offset}]]
+    foreach side {p n} {
+        append noise_points($side) [format " %.6e 0" [expr {$start - $noise_step}]]
+        for {set i 0} {$i * $noise_step < $window} {incr i} {
+            append noise_points($side) [format " %.6e %.4e" [expr {$start + $i * $noise_step}] [expr {$sigma_current * [gaussian]}]]
+        }
+        append noise_points($side) [format " %.6e 0" [expr {$start + $i * $noise_step}]]
+    }
+}
+set stop [expr {$first + $decisions * $period}]
+proc wrap {points} {
+    set lines {}
+    set tokens [split [string trim $points] " "]
+    for {set i 0} {$i < [llength $tokens]} {incr i 16} {
+        lappend lines [join [lrange $tokens $i [expr {$i + 15}]] " "]
+    }
+    return [join $lines "\n+ "]
+}
+set sources "
+vth th_source 0 pwl([wrap $threshold_points])
+vstrobe strobe_source 0 pulse(0 $vdd $first 2n 2n [expr {$period / 2 - 2e-9}] $period)
+rstrobe strobe_source strobe 2k
+vstrobe_n strobe_n_source 0 pulse($vdd 0 $first 2n 2n [expr {$period / 2 - 2e-9}] $period)
+rstrobe_n strobe_n_source strobe_n 2k
+vrst rst_source 0 pwl(0 0 0.3u 0 0.302u [whole::env SIGNOFF_VDD_LOGIC])
+rrst rst_source rst_n 2k
+inoise_p xhigh.dp xhigh.tail pwl([wrap $noise_points(p)])
+inoise_n xhigh.dn xhigh.tail pwl([wrap $noise_points(n)])
+"
+set measures "save v(q) v(vddd)\ntran 1n $stop\n"
+for {set k 0} {$k < $decisions} {incr k} {
+    set at [expr {$first + $k * $period + 0.4 * $period}]
+    append measures "let decided = -1\nmeas tran decided find v(q) at=$at\necho \"decision $k \$&decided\"\n"
+}
+lassign [whole::run decision_scurve [comparator_deck "comparator S-curve with seeded noise" $sources $measures]] log seconds
+set cpu [expr {$cpu + $seconds}]
+set outcomes [whole::records $log decision 1]
+if {[dict size $outcomes] != $decisions} { error "[dict size $outcomes] of $decisions decisions read" }
+set logic_half [expr {[whole::env SIGNOFF_VDD_LOGIC] / 2.0}]
+set offsets {}; set flagged {}; set counts {}
+foreach level $levels { lappend offsets [expr {$level * $decision_guess}]; lappend flagged 0; lappend counts $repeats }
+dict for {k value} $outcomes {
+    if {$value < 0} { error "decision $k was not read" }
+    set index [expr {$k % [llength $levels]}]
+    if {$value > $logic_half} { lset flagged $index [expr {[lindex $flagged $index] + 1}] }
+}
+lassign [judge::scurve $offsets $flagged $counts] decision_noise decision_centre
 # calculated, not bound: photodiode reset, hold capacitor (about 520 fF and 270 fF) through the follower gain
 set follower 0.83
 set reset_noise [expr {$follower * sqrt($boltzmann * $kelvin / 520e-15)}]
@@ -127,7 +370,7 @@ set shot_noise [expr {$follower * sqrt(1.602177e-19 * 200e-9 * 1.9e-6) / 520e-15
 
 set worst 0.0
 foreach gain {ten five two} {
-    set total [judge::input_noise $sample($gain) $output($gain) $path($gain)]
+    set total [judge::input_noise $sample($gain) $output($gain) $path($gain) $decision_noise]
     set total_uv($gain) [expr {$total * 1e6}]
     set worst [expr {max($worst, $total_uv($gain))}]
 }
@@ -137,9 +380,14 @@ foreach gain {ten five two} {
     puts "${gain}_uv = [format %.1f $total_uv($gain)]"
     puts "${gain}_sample_uv = [format %.1f [expr {$sample($gain) * 1e6}]]"
     puts "${gain}_phase2_uv = [format %.1f [expr {$output($gain) / $path($gain) * 1e6}]]"
+    puts "${gain}_decision_uv = [format %.1f [expr {$decision_noise / $path($gain) * 1e6}]]"
     puts "${gain}_path = [format %.3f $path($gain)]"
     puts "${gain}_rest_v = [format %.4f $rest($gain)]"
 }
+puts "decision_comparator_uv = [format %.1f [expr {$decision_noise * 1e6}]]"
+puts "decision_guess_uv = [format %.1f [expr {$decision_guess * 1e6}]]"
+puts "decision_integration_ns = [format %.2f [expr {$integration * 1e9}]]"
+puts "ratio_x = [format %.3f $total_ratio]"
 puts "reset_calculated_uv = [format %.1f [expr {$reset_noise * 1e6}]]"
 puts "hold_calculated_uv = [format %.1f [expr {$hold_noise * 1e6}]]"
 puts "shot_calculated_uv = [format %.1f [expr {$shot_noise * 1e6}]]"

@@ -1,5 +1,6 @@
 buffer settling of a 2 V step into the amplifier input
 .include $ROOT/cells/top/buffer.spice
+.include $ROOT/cells/top/amplifier.spice
 
 .option method=gear reltol=1e-4
 vdd vdda 0 {vdd}
@@ -14,36 +15,32 @@ xw_in in 0 cparasitic c=100f
 
 xdut in out ib vdda 0 buffer
 
-* amplifier input at gain ten, auto-zero closed
-xw_out out 0 cparasitic c=200f
-xcin1 x out cap_cmim w=4u l=4u
-xcin2 x out cap_cmim w=4u l=4u
-xcin3 x out cap_cmim w=4u l=4u
-xcin4 x out cap_cmim w=4u l=4u
-xcin5 x out cap_cmim w=4u l=4u
-xcin6 x out cap_cmim w=4u l=4u
-xcin7 x out cap_cmim w=4u l=4u
-xcin8 x out cap_cmim w=4u l=4u
-xcin9 x out cap_cmim w=4u l=4u
-xcin10 x out cap_cmim w=4u l=4u
-xcin11 x out cap_cmim w=4u l=4u
-xcin12 x out cap_cmim w=4u l=4u
-xcin13 x out cap_cmim w=4u l=4u
-xcin14 x out cap_cmim w=4u l=4u
-xcin15 x out cap_cmim w=4u l=4u
-xcin16 x out cap_cmim w=4u l=4u
-xcin17 x out cap_cmim w=4u l=4u
-xcin18 x out cap_cmim w=4u l=4u
-xcin19 x out cap_cmim w=4u l=4u
-xcin20 x out cap_cmim w=4u l=4u
-xcfb1 x reference cap_cmim w=4u l=4u
-xcfb2 x reference cap_cmim w=4u l=4u
+* amplifier in phi1 at gain ten, through the 40 fF wire of the core
+xw_out out 0 cparasitic c=40f
+vdda_amplifier vdda_amplifier 0 {vdd}
+iib_amplifier bias_supply ib_amplifier 2u
+rib_amplifier bias_supply ib_amplifier 10meg
 vref reference_source 0 1.1
 rref reference_source reference 1k
-xw_x x 0 cparasitic c=50f
-xzero x vdda drive 0 sg13_hv_nmos w=0.6u l=0.45u
-rinverter drive trip 6.7k
-vtrip trip 0 0.9
+xamplifier out amplifier_out reference phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n
++ g3_out g3_out_n g3_ref g3_ref_n ib_amplifier vdda_amplifier 0 amplifier
+xw_amplifier_out amplifier_out 0 cparasitic c=20f
+
+* switch gates held at the rails through 2 kohm
+* phi1 and the reset of groups 2 and 3 closed, phi2 and their output switches open
+vhigh gate_high 0 {vdd}
+rphi1 gate_high phi1 2k
+rphi1_n 0 phi1_n 2k
+rphi2 0 phi2 2k
+rphi2_n gate_high phi2_n 2k
+rg2_out 0 g2_out 2k
+rg2_out_n gate_high g2_out_n 2k
+rg2_ref gate_high g2_ref 2k
+rg2_ref_n 0 g2_ref_n 2k
+rg3_out 0 g3_out 2k
+rg3_out_n gate_high g3_out_n 2k
+rg3_ref gate_high g3_ref 2k
+rg3_ref_n 0 g3_ref_n 2k
 
 .control
 save v(out) i(vdd)

@@ -1,4 +1,5 @@
 buffer loop gain and output noise in unity feedback
+.include $ROOT/cells/top/buffer.spice
 
 .option method=gear reltol=1e-4
 vdd vdda 0 {vdd}
@@ -61,6 +62,9 @@ xw_x_noise x_noise 0 cparasitic c=50f
 rinverter_noise x_noise trip 9k noisy=0
 
 .control
+* at slow the extracted buffer finds its operating point above 1.5 V only by the
+* transient op, which stops with "timestep too small" at its default 100 ns step
+optran 1 1 1 10n 10u 0
 let pm_low_deg = -1
 let pm_mid_deg = -1
 let pm_high_deg = -1

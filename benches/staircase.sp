@@ -53,132 +53,43 @@ xload_low evt_low 0 cparasitic c=20f
 tran 50n 205.2u
 let logic = v(vddd)
 let half = logic[length(logic) - 1] / 2
-echo "# difference_mv evt_high evt_low" > staircase.txt
-meas tran high_0 find v(evt_high) at=9u
-meas tran low_0 find v(evt_low) at=9u
-let h = high_0 gt half
-let l = low_0 gt half
-echo "-60 $&h $&l" >> staircase.txt
-meas tran high_1 find v(evt_high) at=17u
-meas tran low_1 find v(evt_low) at=17u
-let h = high_1 gt half
-let l = low_1 gt half
-echo "-55 $&h $&l" >> staircase.txt
-meas tran high_2 find v(evt_high) at=25u
-meas tran low_2 find v(evt_low) at=25u
-let h = high_2 gt half
-let l = low_2 gt half
-echo "-50 $&h $&l" >> staircase.txt
-meas tran high_3 find v(evt_high) at=33u
-meas tran low_3 find v(evt_low) at=33u
-let h = high_3 gt half
-let l = low_3 gt half
-echo "-45 $&h $&l" >> staircase.txt
-meas tran high_4 find v(evt_high) at=41u
-meas tran low_4 find v(evt_low) at=41u
-let h = high_4 gt half
-let l = low_4 gt half
-echo "-40 $&h $&l" >> staircase.txt
-meas tran high_5 find v(evt_high) at=49u
-meas tran low_5 find v(evt_low) at=49u
-let h = high_5 gt half
-let l = low_5 gt half
-echo "-35 $&h $&l" >> staircase.txt
-meas tran high_6 find v(evt_high) at=57u
-meas tran low_6 find v(evt_low) at=57u
-let h = high_6 gt half
-let l = low_6 gt half
-echo "-30 $&h $&l" >> staircase.txt
-meas tran high_7 find v(evt_high) at=65u
-meas tran low_7 find v(evt_low) at=65u
-let h = high_7 gt half
-let l = low_7 gt half
-echo "-25 $&h $&l" >> staircase.txt
-meas tran high_8 find v(evt_high) at=73u
-meas tran low_8 find v(evt_low) at=73u
-let h = high_8 gt half
-let l = low_8 gt half
-echo "-20 $&h $&l" >> staircase.txt
-meas tran high_9 find v(evt_high) at=81u
-meas tran low_9 find v(evt_low) at=81u
-let h = high_9 gt half
-let l = low_9 gt half
-echo "-15 $&h $&l" >> staircase.txt
-meas tran high_10 find v(evt_high) at=89u
-meas tran low_10 find v(evt_low) at=89u
-let h = high_10 gt half
-let l = low_10 gt half
-echo "-10 $&h $&l" >> staircase.txt
-meas tran high_11 find v(evt_high) at=97u
-meas tran low_11 find v(evt_low) at=97u
-let h = high_11 gt half
-let l = low_11 gt half
-echo "-5 $&h $&l" >> staircase.txt
-meas tran high_12 find v(evt_high) at=105u
-meas tran low_12 find v(evt_low) at=105u
-let h = high_12 gt half
-let l = low_12 gt half
-echo "0 $&h $&l" >> staircase.txt
-meas tran high_13 find v(evt_high) at=113u
-meas tran low_13 find v(evt_low) at=113u
-let h = high_13 gt half
-let l = low_13 gt half
-echo "5 $&h $&l" >> staircase.txt
-meas tran high_14 find v(evt_high) at=121u
-meas tran low_14 find v(evt_low) at=121u
-let h = high_14 gt half
-let l = low_14 gt half
-echo "10 $&h $&l" >> staircase.txt
-meas tran high_15 find v(evt_high) at=129u
-meas tran low_15 find v(evt_low) at=129u
-let h = high_15 gt half
-let l = low_15 gt half
-echo "15 $&h $&l" >> staircase.txt
-meas tran high_16 find v(evt_high) at=137u
-meas tran low_16 find v(evt_low) at=137u
-let h = high_16 gt half
-let l = low_16 gt half
-echo "20 $&h $&l" >> staircase.txt
-meas tran high_17 find v(evt_high) at=145u
-meas tran low_17 find v(evt_low) at=145u
-let h = high_17 gt half
-let l = low_17 gt half
-echo "25 $&h $&l" >> staircase.txt
-meas tran high_18 find v(evt_high) at=153u
-meas tran low_18 find v(evt_low) at=153u
-let h = high_18 gt half
-let l = low_18 gt half
-echo "30 $&h $&l" >> staircase.txt
-meas tran high_19 find v(evt_high) at=161u
-meas tran low_19 find v(evt_low) at=161u
-let h = high_19 gt half
-let l = low_19 gt half
-echo "35 $&h $&l" >> staircase.txt
-meas tran high_20 find v(evt_high) at=169u
-meas tran low_20 find v(evt_low) at=169u
-let h = high_20 gt half
-let l = low_20 gt half
-echo "40 $&h $&l" >> staircase.txt
-meas tran high_21 find v(evt_high) at=177u
-meas tran low_21 find v(evt_low) at=177u
-let h = high_21 gt half
-let l = low_21 gt half
-echo "45 $&h $&l" >> staircase.txt
-meas tran high_22 find v(evt_high) at=185u
-meas tran low_22 find v(evt_low) at=185u
-let h = high_22 gt half
-let l = low_22 gt half
-echo "50 $&h $&l" >> staircase.txt
-meas tran high_23 find v(evt_high) at=193u
-meas tran low_23 find v(evt_low) at=193u
-let h = high_23 gt half
-let l = low_23 gt half
-echo "55 $&h $&l" >> staircase.txt
-meas tran high_24 find v(evt_high) at=201u
-meas tran low_24 find v(evt_low) at=201u
-let h = high_24 gt half
-let l = low_24 gt half
-echo "60 $&h $&l" >> staircase.txt
-echo "steps = 25"
+
+* events of step k, registered 4 us after its read slot at 5 + 8k us
+let steps = 25
+let highs = vector(steps) * 0
+let lows = vector(steps) * 0
+let k = 0
+while k lt steps
+  let at = 9u + 8u * k
+  let high = -1
+  let low = -1
+  meas tran high find v(evt_high) at=$&at
+  meas tran low find v(evt_low) at=$&at
+  if high lt 0 or low lt 0
+    echo "error: events of step $&k not sampled"
+  end
+  let highs[k] = high gt half
+  let lows[k] = low gt half
+  let k = k + 1
+end
+
+* a trip point within one step of either end of the staircase was never crossed
+let last = steps - 1
+let stuck = highs[0] + highs[1] + (1 - highs[last - 1]) + (1 - highs[last])
+let stuck = stuck + (1 - lows[0]) + (1 - lows[1]) + lows[last - 1] + lows[last]
+if stuck gt 0
+  echo "error: the staircase does not cross both trip points inside its ends"
+else
+  echo "# difference_mv evt_high evt_low" > staircase.txt
+  let k = 0
+  while k lt steps
+    let difference = -60 + 5 * k
+    let h = highs[k]
+    let l = lows[k]
+    echo "$&difference $&h $&l" >> staircase.txt
+    let k = k + 1
+  end
+  echo "steps = $&steps"
+end
 .endc
 .end

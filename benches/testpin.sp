@@ -13,8 +13,8 @@ rrst rst_source rst_n 1k
 rgain0 0 gain0 1k
 rgain1 0 gain1 1k
 
-* frames 0 to 13 through the test pins, then the pixel path; frame k reads from 5 + 8k us
-vtest test_source 0 pwl(0 0 2u 0 2.002u {vdd_logic} 111.5u {vdd_logic} 111.502u 0)
+* frames 0 to 15 through the test pins, then the pixel path; frame k reads from 5 + 8k us
+vtest test_source 0 pwl(0 0 2u 0 2.002u {vdd_logic} 127.5u {vdd_logic} 127.502u 0)
 rtest test_source test 1k
 
 * tp_cur = tp_pre + difference, moved by the search after each decision
@@ -26,7 +26,7 @@ ctp_cur tp_cur 0 2p
 rtp_pre tp_pre_drive tp_pre 10k
 ctp_pre tp_pre 0 2p
 
-* thresholds 0.4 V either side of the rest level at typical
+* thresholds start 0.4 V either side of the rest level at typical, and are moved to the run's own
 vref_source vref_drive 0 pwl(0 0 0.5u 0 2.5u 1.1)
 rvref vref_drive vref 1k
 vth_h_source vth_h_drive 0 pwl(0 0 0.5u 0 2.5u {vth_high})
@@ -47,23 +47,44 @@ xload_low evt_low 0 cparasitic c=20f
 * the co-simulated sequencer would cut trtol to 1 and triple the time points
 * plain trapezoidal steps ring on the switch gates and stop runs, so they are damped a little (xmu)
 .option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
-.save v(xdut.col_cur) v(xdut.col_pre) v(xdut.q_high) v(xdut.q_low)
+.save v(xdut.col_cur) v(xdut.col_pre) v(xdut.q_high) v(xdut.q_low) v(xdut.xcore.shifted)
 
 .control
+* rest level at D = 0 after a priming frame, at the strobe of frame 1 as the events bench takes it
+* the co-simulated sequencer cannot be restarted by reset, so the thresholds are altered within
+* the run, while the comparators hold the decision of frame 1
+alter vdifference dc = 0
+delete all
+stop when time ge 15.1u
+tran 50n 255.5u
+let rest = -99
+meas tran rest find v(xdut.xcore.shifted) at=14.995u
+if rest lt 0
+  echo "Error: no rest level at the strobe of frame 1"
+end
+let threshold_high = rest + 0.4
+let threshold_low = rest - 0.4
+alter @vth_h_source[pwl] = [ 0 0 0.5u 0 2.5u $&threshold_high ]
+alter @vth_l_source[pwl] = [ 0 0 0.5u 0 2.5u $&threshold_low ]
+
 let steps = 7
 let high_lo = 0.030
 let high_hi = 0.055
 let low_lo = -0.055
 let low_hi = -0.030
+let high_floor = high_lo
+let high_ceiling = high_hi
+let low_floor = low_lo
+let low_ceiling = low_hi
 let difference = (high_lo + high_hi) / 2
 alter vdifference dc = $&difference
 
-* test pins: frame k decides at 5 + 8k + 2 us, the next difference is set right after
+* test pins: search frame k is frame k + 2, decides at 21 + 8k us, the next difference is set right after
 let k = 0
-let stop_at = 7.1u
+let stop_at = 23.1u
 delete all
 stop when time ge $&stop_at
-tran 50n 239.5u
+resume
 while k lt 2 * steps
   let q_high = v(xdut.q_high)
   let q_low = v(xdut.q_low)
@@ -96,12 +117,18 @@ while k lt 2 * steps
 end
 let test_high = (high_lo + high_hi) / 2
 let test_low = (low_lo + low_hi) / 2
+let stuck = (test_high - high_floor le high_hi - high_lo) + (high_ceiling - test_high le high_hi - high_lo)
+let stuck = stuck + (test_low - low_floor le low_hi - low_lo) + (low_ceiling - test_low le low_hi - low_lo)
 
-* pixel path: frames 14 and 15 prime at the base level, then up frames aim at +(40 + s), down frames at -(40 + s)
+* pixel path: frames 16 and 17 prime at the base level, then up frames aim at +(40 + s), down frames at -(40 + s)
 let high_lo = test_high - 0.006
 let high_hi = test_high + 0.006
 let low_lo = test_low - 0.006
 let low_hi = test_low + 0.006
+let high_floor = high_lo
+let high_ceiling = high_hi
+let low_floor = low_lo
+let low_ceiling = low_hi
 let current = 420
 let previous_current = 420
 let slope = -3.2e-3
@@ -159,7 +186,7 @@ while k lt 4 * steps + 2
   end
   let cur_last = cur_now
   let k = k + 1
-* frame k + 1 is read after this frame's integrate slot; even frames from 16 go up, odd ones down
+* search frame k + 1 is read after this frame's integrate slot; even frames from 18 go up, odd ones down
   if k gt 2 * steps
     let frame_aimed = k
     if frame_aimed - 2 * floor(frame_aimed / 2) lt 0.5
@@ -179,6 +206,10 @@ while k lt 4 * steps + 2
   end
   resume
 end
+let pixel_aim_high = (high_lo + high_hi) / 2
+let pixel_aim_low = (low_lo + low_hi) / 2
+let stuck = stuck + (pixel_aim_high - high_floor le high_hi - high_lo) + (high_ceiling - pixel_aim_high le high_hi - high_lo)
+let stuck = stuck + (pixel_aim_low - low_floor le low_hi - low_lo) + (low_ceiling - pixel_aim_low le low_hi - low_lo)
 let pixel_high = (no_high + yes_high) / 2
 let pixel_low = (no_low + yes_low) / 2
 let error_high = abs(pixel_high - test_high) * 1e3
@@ -188,10 +219,17 @@ let test_high_mv = test_high * 1e3
 let test_low_mv = test_low * 1e3
 let pixel_high_mv = pixel_high * 1e3
 let pixel_low_mv = pixel_low * 1e3
-echo "difference_mv = $&worst"
+echo "rest_v = $&rest"
 echo "test_high_mv = $&test_high_mv"
 echo "test_low_mv = $&test_low_mv"
 echo "pixel_high_mv = $&pixel_high_mv"
 echo "pixel_low_mv = $&pixel_low_mv"
+
+* a search that never crossed its trip point ends within one step of its window edge
+if stuck gt 0
+  echo "Error: a trip search ended at the edge of its window"
+else
+  echo "difference_mv = $&worst"
+end
 .endc
 .end

@@ -13,6 +13,8 @@ namespace eval whole {
     variable window_start 6.05e-6
     variable window_end 7.95e-6
     variable edge 20e-9
+    # integration of the whole-circuit decks
+    variable options "method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15"
 }
 
 proc whole::env {name} {
@@ -164,10 +166,8 @@ iphoto iph 0 pwl($photo)
 xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
-* the co-simulated sequencer would cut trtol to 1 and triple the time points; a gmin of 1e-15
-* keeps the photodiode junction from stopping the run with 'timestep too small', and plain trapezoidal
-* steps ring on the switch gates and stop runs, so they are damped a little (xmu)
-.option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
+* the co-simulated sequencer would cut trtol to 1 and triple the time points
+.option $whole::options
 .save v(xdut.col_cur) v(xdut.col_pre) v(evt_high) v(evt_low) v(xdut.xcore.shifted) v(xdut.xcore.amplifier_out)
 
 .control
@@ -179,37 +179,61 @@ $measures
     return $text
 }
 
-# ngspice in the run folder; the log is returned for the caller to parse. Trapezoidal integration now and
-# then stops a run with "timestep too small" at a point that moves with the print step, so such a run is
-# repeated with a shorter step, twice, and then once with gear integration; every other failure ends the
-# bench.
-proc whole::run {name text} {
+# ngspice in the run folder, the decks side by side; the logs are returned for the caller to parse, with
+# the seconds of each deck. A deck that stops with "timestep too small" is run again with a shorter print
+# step, twice, and then once with gear integration, because the cause of those stops is not removed yet
+# (design notes); every other failure ends the bench.
+proc whole::run_all {names texts} {
     set dir [env SIGNOFF_DIR]
-    set seconds 0.0
+    foreach name $names text $texts {
+        set seconds($name) 0.0
+        set deck($name) $text
+    }
+    set waiting $names
     foreach {step method} {50n trap 40n trap 30n trap 50n gear} {
-        set deck [regsub -line {^tran 50n } $text "tran $step "]
-        set deck [regsub -all -line {^(\.option method=)trap } $deck "\\1$method "]
-        write_file $dir/$name.sp $deck
-        set start [clock milliseconds]
+        if {[llength $waiting] == 0} { break }
         set here [pwd]
         cd $dir
-        set status [catch {exec ngspice -b $name.sp >& $name.log} message]
-        cd $here
-        set seconds [expr {$seconds + ([clock milliseconds] - $start) / 1000.0}]
-        set log [read_file $dir/$name.log]
-        if {[string first {Timestep too small} $log] < 0} { break }
-        puts stderr "$name: timestep too small with $method and a print step of $step, repeated"
-    }
-    if {$status} {
-        error "ngspice failed on $name.sp: [string range $message 0 200]"
-    }
-    # a stop of a bench's own search interrupts the run and resumes it; an aborted run is a failure
-    foreach pattern {{failed!} {Error:} {Timestep too small} {no such vector} {simulation(s) aborted}} {
-        if {[string first $pattern $log] >= 0} {
-            error "ngspice reported '$pattern' in $dir/$name.log"
+        set pipes {}
+        foreach name $waiting {
+            set text [regsub -line {^tran 50n } $deck($name) "tran $step "]
+            set text [regsub -all -line {^(\.option method=)trap } $text "\\1$method "]
+            write_file $dir/$name.sp $text
+            set start($name) [clock milliseconds]
+            lappend pipes [open "|ngspice -b $name.sp >& $name.log" w]
         }
+        set failures {}
+        foreach name $waiting pipe $pipes {
+            set status($name) [catch {close $pipe} message($name)]
+            set seconds($name) [expr {$seconds($name) + ([clock milliseconds] - $start($name)) / 1000.0}]
+        }
+        cd $here
+        set stopped {}
+        foreach name $waiting {
+            if {[string first {Timestep too small} [read_file $dir/$name.log]] >= 0} {
+                puts stderr "$name: timestep too small with $method and a print step of $step, repeated"
+                lappend stopped $name
+            }
+        }
+        set waiting $stopped
     }
-    return [list $log $seconds]
+    set result {}
+    foreach name $names {
+        if {$status($name)} { error "ngspice failed on $name.sp: [string range $message($name) 0 200]" }
+        set log [read_file $dir/$name.log]
+        # a stop of a bench's own search interrupts the run and resumes it; an aborted run is a failure
+        foreach pattern {{failed!} {Error:} {Timestep too small} {no such vector} {simulation(s) aborted}} {
+            if {[string first $pattern $log] >= 0} {
+                error "ngspice reported '$pattern' in $dir/$name.log"
+            }
+        }
+        lappend result $log $seconds($name)
+    }
+    return $result
+}
+
+proc whole::run {name text} {
+    return [run_all [list $name] [list $text]]
 }
 
 # lines "tag index value value ..." from a log

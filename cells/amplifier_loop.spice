@@ -1,5 +1,3 @@
-* The inverter output (drive) and the feedback side (out) are separate pins so that
-* the stability testbench can break the loop between them.
 .subckt amplifier_loop in out drive vref phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n ib vdda vss
 
 * bias from ib

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while designing, with its cause and the fix now in the design or the
-benches. Figures are from the schematic with estimated wire loads.
+benches. Figures are from the schematic with estimated wire loads unless an entry names the extracted layout.
 
 Whole circuit
 -------------
@@ -37,6 +37,39 @@ Events bench on transistors took an hour
    The first whole circuit had 391 transistors, of which the 15 level shifters and 17 kit output
    buffers were more than half. The buffers between the co-simulated logic and the level shifters were
    dropped, because the level shifter has its own kit inverter at the input.
+
+Stops at the photodiode node are not removed yet
+   The whole circuit still stops now and then with "timestep too small", and such a deck is run again
+   with a shorter print step and at last with gear integration. A four-frame deck at typical (37 us,
+   test pins switched at 12.5 us) was run with several integration settings. The trouble element named
+   by ngspice moves between the photodiode junction, the photodiode node, the pixel follower source
+   and "unrecorded", and a plain 520 fF capacitor in place of the junction or the reset pMOS well at
+   3.4 V stops the same way, so the junction model alone is not the cause. Runs that pass have the
+   same frames within 0.01 mV.
+
+   ========================================  ==========  ==========  ================================
+   integration                               CPU         points      stop
+   ========================================  ==========  ==========  ================================
+   trap, xmu 0.45, reltol 1e-4, xtrtol 7      177 s       13341       none
+   gear, reltol 5e-4, xtrtol 7                132 s       10171       none
+   trap, xmu 0.45, reltol 3e-4, xtrtol 7      54 s        3123        12.59 us, photodiode junction
+   trap, xmu 0.45, reltol 1e-4, xtrtol 15     58 s        3604        12.57 us, photodiode junction
+   trap, xmu 0.45, reltol 1e-3, xtrtol 7      15 s        510         5.29 us, unrecorded
+   gear, reltol 1e-3, xtrtol 7                42 s        2700        12.59 us, photodiode junction
+   gear, reltol 5e-4, xtrtol 12               7 s         71          0.90 us, photodiode node
+   ========================================  ==========  ==========  ================================
+
+   The stops at 5.3 us and 12.6 us fall while the buffer slews down by 0.5 to 0.8 V (the priming frame
+   and the switch to the test pins), and without the test-pin switch the gear run at reltol 1e-3 went
+   through with 7239 points. The tight trapezoidal setting also stopped once in an events calibration
+   run at 100.4 us, and gear at reltol 5e-4 stopped during power-up in another, so no setting tried is
+   free of stops. Without xtrtol, ngspice runs with trtol of 1 and every setting takes 1.1 to 2 times
+   the points of the first row. The CPU time of the sign-off run is therefore not cut yet.
+
+Events legs side by side
+   The events pattern runs as an up leg and a down leg in two ngspice runs at once, each with its own
+   priming and rest-level frames, so the wall time of the bench is about that of one leg.
+
 
 Pixel
 -----
@@ -99,6 +132,15 @@ Low margin at fast and cold
 Stability bench at half bias
    The first stability deck fed both buffer copies from one ib node, so each ran at 1 uA. Each copy has
    its own bias source.
+
+No operating point for the extracted buffer
+   The extracted buffer holds each finger as a device of its own. With it, gmin and source stepping
+   fail in the operating point of the buffer alone at some input levels and in the noise deck of the
+   core, while a dc sweep of the same follower converges, and the schematic buffer converges in every
+   deck. Nodesets from a schematic run, a shunt of 1e10 to 1e12 ohm and a larger gmin did not help.
+   Merging the fingers again gives convergence. Until this is mended, the whole-circuit benches use
+   the schematic buffer and the buffer's own configuration judges the range row on the extracted one.
+
 
 Amplifier and comparators
 -------------------------
@@ -195,3 +237,73 @@ Whole-circuit runs stopped at the photodiode
    stopped once and ran through on a repeat. Every trapezoidal bench runs with xmu of 0.45, the short
    whole-circuit decks (timing, current and gain pins) go through the repeating deck runner as well,
    and the events and test-pin benches have time for a repeated try.
+
+Comparator decision noise
+   The noise estimate now holds the latch's own noise at the decision. The high comparator is run
+   behind the shift follower at the rest level. Its trip point is found by bisection, and a decision
+   at the trip point gives the bias of the latch halfway through the integration (tail on, drains of
+   the input pair falling). With every latch node held at that bias, .noise gives the density of the
+   difference of the two drain currents and the input-referred density at 1 GHz. An S-curve of 210
+   decisions at seven offsets then runs with seeded white noise currents of that density into the two
+   drains, 50 ps a sample, around every decision. The sigma of a normal fit by maximum likelihood is the
+   decision noise at the comparator input, and it is referred to the column lines through the path
+   gain of each setting.
+
+Rest level of the phi2 noise runs
+   The phi2 noise decks gave the floating amplifier input its dc path by an inductor from x to the
+   output, so the output sat at the inverter's trip point, 0.894 V, instead of the 1.1 V rest level.
+   A source in that path now moves the output to 1.1 V in two corrections of the operating point.
+
+Amplifier layout coupling
+   In the first layout the filtered source gate of the amplifier ran beside phi1 under the array
+   (12.8 fF), which moved the rest level by 104 mV. The bus was reordered so that vdda shields the
+   filtered gate, the drive wires were moved away from x, and the TopMetal1 plate over the array is
+   cut over the bottom-plate channels, which halved the coupling of the second and third feedback groups
+   to x.
+
+Pixel offset above 3 mV
+   The still-scene D over 30 samples at typical has a sigma of 3.70 mV, above the 3 mV row, set by the
+   two 8 um by 0.5 um column follower inputs of the pixel. Column sources four times larger left it at
+   3.72 mV. Inputs of 16 um by 1 um gave 1.90 mV in a trial, but they also need larger idle-row loads on
+   the column lines and a new run of every row, so the pixel is not changed yet.
+
+
+Crossings
+---------
+
+The shortest bench of each block was run once, outside CI, at the crossings of process, supply and
+temperature that the three sign-off corners leave out. The run is ``make crossings``, on the schematic
+with estimated wire loads, two simulations at a time. The last crossing is the shortest delay step
+(fast, cold, highest logic supply).
+
+====================  =======  ========  ======  ======  ===========
+crossing              process  res, cap  vdda    vddd    temperature
+====================  =======  ========  ======  ======  ===========
+slow_cold_high        ss       wcs       3.6 V   1.08 V  -20 C
+fast_hot_low          ff       bcs       3.0 V   1.08 V  85 C
+slow_fast_passives    ss       bcs       3.0 V   1.08 V  -20 C
+fast_slow_passives    ff       wcs       3.6 V   1.32 V  85 C
+fast_cold_logic_high  ff       bcs       3.0 V   1.32 V  -20 C
+====================  =======  ========  ======  ======  ===========
+
+Every block works at every crossing and meets its row. The level shifter has no row among the
+sign-off ones, so it is held to the 10 ns edge gap for its slowest output edge and to 10 mV of lost
+swing at either rail.
+
+=================  ==========  ==============  ============  ==================  ==================  ====================
+row                limit       slow_cold_high  fast_hot_low  slow_fast_passives  fast_slow_passives  fast_cold_logic_high
+=================  ==========  ==============  ============  ==================  ==================  ====================
+level_delay        10 ns       2.05            2.43          2.21                1.94                1.60
+level_swing        10 mV       below 0.001     below 0.001   below 0.001         below 0.001         below 0.001
+delay_step         30 ns min   53.3            34.6          36.6                51.4                33.8
+decision_time      10 ns       5.67            7.53          5.46                7.36                4.94
+buffer_range       2 mV        0.054           0.438         0.052               0.450               0.067
+settling           400 ns      271             239           244                 264                 237
+gain               6 %         0.79            0.91          0.84                0.86                0.83
+hold_droop         10 mV       0.29            0.44          0.33                0.27                0.37
+=================  ==========  ==============  ============  ==================  ==================  ====================
+
+The closest margins are the delay step at fast and cold with the 1.32 V logic supply (33.8 ns) and the
+comparator decision when hot at the low analog supply (7.5 ns), which is slower there than at the slow
+corner. The whole run took 8.8 CPU minutes. The decision bench took about 50 s a crossing, the range
+bench about 25 s, and every other bench under 17 s.

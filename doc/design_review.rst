@@ -143,3 +143,55 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
      - wrong trip points at setting five
      - Gain measured at all three settings through the gain pins on the whole circuit at typical.
      - ``gain`` bench prints all three; ``gain_pins`` bench with the rows gain_five and gain_two
+
+Drawn core, model, logic flow and CI time
+-----------------------------------------
+
+A later reading of the plan's sections on the drawn core, the real-number model, the logic bench and
+flow, the planted faults and the CI time added the cases 20 to 24. Findings 22 to 24 are covered by the
+model and the logic bench, which are not built yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Once the buffer is drawn, signoff supplies only the flat extracted buffer, so decks that break its
+       loop inside the cell stop on an unknown subcircuit, and a deck with its own copy of the amplifier
+       keeps a schematic figure. The noise estimate took the capacitance at x from a fixed ratio.
+     - blocks CI once the buffer is drawn
+     - The drawn cells are buffer_core and amplifier_loop with their loops open at the ports, and the
+       wrappers that close them are in cells/top/. No deck holds its own copy of a cell.
+     - ``range`` in the buffer's own configuration, ``stability``, ``gain``, ``settling`` and
+       ``noise`` on the extracted cells. The noise estimate still scales the inverter input by a fixed
+       ratio; see signoff/pending.
+   * - 21
+     - The whole sign-off run took 211 to 340 CPU minutes, far past a 2-core machine's share of CI's
+       120 minutes, and a looser reltol stopped the whole-circuit runs with "timestep too small".
+     - CI times out on a small machine
+     - The repeat of a stopped run is removed, the events legs run side by side, and the integration
+       settings were compared on the whole circuit (design notes). The CPU budget is not met yet.
+     - CPU table in the README; signoff/pending
+   * - 22
+     - Gating the events after the registers instead of before gives the same outputs in a zero-delay
+       simulation, so such a planted logic fault is never caught.
+     - the faults check fails
+     - The logic fault changes the sequence instead (phi2 from clk, or swapped group decode).
+     - logic bench (not built yet)
+   * - 23
+     - A fault patched into the amplifier's schematic alone moves no figure once the rows simulate the
+       extracted layout.
+     - the model-moving fault is not delivered
+     - The circuit fault patches the schematic and the layout script together and rebuilds the layout.
+     - the model's fault entry (not built yet); the layout fault is caught by LVS
+   * - 24
+     - An asynchronous reset inside a frame moves every switch at once, so order checks fail on the
+       clean RTL.
+     - blocks the logic bench
+     - From rst_n falling to the first read slot after release, reset states are checked instead.
+     - logic bench (not built yet)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trip points of Evt_high and Evt_low from a test-pin staircase."""
 
+import math
 import sys
 
 
@@ -10,6 +11,7 @@ class StaircaseError(Exception):
 
 def read_staircase(path):
     steps = []
+    seen = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             text = line.split("#", 1)[0].strip()
@@ -23,10 +25,15 @@ def read_staircase(path):
                 high, low = int(fields[1]), int(fields[2])
             except ValueError:
                 raise StaircaseError(f"{path}:{number}: not a number: {text}")
+            if not math.isfinite(difference):
+                raise StaircaseError(f"{path}:{number}: difference is not finite: {fields[0]}")
             if high not in (0, 1) or low not in (0, 1):
                 raise StaircaseError(f"{path}:{number}: events must be 0 or 1")
             if high and low:
                 raise StaircaseError(f"{path}:{number}: both events set at {difference} mV")
+            if difference in seen and seen[difference][1:] != (high, low):
+                raise StaircaseError(f"{path}:{number}: {difference} mV read with other events on line {seen[difference][0]}")
+            seen.setdefault(difference, (number, high, low))
             steps.append((difference, high, low))
     if len(steps) < 2:
         raise StaircaseError(f"{path}: fewer than two steps")
@@ -35,13 +42,25 @@ def read_staircase(path):
 
 def edge(steps, column, rising):
     """Midpoint between the last step that does not flag and the first that does, along the flagging direction."""
+    name = "Evt_high" if column == 1 else "Evt_low"
     flagged = [step[0] for step in steps if step[column]]
     quiet = [step[0] for step in steps if not step[column]]
     if not flagged or not quiet:
-        raise StaircaseError("the staircase does not cross the trip point")
+        raise StaircaseError(f"{name}: the staircase does not cross the trip point")
+
+    # an event wholly on the wrong side points at swapped thresholds or a swapped difference
     if rising:
-        return (max(quiet) + min(flagged)) / 2
-    return (min(quiet) + max(flagged)) / 2
+        wrong_side, last_quiet, first_flagged = max(flagged) < min(quiet), max(quiet), min(flagged)
+        overlap = first_flagged <= last_quiet
+    else:
+        wrong_side, last_quiet, first_flagged = min(flagged) > max(quiet), min(quiet), max(flagged)
+        overlap = first_flagged >= last_quiet
+    if wrong_side:
+        side = "below" if rising else "above"
+        raise StaircaseError(f"{name} is set on the steps {side} its quiet ones")
+    if overlap:
+        raise StaircaseError(f"{name} is not monotonic: set at {first_flagged:g} mV but not at {last_quiet:g} mV")
+    return (last_quiet + first_flagged) / 2
 
 
 def trip_points(steps):

@@ -77,3 +77,49 @@ def test_frame_records():
 @pytest.mark.parametrize("log", ["frame 2 2.10 2.04 1.9 1.2\\n", "frame 2 2.10 $&pre_2 1.9 1.2 0.0\\n"])
 def test_frame_records_fail_on_garbled(log):
     assert fails(f'whole::records {{{log}}} frame 5')
+
+
+def test_input_noise_with_decision():
+    # 300 uV sampled, 4 mV at the comparators and 3 mV of decision noise through a gain of ten
+    expected = (3e-4 ** 2 + 4e-4 ** 2 + 3e-4 ** 2) ** 0.5
+    assert float(value("judge::input_noise 3e-4 4e-3 10.0 3e-3")) == pytest.approx(expected, rel=1e-9)
+
+
+def test_normal_cdf_known_values():
+    assert float(value("judge::normal_cdf 1.0")) == pytest.approx(0.841345, abs=1e-6)
+    assert float(value("judge::normal_cdf -1.96")) == pytest.approx(0.024998, abs=1e-6)
+
+
+def scurve_counts(offsets, sigma, centre, count):
+    cdf = [float(value(f"judge::normal_cdf {(offset - centre) / sigma}")) for offset in offsets]
+    return [round(count * p) for p in cdf]
+
+
+def test_scurve_known_sigma():
+    offsets = [-3e-4, -2e-4, -1e-4, 0.0, 1e-4, 2e-4, 3e-4]
+    flagged = scurve_counts(offsets, 1.5e-4, 2e-5, 100000)
+    counts = [100000] * len(offsets)
+    sigma, centre = value(f"judge::scurve {{{' '.join(map(str, offsets))}}} {{{' '.join(map(str, flagged))}}} "
+                          f"{{{' '.join(map(str, counts))}}}").split()
+    assert float(sigma) == pytest.approx(1.5e-4, rel=0.02)
+    assert float(centre) == pytest.approx(2e-5, abs=3e-6)
+
+
+def test_scurve_order_of_levels_does_not_matter():
+    offsets = [-3e-4, -1e-4, 0.0, 1e-4, 3e-4]
+    flagged = [0, 7, 16, 24, 30]
+    forward = value(f"judge::scurve {{{' '.join(map(str, offsets))}}} {{{' '.join(map(str, flagged))}}} {{30 30 30 30 30}}")
+    backward = value(f"judge::scurve {{{' '.join(map(str, offsets[::-1]))}}} {{{' '.join(map(str, flagged[::-1]))}}} "
+                     "{30 30 30 30 30}")
+    assert forward == backward
+
+
+@pytest.mark.parametrize("offsets, flagged, counts", [
+    ("{-1e-4 0 1e-4}", "{30 15 0}", "{30 30 30}"),
+    ("{-1e-4 0 1e-4}", "{0 30 30}", "{30 30 30}"),
+    ("{-1e-4 0 1e-4}", "{0 15}", "{30 30 30}"),
+    ("{-1e-4 0 abc}", "{0 15 30}", "{30 30 30}"),
+    ("{-1e-4 0 1e-4}", "{0 31 30}", "{30 30 30}"),
+])
+def test_scurve_fails_on_bad_input(offsets, flagged, counts):
+    assert fails(f"judge::scurve {offsets} {flagged} {counts}")

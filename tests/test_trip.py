@@ -42,3 +42,42 @@ def test_command_line_fails_on_missing_file(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 1
     assert "trip_high_mv" not in result.stdout
+
+
+def test_repeated_steps_that_agree():
+    high, low = trip.trip_points(trip.read_staircase(CASES / "staircase_repeated.txt"))
+    assert high == pytest.approx(12.5, abs=1e-9)
+    assert low == pytest.approx(-37.5, abs=1e-9)
+
+
+# staircases that must stop the reader
+REJECTED = [
+    ("staircase_inverted.txt", "Evt_high is set on the steps below"),
+    ("staircase_nan.txt", "not finite"),
+    ("staircase_infinite.txt", "not finite"),
+    ("staircase_high_not_monotonic.txt", "Evt_high is not monotonic"),
+    ("staircase_low_not_monotonic.txt", "Evt_low is not monotonic"),
+    ("staircase_duplicate.txt", "other events on line 5"),
+    ("staircase_empty.txt", "fewer than two steps"),
+]
+
+
+@pytest.mark.parametrize("name, message", REJECTED)
+def test_inconsistent_staircase_fails(name, message):
+    with pytest.raises(trip.StaircaseError, match=message):
+        trip.trip_points(trip.read_staircase(CASES / name))
+
+
+@pytest.mark.parametrize("name, message", REJECTED)
+def test_command_line_fails_on_inconsistent_staircase(name, message):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "trip.py"), str(CASES / name)],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
+def test_inverted_low_side_fails():
+    steps = trip.read_staircase(CASES / "staircase_inverted.txt")
+    with pytest.raises(trip.StaircaseError, match="Evt_low is set on the steps above"):
+        trip.edge(steps, 2, False)

@@ -123,12 +123,16 @@ make check      # builds the sequencer, runs signoff on every configuration, pri
 ```
 
 `make events CORNER=slow` runs the same pattern at another corner. `make trip` reads both trip points from a
-test-pin staircase with `scripts/trip.py`.
+test-pin staircase with `scripts/trip.py`. `make layout` draws the buffer and the amplifier from the kit's
+PCells into build/gds/ and writes the pictures in doc/figures/. `make crossings` runs the shortest bench of
+each block at the crossings of process, supply and temperature outside the sign-off corners (its table is
+in the design notes).
 
 ## Tools
 
 The project needs ngspice 45 with XSPICE and the Icarus co-simulation bridge (d_cosim), Icarus Verilog,
-tclsh with tcllib, Python 3 with pytest, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off
+tclsh with tcllib, Python 3 with pytest, KLayout's Python module in $PYTHON_EXE (default
+/opt/eda/bin/python3), the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off
 command installed on the machine. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
@@ -137,10 +141,11 @@ off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 | folder | content |
 |---|---|
 | cells/ | one SPICE subcircuit for each leaf block |
-| cells/top/ | the core (mux to comparators) and the whole circuit, included by the benches |
+| cells/top/ | the wrappers that close the buffer and amplifier loops, the core (mux to comparators) and the whole circuit, included by the benches |
+| layout/ | KLayout scripts that draw buffer_core and amplifier_loop from the kit's PCells |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks and the Tcl drivers of the whole-circuit benches |
 | scripts/ | the trip-point reader |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the project's own measurement code; inputs in tests/cases/ |
+| tests/ | tests of the project's own measurement code, inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design notes and the design review |

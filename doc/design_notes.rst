@@ -138,8 +138,12 @@ No operating point for the extracted buffer
    fail in the operating point of the buffer alone at some input levels and in the noise deck of the
    core, while a dc sweep of the same follower converges, and the schematic buffer converges in every
    deck. Nodesets from a schematic run, a shunt of 1e10 to 1e12 ohm and a larger gmin did not help.
-   Merging the fingers again gives convergence. Until this is mended, the whole-circuit benches use
-   the schematic buffer and the buffer's own configuration judges the range row on the extracted one.
+   Merging the fingers again gives convergence. The range deck now takes the input-stage gain from one
+   transient over a staircase of input levels with a 1 MHz tone, and the range and stability decks set
+   ngspice's transient fallback to 10 ns steps over 10 us (optran), which finds every operating point.
+   The extracted amplifier has a similar fault: the operating point of the gain-two noise deck fails at
+   fast, and the transient fallback cannot settle the deck's 1e9 H dc path. Until both are mended, the
+   benches of the whole circuit use the schematic cells.
 
 
 Amplifier and comparators

@@ -167,9 +167,9 @@ model and the logic bench, which are not built yet and stand in signoff/pending.
      - blocks CI once the buffer is drawn
      - The drawn cells are buffer_core and amplifier_loop with their loops open at the ports, and the
        wrappers that close them are in cells/top/. No deck holds its own copy of a cell.
-     - ``range`` in the buffer's own configuration, ``stability``, ``gain``, ``settling`` and
-       ``noise`` on the extracted cells. The noise estimate still scales the inverter input by a fixed
-       ratio; see signoff/pending.
+     - ``range`` and ``amplifier_rest`` on the extracted cells in their own configurations; the noise
+       bench measures the capacitance at x on the simulated amplifier. The chain's benches still
+       simulate the schematic cells; see signoff/pending.
    * - 21
      - The whole sign-off run took 211 to 340 CPU minutes, far past a 2-core machine's share of CI's
        120 minutes, and a looser reltol stopped the whole-circuit runs with "timestep too small".

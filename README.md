@@ -65,55 +65,50 @@ periods later and cleared at the next falling edge. While rst_n is low the photo
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, since no layout is drawn yet.
-Figures not yet met or not yet measured stand in signoff/pending with their reason.
+The sign-off configuration signoff/events.toml still simulates every block from its schematic with
+estimated wire loads. The buffer and the amplifier are drawn (doc/figures), and their own configurations
+judge DRC, LVS and one row each on the extracted netlist. The extracted cells are not yet used in the
+whole circuit, for the reasons in signoff/pending. Figures not yet met stand there too.
 
-| row | specification | figure (schematic) | run |
-|---|---|---|---|
-| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast | `events` |
-| gain | within 6% of C_in/C_fb at ten | 0.84% at tt, 0.81% at slow, 0.92% at fast | `gain` |
-| gain_five, gain_two (project rows) | within 6% through the gain pins | 0.41% and 0.16% at tt (0.84% at ten) | `gain_pins` |
-| noise | at most 400 uV rms | 326 uV at tt, 282 uV at slow, 376 uV at fast (worst gain, two) | `noise` (estimate from .noise plus sampled kT/C) |
-| offset_high, offset_low | sigma at most 3 mV | 0.77 and 0.71 mV over 30 samples | `offset`, fixed-seed samples at tt |
-| settling | 1 mV within 400 ns at slow | 294 ns | `settling` |
-| testpin | within 5 mV at tt and slow | 0.064 mV at tt, 0.066 mV at slow | `testpin` |
-| current | at most 170 uA at tt | 109.4 uA | `current` |
-| stability_buffer | at least 60 degrees | 76.0 at tt, 83.7 at slow, 71.3 at fast | `stability` |
-| stability_amplifier | at least 60 degrees | 77.4 at tt, 79.9 at slow, 75.3 at fast | `stability` |
-| guard (project row) | at least 30 ns | 45.4 ns at tt, 56.2 ns at slow, 36.7 ns at fast | `timing` |
-| edge_gaps (project row) | at least 10 ns | 41.1 ns at tt, 51.9 ns at slow, 33.5 ns at fast | `timing` |
-| power_up (project row) | no event | 0 at every corner | `timing` |
-| hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.45 mV | `hold` |
-| buffer_range (project row) | at most 2 mV over 0.3 to 2.85 V at slow | 0.05 mV | `range` |
-| decision_time (project row) | at most 10 ns at slow | 5.3 ns | `decision` |
-| delay_step (project row) | at least 30 ns | 42.4 ns at tt, 53.3 ns at slow, 34.8 ns at fast | `delay` |
-| logic_reset | no unknown output after reset | 0 | `logic` (Icarus) |
-
-| corner | base-level span | smallest +/-60 mV difference | largest +/-20 mV difference | rest level |
+| row | specification | figure | source | run |
 |---|---|---|---|---|
-| tt | 1.35 V | 63.4 mV | 14.2 mV | 2.065 V |
-| slow | 1.33 V | 63.4 mV | 14.2 mV | 2.142 V |
-| fast | 1.41 V | 62.2 mV | 14.2 mV | 1.977 V |
+| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast | schematic | `events`, clean-clone run of the previous release |
+| gain | within 6% of C_in/C_fb at ten | 0.79% at tt, 0.79% at slow, 0.84% at fast | extracted amplifier | `gain` in a trial configuration with the amplifier's layout |
+| gain_five, gain_two (project rows) | within 6% through the gain pins | 0.41% and 0.16% at tt | schematic | `gain_pins`, clean-clone run of the previous release |
+| noise | at most 400 uV rms | 341.5 uV at tt, 301.7 uV at slow, 388.7 uV at fast (worst gain, two) | schematic | `noise` by `signoff sim` at each corner |
+| offset_high, offset_low | sigma at most 3 mV | 1.0 and 0.79 mV over the first 14 of 30 samples | schematic | `offset` by `signoff sim --samples 30` |
+| offset_high_two, offset_low_two (project rows) | sigma at most 3 mV | 4.7 and 4.0 mV over the first 14 of 30 samples, not met | schematic | the same run |
+| settling | 1 mV within 400 ns at slow, into the amplifier | 295.6 ns | schematic | `settling` by `signoff sim` |
+| testpin | within 5 mV at tt and slow | 0.082 mV at tt, 0.071 mV at slow | schematic | `testpin` by `signoff sim` |
+| current | at most 170 uA at tt | 109.4 uA | schematic | `current`, clean-clone run of the previous release |
+| stability_buffer | at least 60 degrees | 77.0 at tt (72.1, 79.7 and 64.9 at tt, slow and fast on the extracted buffer) | schematic and extracted | `stability` by `signoff sim` |
+| stability_amplifier | at least 60 degrees | 81.9 at tt | schematic | `stability` by `signoff sim` |
+| guard, edge_gaps, power_up (project rows) | at least 30 ns, at least 10 ns, no event | 45.4 and 41.1 ns at tt, 36.7 and 33.5 ns at fast, no event | schematic | `timing`, clean-clone run of the previous release |
+| hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.45 mV | schematic | `hold`, clean-clone run of the previous release |
+| buffer_range (project row) | at most 2 mV over 0.3 to 2.85 V | 0.087 mV at tt, 0.052 mV at slow, 0.450 mV at fast | extracted buffer | `range` in signoff/buffer_core.toml |
+| amplifier_rest (project row) | rest level within 3 mV of vref | 0.39 mV at tt, 0.56 mV at slow, 1.55 mV at fast | extracted amplifier | `amplifier_rest` in signoff/amplifier_loop.toml |
+| pixel_offset (project row) | sigma of still-scene D at most 3 mV | 3.70 mV over 30 samples, mean 1.16 mV, not met | schematic | `pixel_offset` by `signoff sim --samples 30` |
+| decision_time, delay_step (project rows) | at most 10 ns at slow, at least 30 ns | 5.3 ns, 34.8 ns at fast | schematic | clean-clone run of the previous release |
+| logic_reset | no unknown output after reset | 0 | RTL | `logic` (Icarus) |
 
-The events run judged every frame right at each corner. Each figure above comes from one run of `make
-check` on a clean clone (`signoff run signoff/events.toml`). The noise row is an estimate, since ngspice
-has no periodic noise analysis. It takes the noise frozen on C_in as phi1 opens and the noise across each
-comparator's sampling capacitors in phi2, with the pixel and column in both runs. The latch's own noise
-at the decision is not simulated. The gates of the amplifier's current source, the shift follower's
-source and the column sources are fed through RC filters with a corner near 130 kHz, because the bias
-chains' noise otherwise dominated. These filters settle within two frames after power-up, so the benches
-judge nothing in the first two frames.
+The noise row is an estimate, since ngspice has no periodic noise analysis. It takes the noise frozen on
+C_in as phi1 opens (with the capacitance at the inverter input measured on the simulated amplifier), the
+noise across each comparator's sampling capacitors in phi2 with the amplifier at its 1.1 V rest level,
+and the latch's own decision noise. The decision noise comes from an S-curve of 210 decisions of the high
+comparator with seeded noise currents sized from .noise in the middle of the integration (216 uV at the
+comparator at tt, 164 uV at fast, 110 and 82 uV at the column lines at gain two). The gates of the
+amplifier's current source, the shift follower's source and the column sources are fed through RC
+filters with a corner near 130 kHz, because the bias chains' noise otherwise dominated. These filters
+settle within two frames after power-up, so the benches judge nothing in the first two frames. The
+photodiode's reset, hold and shot noise are calculated and printed by the noise bench (74, 103 and 394 uV
+at tt through the follower), not bound.
 
-The same run took 51 minutes on 8 cores and 211 CPU minutes. CPU time of each bench in it:
-
-| bench | CPU time |
-|---|---|
-| events | 34 min at tt (first try stopped, second ran through), 50 min at slow, 34 min at fast |
-| testpin | 12 min at tt, 17 min at slow |
-| offset | 52 min over 30 samples (one sample stopped twice and ran through on its third try) |
-| gain_pins, timing, current | 3.3 min, 1 to 2 min a corner, 0.8 min |
-| noise, stability | under 1 min a corner |
-| gain, settling, hold, range, decision, delay | under 1 min each (wall time of the run) |
+The previous release's clean-clone run took 51 minutes on 8 cores and 211 CPU minutes, with the events
+bench at 34 to 50 CPU minutes a corner, the test pins at 12 to 17 and the offset samples at 52. This
+release adds the offset at gain two (about 8 CPU minutes a sample for both gains), the decision noise
+(6 to 9 CPU minutes a corner for the noise bench) and the two drawn configurations (under 3 CPU
+minutes each), so it is well over the 150 CPU minutes that CI allows for a small machine (see
+signoff/pending).
 
 ## Use
 

@@ -56,6 +56,7 @@ proc whole::prepare {} {
     write_file $dir/.spiceinit $init
     set logic $root/build/rtl/sequencer.vvp
     if {![file exists $logic]} { error "missing $logic, run make rtl first" }
+    file copy -force $logic $dir/sequencer.vvp
     return $dir
 }
 
@@ -222,7 +223,8 @@ proc whole::run_all {names texts} {
         if {$status($name)} { error "ngspice failed on $name.sp: [string range $message($name) 0 200]" }
         set log [read_file $dir/$name.log]
         # a stop of a bench's own search interrupts the run and resumes it; an aborted run is a failure
-        foreach pattern {{failed!} {Error:} {Timestep too small} {no such vector} {simulation(s) aborted}} {
+        foreach pattern {{failed!} {Error:} {Timestep too small} {no such vector} {simulation(s) aborted}
+                         {mismatched XSPICE/co-simulator}} {
             if {[string first $pattern $log] >= 0} {
                 error "ngspice reported '$pattern' in $dir/$name.log"
             }

@@ -27,7 +27,9 @@ aseq_out [d_phi1 d_phi2 d_g2_out d_g2_ref d_g3_out d_g3_ref d_en_cur d_en_pre d_
 + l_strobe l_reset l_store l_comp l_sel l_evt_high l_evt_low] logic_out
 .model logic_in adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1p fall_delay=1p)
 .model logic_out dac_bridge(out_low=0 out_high={vdd_logic} out_undef=0 t_rise=1n t_fall=1n)
-.model sequencer_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
+* ngspice lowercases this path, so the compiled sequencer is copied into each run folder and named
+* relative to it; an absolute path with capitals loads nothing and leaves every switch idle
+.model sequencer_logic d_cosim simulation="ivlng" sim_args=["sequencer.vvp"]
 
 * event outputs through kit buffers
 xdrive_evt_high evt_high l_evt_high vddd vss sg13g2_buf_2

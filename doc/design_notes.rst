@@ -66,6 +66,12 @@ Stops at the photodiode node are not removed yet
    free of stops. Without xtrtol, ngspice runs with trtol of 1 and every setting takes 1.1 to 2 times
    the points of the first row. The CPU time of the sign-off run is therefore not cut yet.
 
+Sequencer not loaded in a clone with capitals in its path
+   ngspice lowercases the path given to the co-simulation model, so in a checkout whose path held capital
+   letters the sequencer loaded nothing, the co-simulator reported no ports and every switch stayed idle
+   (the column lines sat at vdda). The compiled sequencer is now copied into each run folder and named
+   relative to it, and a run whose co-simulator reports no ports fails.
+
 Events legs side by side
    The events pattern runs as an up leg and a down leg in two ngspice runs at once, each with its own
    priming and rest-level frames, so the wall time of the bench is about that of one leg.

@@ -19,7 +19,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 # gds for the sign-off runs, png of each for the documents
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p $(dir $@) doc/figures
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$*.py $@ doc/figures/$*.png
 

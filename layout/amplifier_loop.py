@@ -1,27 +1,10 @@
-import os
 import sys
 
-kit = os.environ["KLAYOUT_PATH"]
-sys.path.append(os.path.join(kit, "python"))
-sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
-
-import pya
-import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
-import klayout.lay as lay
+from kit import new_cell, pya, save
 
 gds_path, png_path = sys.argv[1], sys.argv[2]
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("amplifier_loop")
-
-LAYERS = {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
+layout, top, layer = new_cell("amplifier_loop")
 TEXT = {"Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
@@ -345,12 +328,4 @@ for net in ["vss", "vdda", "casp", "casn", "bias_f"]:
 label("Metal3", "ib", 90.5, verticals["ib"][3])
 draw(list(verticals))
 
-layout.write(gds_path)
-
-# picture for the documents
-view = lay.LayoutView()
-view.load_layout(gds_path)
-view.load_layer_props(os.path.join(kit, "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image_with_options(png_path, 600, 300, 0, 0, 0, pya.DBox(), False)
+save(layout, gds_path, png_path, 600, 300)

@@ -1,27 +1,9 @@
-import os
 import sys
 
-kit = os.environ["KLAYOUT_PATH"]
-sys.path.append(os.path.join(kit, "python"))
-sys.path.append(os.path.join(kit, "python/pycell4klayout-api/source/python"))
-
-import pya
-import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
-import klayout.lay as lay
+from kit import new_cell, pya, save
 
 gds_path, png_path = sys.argv[1], sys.argv[2]
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("buffer_core")
-
-LAYERS = {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Metal3.text": (30, 25), "Via3": (49, 0), "Metal4": (50, 0),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+layout, top, layer = new_cell("buffer_core")
 
 
 def um(value):
@@ -340,12 +322,4 @@ for net, channel in (("inp", "p_gate"), ("inn", "p_gate"), ("out", "p_drain"), (
     x = min(x for x, _, n in stubs[channel] if n == net)
     top.shapes(layer["Metal3.text"]).insert(pya.Text(net, pya.Trans(x, track_y(channel, net))))
 
-layout.write(gds_path)
-
-# picture for the documents
-view = lay.LayoutView()
-view.load_layout(gds_path)
-view.load_layer_props(os.path.join(kit, "tech", "sg13g2.lyp"))
-view.max_hier()
-view.zoom_fit()
-view.save_image(png_path, 720, 320)
+save(layout, gds_path, png_path, 720, 320)

@@ -73,6 +73,7 @@ rvth_h vth_h_drive vth_h 1k
 vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u {vth_low})
 rvth_l vth_l_drive vth_l 1k
 
-* the same options as the whole-circuit benches; a gmin of 1e-15 and damped trapezoidal steps keep
-* mismatch samples from stopping with "timestep too small"
-.option method=trap xmu=0.45 reltol=1e-4 gmin=1e-15
+* damped trapezoidal steps and a gmin of 1e-15, as in the whole-circuit benches; the decks hold the
+* longest step to 5 ns (design notes), and reltol 3e-4 keeps every trip point within one bisection
+* step of a run at 1e-4
+.option method=trap xmu=0.45 reltol=3e-4 gmin=1e-15

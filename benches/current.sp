@@ -34,13 +34,14 @@ iphoto iph 0 pulse(0 200n 11.05u 20n 20n 1.88u 8u)
 xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
-* the co-simulated sequencer would cut trtol to 1 and triple the time points
-* plain trapezoidal steps ring on the switch gates and stop runs, so they are damped a little (xmu)
-.option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
+* the co-simulated sequencer would cut trtol to 1 and triple the time points; plain trapezoidal steps
+* ring on the switch gates, so they are damped a little (xmu); steps of at most 5 ns keep Newton
+* iterates near the slewing nodes, where a longer step stops the run (design notes)
+.option method=trap xmu=0.45 reltol=1e-3 xtrtol=7 gmin=1e-15
 .save i(vdda) i(vddd)
 
 .control
-tran 50n 15.2u
+tran 5n 15.2u
 * read slot of frame 1, row selected
 meas tran analog_avg avg i(vdda) from=13u to=15u
 meas tran logic_avg avg i(vddd) from=13u to=15u

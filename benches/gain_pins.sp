@@ -41,13 +41,14 @@ iphoto iph 0 0
 xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
-* the co-simulated sequencer would cut trtol to 1 and triple the time points
-* plain trapezoidal steps ring on the switch gates and stop runs, so they are damped a little (xmu)
-.option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
+* the co-simulated sequencer would cut trtol to 1 and triple the time points; plain trapezoidal steps
+* ring on the switch gates, so they are damped a little (xmu); steps of at most 5 ns keep Newton
+* iterates near the slewing nodes, where a longer step stops the run (design notes)
+.option method=trap xmu=0.45 reltol=1e-3 xtrtol=7 gmin=1e-15
 .save v(xdut.xcore.amplifier_out)
 
 .control
-tran 50n 69.2u
+tran 5n 69.2u
 * amplifier output just before the strobe that ends each read slot
 meas tran ten_up find v(xdut.xcore.amplifier_out) at=22.995u
 meas tran ten_down find v(xdut.xcore.amplifier_out) at=30.995u

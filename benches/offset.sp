@@ -23,7 +23,7 @@ let decided = 9.06u
 let last = 39.2u
 alter vdifference dc = 0
 stop when time ge 6.995u
-tran 50n $&last
+tran 5n $&last
 let shifted = v(xcore.shifted)
 let rest = shifted[length(shifted) - 1]
 let difference = (high_lo + high_hi) / 2

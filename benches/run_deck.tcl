@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
-# plain decks run in turn for one bench, with the project's includes inlined and a repeat of a run
-# that stops with "timestep too small" (see whole::run_all); the figures the decks
-# echo are passed on
+# plain decks run in turn for one bench, with the project's includes inlined; a run that
+# stops or reports an error fails the bench (whole::run_all); the figures the decks echo
+# are passed on
 
 source [file join [file dirname [info script]] whole_circuit.tcl]
 

@@ -44,13 +44,14 @@ iphoto iph 0 0
 xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
-* the co-simulated sequencer would cut trtol to 1 and triple the time points
-* plain trapezoidal steps ring on the switch gates and stop runs, so they are damped a little (xmu)
-.option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
+* the co-simulated sequencer would cut trtol to 1 and triple the time points; plain trapezoidal steps
+* ring on the switch gates, so they are damped a little (xmu); steps of at most 5 ns keep Newton
+* iterates near the slewing nodes, where a longer step stops the run (design notes)
+.option method=trap xmu=0.45 reltol=1e-3 xtrtol=7 gmin=1e-15
 .save v(evt_high) v(evt_low) v(vddd)
 
 .control
-tran 50n 205.2u
+tran 5n 205.2u
 let logic = v(vddd)
 let half = logic[length(logic) - 1] / 2
 

@@ -44,9 +44,10 @@ bphoto iph 0 i = 1e-9 * v(level) * v(window)
 xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
-* the co-simulated sequencer would cut trtol to 1 and triple the time points
-* plain trapezoidal steps ring on the switch gates and stop runs, so they are damped a little (xmu)
-.option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
+* the co-simulated sequencer would cut trtol to 1 and triple the time points; plain trapezoidal steps
+* ring on the switch gates, so they are damped a little (xmu); steps of at most 5 ns keep Newton
+* iterates near the slewing nodes, where a longer step stops the run (design notes)
+.option method=trap xmu=0.45 reltol=1e-3 xtrtol=7 gmin=1e-15
 .save v(xdut.col_cur) v(xdut.col_pre) v(xdut.q_high) v(xdut.q_low) v(xdut.xcore.shifted)
 
 .control
@@ -56,7 +57,7 @@ xload_low evt_low 0 cparasitic c=20f
 alter vdifference dc = 0
 delete all
 stop when time ge 15.1u
-tran 50n 255.5u
+tran 5n 255.5u
 let rest = -99
 meas tran rest find v(xdut.xcore.shifted) at=14.995u
 if rest lt 0

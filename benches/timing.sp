@@ -36,14 +36,15 @@ iphoto iph 0 0
 xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
-* the co-simulated sequencer would cut trtol to 1 and triple the time points
-* plain trapezoidal steps ring on the switch gates and stop runs, so they are damped a little (xmu)
-.option method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15
+* the co-simulated sequencer would cut trtol to 1 and triple the time points; plain trapezoidal steps
+* ring on the switch gates, so they are damped a little (xmu); steps of at most 5 ns keep Newton
+* iterates near the slewing nodes, where a longer step stops the run (design notes)
+.option method=trap xmu=0.45 reltol=1e-3 xtrtol=7 gmin=1e-15
 .save v(xdut.phi1) v(xdut.phi2) v(xdut.en_tcur) v(xdut.en_tpre) v(xdut.strobe) v(xdut.store) v(xdut.comp)
 + v(xdut.sel) v(xdut.reset) v(evt_high) v(evt_low) v(vdda) v(vddd)
 
 .control
-tran 50n 22u
+tran 5n 22u
 let analog = v(vdda)
 let half = analog[length(analog) - 1] / 2
 let logic = v(vddd)

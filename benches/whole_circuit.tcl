@@ -13,8 +13,11 @@ namespace eval whole {
     variable window_start 6.05e-6
     variable window_end 7.95e-6
     variable edge 20e-9
-    # integration of the whole-circuit decks
-    variable options "method=trap xmu=0.45 reltol=1e-4 xtrtol=7 gmin=1e-15"
+    # integration of the whole-circuit decks, and the longest step: a step of more than a few ns that
+    # meets a slewing node can send a Newton iterate far enough that the kit's MOS model returns NaN,
+    # and ngspice then stops with "timestep too small" (design notes)
+    variable options "method=trap xmu=0.45 reltol=1e-3 xtrtol=7 gmin=1e-15"
+    variable step 5n
 }
 
 proc whole::env {name} {
@@ -172,7 +175,7 @@ xload_low evt_low 0 cparasitic c=20f
 .save v(xdut.col_cur) v(xdut.col_pre) v(evt_high) v(evt_low) v(xdut.xcore.shifted) v(xdut.xcore.amplifier_out)
 
 .control
-tran 50n $stop
+tran $whole::step $stop
 $measures
 .endc
 .end
@@ -181,43 +184,22 @@ $measures
 }
 
 # ngspice in the run folder, the decks side by side; the logs are returned for the caller to parse, with
-# the seconds of each deck. A deck that stops with "timestep too small" is run again with a shorter print
-# step, twice, and then once with gear integration, because the cause of those stops is not removed yet
-# (design notes); every other failure ends the bench.
+# the seconds of each deck. Any failure ends the bench, a stop with "timestep too small" among them.
 proc whole::run_all {names texts} {
     set dir [env SIGNOFF_DIR]
+    set here [pwd]
+    cd $dir
+    set pipes {}
     foreach name $names text $texts {
-        set seconds($name) 0.0
-        set deck($name) $text
+        write_file $dir/$name.sp $text
+        set start($name) [clock milliseconds]
+        lappend pipes [open "|ngspice -b $name.sp >& $name.log" w]
     }
-    set waiting $names
-    foreach {step method} {50n trap 40n trap 30n trap 50n gear} {
-        if {[llength $waiting] == 0} { break }
-        set here [pwd]
-        cd $dir
-        set pipes {}
-        foreach name $waiting {
-            set text [regsub -line {^tran 50n } $deck($name) "tran $step "]
-            set text [regsub -all -line {^(\.option method=)trap } $text "\\1$method "]
-            write_file $dir/$name.sp $text
-            set start($name) [clock milliseconds]
-            lappend pipes [open "|ngspice -b $name.sp >& $name.log" w]
-        }
-        set failures {}
-        foreach name $waiting pipe $pipes {
-            set status($name) [catch {close $pipe} message($name)]
-            set seconds($name) [expr {$seconds($name) + ([clock milliseconds] - $start($name)) / 1000.0}]
-        }
-        cd $here
-        set stopped {}
-        foreach name $waiting {
-            if {[string first {Timestep too small} [read_file $dir/$name.log]] >= 0} {
-                puts stderr "$name: timestep too small with $method and a print step of $step, repeated"
-                lappend stopped $name
-            }
-        }
-        set waiting $stopped
+    foreach name $names pipe $pipes {
+        set status($name) [catch {close $pipe} message($name)]
+        set seconds($name) [expr {([clock milliseconds] - $start($name)) / 1000.0}]
     }
+    cd $here
     set result {}
     foreach name $names {
         if {$status($name)} { error "ngspice failed on $name.sp: [string range $message($name) 0 200]" }

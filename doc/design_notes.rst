@@ -38,14 +38,48 @@ Events bench on transistors took an hour
    buffers were more than half. The buffers between the co-simulated logic and the level shifters were
    dropped, because the level shifter has its own kit inverter at the input.
 
-Stops at the photodiode node are not removed yet
-   The whole circuit still stops now and then with "timestep too small", and such a deck is run again
-   with a shorter print step and at last with gear integration. A four-frame deck at typical (37 us,
-   test pins switched at 12.5 us) was run with several integration settings. The trouble element named
-   by ngspice moves between the photodiode junction, the photodiode node, the pixel follower source
-   and "unrecorded", and a plain 520 fF capacitor in place of the junction or the reset pMOS well at
-   3.4 V stops the same way, so the junction model alone is not the cause. Runs that pass have the
-   same frames within 0.01 mV.
+Stops with "timestep too small" came from long steps on slewing nodes
+   The whole circuit stopped now and then with "timestep too small", and such a deck used to be run
+   again with other settings. ngspice named the photodiode node, its junction or nothing as the
+   trouble, which pointed at the circuit around the photodiode. It is not: the photodiode node is
+   node 1 of every deck, because the pixel is the first instance of the event generator, and ngspice
+   names the first node that fails its convergence test. With ``set ngdebug`` every stop showed
+   ``node iph is nan``: the whole Newton solution had turned to NaN. Reordering the instances moved
+   the named node to whatever came first (the column bias, a level shifter, col_cur). A plain 520 fF
+   capacitor in place of the photodiode, linear resistors in place of the kit's poly resistors, the
+   sequencer replaced by its recorded waveforms, the KLU solver, rshunt, itl4 = 100 and the default
+   gmin all still stopped.
+
+   The buffer alone reproduces it: a unity-gain buffer with an input step of 0.8 V stopped in 7 of 8
+   seeded step patterns at reltol 1e-3, and in 1 of 8 even at reltol 1e-4, each time during the slew.
+   A diagnostic copy of the kit's models with impact ionization switched off in the pMOS model
+   (swimpact = 0) stopped in none of the 8; switching it off in one group of pMOS alone (input pairs,
+   folded stage, class-AB control, output) only lowered the count, so no single device is the cause.
+   The kit's PSP model has no junction limiting, so a long step that meets a node in the middle of a
+   slew can give a far Newton iterate, and there the impact-ionization current, which grows with the
+   drain voltage times the drain current, is the term that turns it into NaN (inferred from the
+   swimpact trial; the iterate itself cannot be printed). ngspice's loader for compiled Verilog-A
+   models evaluates them at the previous Newton iterate, and a rejected step does not reset it (read
+   in ngspice's source), so once the iterate is NaN every retry at one eighth of the step is NaN too,
+   until the step falls below its floor. The diagnostic model copy was used for this test only.
+
+   The step is therefore held short: every whole-circuit deck and the core decks run with a longest
+   step of 5 ns, which keeps each Newton iterate near the slewing nodes. With steps that short the
+   relative tolerance can be 1e-3. Four-frame decks at typical with the test pins at six levels
+   (1.5 to 2.8 V), CPU seconds with the other runs sharing the cores:
+
+   ==============================  ===========  ==============  =========================================
+   integration                     stops        CPU             col_cur, col_pre against the last row
+   ==============================  ===========  ==============  =========================================
+   trap, reltol 1e-4, step 50 ns   4 of 6       145 to 219 s    0.6 to 0.8 mV low
+   trap, reltol 3e-4, step 10 ns   0 of 6       125 to 189 s    0.5 mV high
+   trap, reltol 1e-3, step 5 ns    0 of 6       121 to 128 s    0.16 and 0.24 mV high
+   trap, reltol 3e-4, step 5 ns    0 of 6       237 to 251 s    within 0.04 mV
+   trap, reltol 1e-4, step 5 ns    0 of 6       313 to 323 s    reference
+   ==============================  ===========  ==============  =========================================
+
+   The differences are on frames that discharge the photodiode by 0.9 V; the longer steps of the old
+   setting were the least accurate of all. The first trials, before the cause was known, were:
 
    ========================================  ==========  ==========  ================================
    integration                               CPU         points      stop
@@ -59,12 +93,6 @@ Stops at the photodiode node are not removed yet
    gear, reltol 5e-4, xtrtol 12               7 s         71          0.90 us, photodiode node
    ========================================  ==========  ==========  ================================
 
-   The stops at 5.3 us and 12.6 us fall while the buffer slews down by 0.5 to 0.8 V (the priming frame
-   and the switch to the test pins), and without the test-pin switch the gear run at reltol 1e-3 went
-   through with 7239 points. The tight trapezoidal setting also stopped once in an events calibration
-   run at 100.4 us, and gear at reltol 5e-4 stopped during power-up in another, so no setting tried is
-   free of stops. Without xtrtol, ngspice runs with trtol of 1 and every setting takes 1.1 to 2 times
-   the points of the first row. The CPU time of the sign-off run is therefore not cut yet.
 
 Sequencer not loaded in a clone with capitals in its path
    ngspice lowercases the path given to the co-simulation model, so in a checkout whose path held capital

@@ -174,9 +174,11 @@ model and the logic bench, which are not built yet and stand in signoff/pending.
      - The whole sign-off run took 211 to 340 CPU minutes, far past a 2-core machine's share of CI's
        120 minutes, and a looser reltol stopped the whole-circuit runs with "timestep too small".
      - CI times out on a small machine
-     - The repeat of a stopped run is removed, the events legs run side by side, and the integration
-       settings were compared on the whole circuit (design notes). The CPU budget is not met yet.
-     - CPU table in the README; signoff/pending
+     - The stops came from long steps that met slewing nodes, where a far Newton iterate turned the
+       kit's MOS model to NaN; the photodiode node was only named because it is node 1 (design notes).
+       Every whole-circuit and core deck holds its longest step to 5 ns, the repeat of a stopped run
+       is removed, and the events legs run side by side. The CPU budget is not met yet.
+     - the integration table in the design notes; CPU table in the README; signoff/pending
    * - 22
      - Gating the events after the registers instead of before gives the same outputs in a zero-delay
        simulation, so such a planted logic fault is never caught.

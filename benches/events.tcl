@@ -63,9 +63,9 @@ set frames [expr {[llength $photo] + 1}]
 set measures ""
 for {set k 1} {$k < $frames} {incr k} { append measures [whole::frame_measures $k] }
 set text [whole::deck "events calibration" $frames [whole::photocurrent $photo] {1} 2.0 $vdd 0 $measures]
-lassign [whole::run calibration $text] log seconds
+lassign [whole::run calibration $text] calibration_log seconds
 set cpu [expr {$cpu + $seconds}]
-set calibration [whole::records $log frame 5]
+set calibration [whole::records $calibration_log frame 5]
 set rest [lindex [dict get $calibration 1] 2]
 
 # transfer curves: frame k reads photo(k-1) on col_cur and photo(k-2) on col_pre
@@ -127,7 +127,7 @@ foreach leg {up down} start [list [expr {$top - $rise}] $top] {
     set photo [leg_currents [dict get $legs $leg] $start]
     lappend texts [whole::deck "events $leg leg" $frames [whole::photocurrent $photo] {1} 2.0 $vth_high $vth_low $measures]
 }
-lassign [whole::run_all {up down} $texts] log(up) seconds_up log(down) seconds_down
+lassign [whole::run_all {up down} $texts] leg_log(up) seconds_up leg_log(down) seconds_down
 set cpu [expr {$cpu + $seconds_up + $seconds_down}]
 
 # judge each frame
@@ -139,7 +139,7 @@ set base_min 10.0
 set base_max -10.0
 set table [format "%-6s %-6s %-8s %-10s %-10s %-6s %-6s %s\n" leg frame aim_mv d_mv col_cur_v high low verdict]
 foreach leg {up down} {
-    set pattern [whole::records $log($leg) frame 5]
+    set pattern [whole::records $leg_log($leg) frame 5]
     set steps [dict get $legs $leg]
     for {set k 2} {$k < $frames} {incr k} {
         if {![dict exists $pattern $k]} { error "frame $k of the $leg leg missing from the log" }

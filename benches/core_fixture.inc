@@ -74,6 +74,6 @@ vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u {vth_low})
 rvth_l vth_l_drive vth_l 1k
 
 * damped trapezoidal steps and a gmin of 1e-15, as in the whole-circuit benches; the decks hold the
-* longest step to 5 ns (design notes), and reltol 3e-4 keeps every trip point within one bisection
-* step of a run at 1e-4
-.option method=trap xmu=0.45 reltol=3e-4 gmin=1e-15
+* longest step to 5 ns (design notes); at reltol 3e-4 some mismatch samples stopped or missed the low
+* comparator's decisions at the strobe, so the core decks keep 1e-4
+.option method=trap xmu=0.45 reltol=1e-4 gmin=1e-15

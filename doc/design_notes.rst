@@ -79,7 +79,13 @@ Stops with "timestep too small" came from long steps on slewing nodes
    ==============================  ===========  ==============  =========================================
 
    The differences are on frames that discharge the photodiode by 0.9 V; the longer steps of the old
-   setting were the least accurate of all. The first trials, before the cause was known, were:
+   setting were the least accurate of all. The core decks of the offset bench first ran at reltol 3e-4,
+   which agreed with 1e-4 within one bisection step on four mismatch samples, but in the clean-clone
+   run 2 of 30 samples stopped just after a strobe edge, with steps already down to 50 ps, and run again
+   outside CI the same two samples put the low trip point 6 mV off or never flipped the low
+   comparator, while gear at 3e-4 and trap at 1e-4 agreed with each other. So the short step does not
+   cover every stop: near the latch's decision the tolerance matters too, and the core decks keep
+   reltol 1e-4 with the 5 ns step. The first trials, before the cause was known, were:
 
    ========================================  ==========  ==========  ================================
    integration                               CPU         points      stop
@@ -102,7 +108,11 @@ Sequencer not loaded in a clone with capitals in its path
 
 Events legs side by side
    The events pattern runs as an up leg and a down leg in two ngspice runs at once, each with its own
-   priming and rest-level frames, so the wall time of the bench is about that of one leg.
+   priming and rest-level frames, so the wall time of the bench is about that of one leg. The first
+   version read the two legs' logs into a Tcl array named like the calibration's log, a plain variable,
+   so the bench failed after both legs at every corner, as a clean-clone run of that version showed at
+   tt. The logs now have names of their own, and the judging code was run on the logs of a finished tt
+   run before the next clean-clone run.
 
 
 Pixel

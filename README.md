@@ -72,23 +72,23 @@ whole circuit, for the reasons in signoff/pending. Figures not yet met stand the
 
 | row | specification | figure | source | run |
 |---|---|---|---|---|
-| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast | schematic | `events`, clean-clone run of the previous release |
-| gain | within 6% of C_in/C_fb at ten | 0.79% at tt, 0.79% at slow, 0.84% at fast | extracted amplifier | `gain` in a trial configuration with the amplifier's layout |
-| gain_five, gain_two (project rows) | within 6% through the gain pins | 0.41% and 0.16% at tt | schematic | `gain_pins`, clean-clone run of the previous release |
-| noise | at most 400 uV rms | 341.5 uV at tt, 301.7 uV at slow, 388.7 uV at fast (worst gain, two) | schematic | `noise` by `signoff sim` at each corner |
+| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast | schematic | `events`, clean-clone run of 7d84244 |
+| gain | within 6% of C_in/C_fb at ten | 0.81 to 0.92% over the corners (0.79%, 0.79% and 0.84% at tt, slow and fast with the extracted amplifier) | schematic (extracted in a trial configuration) | `gain`, clean-clone run of 7d84244 (the trial configuration with the amplifier's layout) |
+| gain_five, gain_two (project rows) | within 6% through the gain pins | 0.40% and 0.16% at tt | schematic | `gain_pins`, clean-clone run of 7d84244 |
+| noise | at most 400 uV rms | 303.6 to 388.7 uV over the corners, 388.7 uV at fast (worst gain, two) | schematic | `noise`, clean-clone run of 7d84244 |
 | offset_high, offset_low | sigma at most 3 mV | 1.0 and 0.79 mV over the first 14 of 30 samples | schematic | `offset` by `signoff sim --samples 30` |
 | offset_high_two, offset_low_two (project rows) | sigma at most 3 mV | 4.7 and 4.0 mV over the first 14 of 30 samples, not met | schematic | the same run |
-| settling | 1 mV within 400 ns at slow, into the amplifier | 295.6 ns | schematic | `settling` by `signoff sim` |
-| testpin | within 5 mV at tt and slow | 0.082 mV at tt, 0.071 mV at slow | schematic | `testpin` by `signoff sim` |
-| current | at most 170 uA at tt | 109.4 uA | schematic | `current`, clean-clone run of the previous release |
-| stability_buffer | at least 60 degrees | 77.0 at tt (72.1, 79.7 and 64.9 at tt, slow and fast on the extracted buffer) | schematic and extracted | `stability` by `signoff sim` |
-| stability_amplifier | at least 60 degrees | 81.9 at tt | schematic | `stability` by `signoff sim` |
-| guard, edge_gaps, power_up (project rows) | at least 30 ns, at least 10 ns, no event | 45.4 and 41.1 ns at tt, 36.7 and 33.5 ns at fast, no event | schematic | `timing`, clean-clone run of the previous release |
-| hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.45 mV | schematic | `hold`, clean-clone run of the previous release |
+| settling | 1 mV within 400 ns at slow, into the amplifier | 296.9 ns | schematic | `settling`, clean-clone run of 7d84244 |
+| testpin | within 5 mV at tt and slow | 0.021 mV and 0.034 mV at tt and slow | schematic | `testpin`, clean-clone run of 7d84244 |
+| current | at most 170 uA at tt | 109.4 uA | schematic | `current`, clean-clone run of 7d84244 |
+| stability_buffer | at least 60 degrees | 72.1 to 84.8 over the corners (72.1, 79.7 and 64.9 at tt, slow and fast on the extracted buffer, by `signoff sim`) | schematic and extracted | `stability`, clean-clone run of 7d84244 |
+| stability_amplifier | at least 60 degrees | 70.2 to 76.5 over the corners, 70.2 at fast | schematic | `stability`, clean-clone run of 7d84244 |
+| guard, edge_gaps, power_up (project rows) | at least 30 ns, at least 10 ns, no event | 39.0 and 30.6 ns at the worst corner (fast), no event | schematic | `timing`, clean-clone run of 7d84244 |
+| hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.45 mV | schematic | `hold`, clean-clone run of 7d84244 |
 | buffer_range (project row) | at most 2 mV over 0.3 to 2.85 V | 0.087 mV at tt, 0.052 mV at slow, 0.450 mV at fast | extracted buffer | `range` in signoff/buffer_core.toml |
 | amplifier_rest (project row) | rest level within 3 mV of vref | 0.39 mV at tt, 0.56 mV at slow, 1.55 mV at fast | extracted amplifier | `amplifier_rest` in signoff/amplifier_loop.toml |
-| pixel_offset (project row) | sigma of still-scene D at most 3 mV | 3.70 mV over 30 samples, mean 1.16 mV, not met | schematic | `pixel_offset` by `signoff sim --samples 30` |
-| decision_time, delay_step (project rows) | at most 10 ns at slow, at least 30 ns | 5.3 ns, 34.8 ns at fast | schematic | clean-clone run of the previous release |
+| pixel_offset (project row) | sigma of still-scene D at most 3 mV | 3.70 mV over 30 samples, mean 1.16 mV, not met | schematic | `pixel_offset`, clean-clone run of 7d84244 |
+| decision_time, delay_step (project rows) | at most 10 ns at slow, at least 30 ns | 5.3 ns, 34.8 ns at fast | schematic | `decision`, `delay`, clean-clone run of 7d84244 |
 | logic_reset | no unknown output after reset | 0 | RTL | `logic` (Icarus) |
 
 The noise row is an estimate, since ngspice has no periodic noise analysis. It takes the noise frozen on
@@ -103,12 +103,15 @@ settle within two frames after power-up, so the benches judge nothing in the fir
 photodiode's reset, hold and shot noise are calculated and printed by the noise bench (74, 103 and 394 uV
 at tt through the follower), not bound.
 
-The previous release's clean-clone run took 51 minutes on 8 cores and 211 CPU minutes, with the events
-bench at 34 to 50 CPU minutes a corner, the test pins at 12 to 17 and the offset samples at 52. This
-release adds the offset at gain two (about 8 CPU minutes a sample for both gains), the decision noise
-(6 to 9 CPU minutes a corner for the noise bench) and the two drawn configurations (under 3 CPU
-minutes each), so it is well over the 150 CPU minutes that CI allows for a small machine (see
-signoff/pending).
+A clean-clone run of 7d84244 (`.ci/run` with an empty HOME) took 61 minutes on 8 cores and 392 CPU
+minutes. The events bench took 57, 78 and 61 CPU minutes at tt, slow and fast (a calibration run and two
+legs side by side, about 25 minutes of wall time a corner), the offset samples about 200 CPU minutes for
+30 samples at both gains, and the test pins 18 and 14 CPU minutes at tt and slow; all runs shared the
+cores, so each figure is longer than on an idle machine. No whole-circuit run stopped. This is far over
+the 150 CPU minutes that CI allows for a small machine (see signoff/pending). The whole-circuit decks run
+at reltol 1e-3 and the core decks at 1e-4, both with a longest step of 5 ns, for the reasons in the
+design notes; the core decks went back from reltol 3e-4 to 1e-4 after that run, in which two offset
+samples stopped.
 
 ## Use
 

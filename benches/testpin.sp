@@ -44,10 +44,7 @@ bphoto iph 0 i = 1e-9 * v(level) * v(window)
 xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
-* the co-simulated sequencer would cut trtol to 1 and triple the time points; plain trapezoidal steps
-* ring on the switch gates, so they are damped a little (xmu); steps of at most 5 ns keep Newton
-* iterates near the slewing nodes, where a longer step stops the run (design notes)
-.option method=trap xmu=0.45 reltol=1e-3 xtrtol=7 gmin=1e-15
+.include $ROOT/benches/integration.inc
 .save v(xdut.col_cur) v(xdut.col_pre) v(xdut.q_high) v(xdut.q_low) v(xdut.xcore.shifted)
 
 .control

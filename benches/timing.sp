@@ -36,10 +36,7 @@ iphoto iph 0 0
 xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
-* the co-simulated sequencer would cut trtol to 1 and triple the time points; plain trapezoidal steps
-* ring on the switch gates, so they are damped a little (xmu); steps of at most 5 ns keep Newton
-* iterates near the slewing nodes, where a longer step stops the run (design notes)
-.option method=trap xmu=0.45 reltol=1e-3 xtrtol=7 gmin=1e-15
+.include $ROOT/benches/integration.inc
 .save v(xdut.phi1) v(xdut.phi2) v(xdut.en_tcur) v(xdut.en_tpre) v(xdut.strobe) v(xdut.store) v(xdut.comp)
 + v(xdut.sel) v(xdut.reset) v(evt_high) v(evt_low) v(vdda) v(vddd)
 

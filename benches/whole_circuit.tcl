@@ -13,10 +13,7 @@ namespace eval whole {
     variable window_start 6.05e-6
     variable window_end 7.95e-6
     variable edge 20e-9
-    # integration of the whole-circuit decks, and the longest step: a step of more than a few ns that
-    # meets a slewing node can send a Newton iterate far enough that the kit's MOS model returns NaN,
-    # and ngspice then stops with "timestep too small" (design notes)
-    variable options "method=trap xmu=0.45 reltol=1e-3 xtrtol=7 gmin=1e-15"
+    # longest step of the whole-circuit decks; their options are in benches/integration.inc
     variable step 5n
 }
 
@@ -114,6 +111,7 @@ proc whole::test_wave {frames supply} {
 
 # one deck of the whole circuit; measurements are ngspice control lines
 proc whole::deck {title frames photo test_frames test_level vth_high vth_low measures {gain 0}} {
+    variable root
     variable clock_start
     variable reset_release
     set vdd [env SIGNOFF_VDD]
@@ -170,8 +168,7 @@ iphoto iph 0 pwl($photo)
 xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
-* the co-simulated sequencer would cut trtol to 1 and triple the time points
-.option $whole::options
+[inline $root/benches/integration.inc]
 .save v(xdut.col_cur) v(xdut.col_pre) v(evt_high) v(evt_low) v(xdut.xcore.shifted) v(xdut.xcore.amplifier_out)
 
 .control

@@ -13,8 +13,8 @@ rrst rst_source rst_n 1k
 rgain0 0 gain0 1k
 rgain1 0 gain1 1k
 
-* frames 0 to 15 through the test pins, then the pixel path; frame k reads from 5 + 8k us
-vtest test_source 0 pwl(0 0 2u 0 2.002u {vdd_logic} 127.5u {vdd_logic} 127.502u 0)
+* frames 0 to 11 through the test pins, then the pixel path; frame k reads from 5 + 8k us
+vtest test_source 0 pwl(0 0 2u 0 2.002u {vdd_logic} 95.5u {vdd_logic} 95.502u 0)
 rtest test_source test 1k
 
 * tp_cur = tp_pre + difference, moved by the search after each decision
@@ -54,7 +54,7 @@ xload_low evt_low 0 cparasitic c=20f
 alter vdifference dc = 0
 delete all
 stop when time ge 15.1u
-tran 5n 255.5u
+tran 5n 191.5u
 let rest = -99
 meas tran rest find v(xdut.xcore.shifted) at=14.995u
 if rest lt 0
@@ -65,7 +65,7 @@ let threshold_low = rest - 0.4
 alter @vth_h_source[pwl] = [ 0 0 0.5u 0 2.5u $&threshold_high ]
 alter @vth_l_source[pwl] = [ 0 0 0.5u 0 2.5u $&threshold_low ]
 
-let steps = 7
+let steps = 5
 let high_lo = 0.030
 let high_hi = 0.055
 let low_lo = -0.055
@@ -118,7 +118,7 @@ let test_low = (low_lo + low_hi) / 2
 let stuck = (test_high - high_floor le high_hi - high_lo) + (high_ceiling - test_high le high_hi - high_lo)
 let stuck = stuck + (test_low - low_floor le low_hi - low_lo) + (low_ceiling - test_low le low_hi - low_lo)
 
-* pixel path: frames 16 and 17 prime at the base level, then up frames aim at +(40 + s), down frames at -(40 + s)
+* pixel path: frames 12 and 13 prime at the base level, then up frames aim at +(40 + s), down frames at -(40 + s)
 let high_lo = test_high - 0.006
 let high_hi = test_high + 0.006
 let low_lo = test_low - 0.006
@@ -184,7 +184,7 @@ while k lt 4 * steps + 2
   end
   let cur_last = cur_now
   let k = k + 1
-* search frame k + 1 is read after this frame's integrate slot; even frames from 18 go up, odd ones down
+* search frame k + 1 is read after this frame's integrate slot; even frames from 14 go up, odd ones down
   if k gt 2 * steps
     let frame_aimed = k
     if frame_aimed - 2 * floor(frame_aimed / 2) lt 0.5

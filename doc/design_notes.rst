@@ -99,6 +99,34 @@ Stops with "timestep too small" came from long steps on slewing nodes
    gear, reltol 5e-4, xtrtol 12               7 s         71          0.90 us, photodiode node
    ========================================  ==========  ==========  ================================
 
+CI over its CPU budget
+   With the 5 ns step a whole-circuit frame costs about 14 CPU seconds at typical on an idle core
+   (an eight-frame deck with a photocurrent staircase to 480 nA: 18170 time points in 69 us, 3.15
+   Newton iterations a point, 84% of the time in the kit's MOS model), so the events bench alone is
+   about 60 CPU minutes over the three corners, and the clean-clone run of 7d84244 took 392 CPU
+   minutes on eight shared cores. Three attempts were made on the step, and one on the core decks.
+
+   First, the same eight-frame deck ran at reltol 1e-3 with longest steps of 10, 20 and 50 ns, with gear
+   integration at 20 and 50 ns, with the default gmin, with rshunt of 1e10 ohm and with itl4 of 3 and
+   5. Every one stopped, most at 5.28 us, where the buffer comes off the rail after the priming frame
+   (col_pre at vdda) and the node between the folded cascode and the floating current source (mid2)
+   jumps by 1.3 V within one 9 ns step. Second, as a diagnostic only, 100 fF on the folding nodes of the
+   buffer (top1, top2, mid2) moved the first stop at 20 ns to 36.5 us, at the end of a 0.9 V slew,
+   where the mirror-side folding node (bot1) jumped instead. Capacitance added to the buffer for the
+   simulator's sake would cost settling and phase margin, so it was not kept. The whole-circuit decks
+   stay at 5 ns.
+
+   Third, the core decks. At reltol 1e-3 an offset sample took half the time, but 5 of 60 decks of the
+   30 samples stopped, at strobe edges and during power-up, so the core decks keep reltol 1e-4. Their
+   inputs move by a few hundred millivolts at most, and at 1e-4 a longest step of 20 ns gave the trip
+   points of the 5 ns runs to the last bisection step on four samples at each gain, with 32% fewer time
+   points. Both gains now run in one deck that switches the feedback groups after the gain-ten search
+   and measures the gain-two rest level in the next period, and each trip point is found in six
+   bisection steps (0.28 mV at gain ten, 0.56 mV at gain two, against sigmas of 0.7 and 3.5 mV). A
+   sample takes 106 CPU seconds against 186. The test-pin bench searches in five steps in place of
+   seven (0.8 mV through the test pins, 0.4 mV on the pixel path, against the 5 mV limit), 24 frames
+   in place of 32.
+
 
 Sequencer not loaded in a clone with capitals in its path
    ngspice lowercases the path given to the co-simulation model, so in a checkout whose path held capital
@@ -264,8 +292,9 @@ Offset runs stopped at an idle column line
    Two of 30 mismatch samples of the offset bench stopped with "timestep too small" at a column line
    that was driven only through 10 kOhm, and after the lines were given their 400 fF of line
    capacitance three samples still stopped at other nodes. The test-pin bench also stopped once at typical,
-   at the corner diode of the photodiode. Both benches run through the project's deck runner, which
-   repeats a stopped run with a shorter print step, and all 30 offset samples now finish.
+   at the corner diode of the photodiode. Both benches then ran through a deck runner that repeated a
+   stopped run with a shorter print step. That repeat was removed once the cause of the stops was found
+   (see the entry on long steps on slewing nodes).
 
 Whole-circuit runs stopped at the photodiode
    The events pattern stopped with "timestep too small" at the photodiode, 300 ns after the row select
@@ -283,8 +312,8 @@ Whole-circuit runs stopped at the photodiode
    try with it, while an xmu of 0.49 still stopped, at 220 us at the photodiode. In the clean-clone
    sign-off run with xmu of 0.45 the events pattern at typical and one of 30 offset samples still
    stopped once and ran through on a repeat. Every trapezoidal bench runs with xmu of 0.45, the short
-   whole-circuit decks (timing, current and gain pins) go through the repeating deck runner as well,
-   and the events and test-pin benches have time for a repeated try.
+   whole-circuit decks (timing, current and gain pins) went through the repeating deck runner as well.
+   The repeats were removed later, when the stops were traced to long steps on slewing nodes.
 
 Comparator decision noise
    The noise estimate now holds the latch's own noise at the decision. The high comparator is run

@@ -76,8 +76,8 @@ whole circuit, for the reasons in signoff/pending. Figures not yet met stand the
 | gain | within 6% of C_in/C_fb at ten | 0.81 to 0.92% over the corners (0.79%, 0.79% and 0.84% at tt, slow and fast with the extracted amplifier) | schematic (extracted in a trial configuration) | `gain`, clean-clone run of 7d84244 (the trial configuration with the amplifier's layout) |
 | gain_five, gain_two (project rows) | within 6% through the gain pins | 0.40% and 0.16% at tt | schematic | `gain_pins`, clean-clone run of 7d84244 |
 | noise | at most 400 uV rms | 303.6 to 388.7 uV over the corners, 388.7 uV at fast (worst gain, two) | schematic | `noise`, clean-clone run of 7d84244 |
-| offset_high, offset_low | sigma at most 3 mV | 0.69 and 0.70 mV over 30 samples | schematic | `offset` by `signoff sim --samples 30` at 5d63e96 |
-| offset_high_two, offset_low_two (project rows) | sigma at most 3 mV | 3.96 and 3.23 mV over 30 samples, not met | schematic | the same run |
+| offset_high, offset_low | sigma at most 3 mV | 0.66 and 0.70 mV over 30 samples | schematic | `offset` by `signoff sim --samples 30`, both gains in one deck |
+| offset_high_two, offset_low_two (project rows) | sigma at most 3 mV | 4.01 and 3.22 mV over 30 samples, not met | schematic | the same run |
 | settling | 1 mV within 400 ns at slow, into the amplifier | 296.9 ns | schematic | `settling`, clean-clone run of 7d84244 |
 | testpin | within 5 mV at tt and slow | 0.021 mV and 0.034 mV at tt and slow | schematic | `testpin`, clean-clone run of 7d84244 |
 | current | at most 170 uA at tt | 109.4 uA | schematic | `current`, clean-clone run of 7d84244 |

@@ -19,13 +19,13 @@ xcfilter vdda source_filtered vdda vdda sg13_hv_pmos w=24u l=20u ng=2 $ about 2 
 * idle rows
 * the 63 idle follower inputs have their gates at vss, the worst case for the line
 * capacitance, because every idle channel is then inverted.
-xrows_current idle_current_drain vss col_cur col_cur sg13_hv_pmos w=8u l=0.5u m=63 $ idle inputs on col_cur
+xrows_current idle_current_drain vss col_cur col_cur sg13_hv_pmos w=12u l=0.75u m=63 $ idle inputs on col_cur, the pixel's size
 xrows_current_access idle_current_drain vss vss vss sg13_hv_nmos w=0.5u l=0.45u m=63 $ idle access switches, open
-xrows_previous idle_previous_drain vss col_pre col_pre sg13_hv_pmos w=8u l=0.5u m=63 $ idle inputs on col_pre
+xrows_previous idle_previous_drain vss col_pre col_pre sg13_hv_pmos w=12u l=0.75u m=63 $ idle inputs on col_pre, the pixel's size
 xrows_previous_access idle_previous_drain vss vss vss sg13_hv_nmos w=0.5u l=0.45u m=63 $ idle access switches, open
 
 * wire and well loads
-xcurrent_wire col_cur vss cparasitic c=400f $ 2.5 mm of metal2 and 64 follower wells
-xprevious_wire col_pre vss cparasitic c=400f $ 2.5 mm of metal2 and 64 follower wells
+xcurrent_wire col_cur vss cparasitic c=450f $ 2.5 mm of metal2 and 64 follower wells
+xprevious_wire col_pre vss cparasitic c=450f $ 2.5 mm of metal2 and 64 follower wells
 
 .ends column

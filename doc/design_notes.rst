@@ -150,6 +150,55 @@ Mux moved on the sampling edges
    Switching the mux on the very edge at which a column line is sampled shared 5 mV of charge with the
    buffer input. The sequencer moves the mux 40 ns after each sampling edge and 40 ns before the next.
 
+Pixel offset above 3 mV
+   The still-scene D had a sigma of 3.70 mV over 30 samples at typical, against the 3 mV row. Column
+   sources four times larger left it at 3.72 mV, so the two column follower inputs of the pixel, 8 um by
+   0.5 um each, set it. They are now 12 um by 0.75 um, with the same w/l, so they stay in weak inversion
+   at 8 uA and the line levels move by less than 30 mV. The sigma is 2.45 mV and the mean 1.51 mV
+   (``pixel_offset`` by ``signoff sim --samples 30`` at tt, at 0a347bd).
+
+   The inputs cannot simply be made larger, because the 63 idle rows repeat them on each column line,
+   and in the worst case every idle channel is inverted. The selected follower pulls a line down, but
+   only the 8 uA column source pulls it up. When a dark level is stored after a bright frame, col_pre
+   must rise by up to 1.8 V while store is closed (0.92 us), and the part of that rise still left when
+   store opens couples through the follower gate into the hold node. The stored level then reads high
+   in the next frame, so a still pixel reads a negative D. Inputs of 16 um by 1 um gave 1.90 mV of
+   sigma but left up to 60 mV on the hold node, more than the 40 mV of D that trips an event at gain
+   ten:
+
+   ================  ==========  =========  =====  =====================  =====================
+   inputs            gate area   line load  sigma  error, 1.4 V step      error, 1.8 V step
+   ================  ==========  =========  =====  =====================  =====================
+   8 um x 0.5 um     4 um2       1.65 pF    3.70   0.2 mV at most         0.2 mV at most
+   12 um x 0.75 um   9 um2       3.10 pF    2.45   0.1 mV at most         0.3 mV at most
+   14 um x 0.875 um  12.25 um2   4.03 pF    2.13   0.1, 0.4 and 1.1 mV    6.3, 12.9 and 19.0 mV
+   16 um x 1 um      16 um2      5.10 pF    1.90   9.6, 14.1 and 19.9 mV  42.6, 52.6 and 60.3 mV
+   ================  ==========  =========  =====  =====================  =====================
+
+   Every row has the 400 fF wire estimate. The sigma is in mV from ``pixel_offset`` at tt, and the line
+   load is the capacitance of col_pre at 2.2 V in an ac run of the column alone. The error is the change
+   of col_pre - col_cur between a dark frame stored after a dark one and a dark frame stored after the
+   brightest (450 nA and 600 nA of photocurrent, 1.4 V and 1.8 V of step at the column), at slow, tt and
+   fast in turn, from copies of the transfer deck run with plain ngspice. The 12 um by 0.75 um inputs are
+   the largest of these whose line settles at every corner. A smaller offset needs more column current,
+   not more gate area.
+
+   The inputs take 18 um2 of gate in each pixel against 8 um2 before, about 2% of the 900 um2 photodiode
+   in a pitch of about 39 um (2.5 mm of column over 64 rows), and add 1.5 pF to each column line. The
+   estimate for the wire and the follower wells on each line went from 400 to 450 fF for the larger
+   wells. At tt the dark level on the column rose from 2.812 to 2.839 V, the follower gain from 0.829 to
+   0.831 and the lowest col_cur with 90% of that gain from 0.981 to 1.003 V, and the photodiode stays at
+   518.7 fF (``transfer``). An ac run puts the selected hold node at 287 fF against 286 fF before,
+   because the follower bootstraps most of its gate. The hold droop at fast went from 0.45 to 0.78 mV
+   (``hold``). A copy of that deck with the hold node saved shows that the hold node itself moves 0.14 mV
+   (0.09 mV before). The rest is a change of col_pre at the same hold level between the read just after
+   the store and the read 8.2 ms later, after the line has sat at vdda, and it grew with the new inputs.
+   The noise at gain two fell from 344.4 to 336.3 uV at tt and from 388.7 to 378.6 uV at fast
+   (``noise``), mostly in the part sampled on C_in as phi1 opens, which holds the noise of the column
+   lines. The events pattern at tt still has no pixel wrong, with 64.4 mV as the smallest large D and
+   14.3 mV as the largest small one (``events``). These runs are by ``signoff sim`` at 0a347bd and, for
+   the figures before, at af4725c.
+
 Buffer
 ------
 
@@ -309,20 +358,15 @@ Amplifier layout coupling
    cut over the bottom-plate channels, which halved the coupling of the second and third feedback groups
    to x.
 
-Pixel offset above 3 mV
-   The still-scene D over 30 samples at typical has a sigma of 3.70 mV, above the 3 mV row, set by the
-   two 8 um by 0.5 um column follower inputs of the pixel. Column sources four times larger left it at
-   3.72 mV. Inputs of 16 um by 1 um gave 1.90 mV in a trial, but they also need larger idle-row loads on
-   the column lines and a new run of every row, so the pixel is not changed yet.
-
 
 Crossings
 ---------
 
 The shortest bench of each block was run once, outside CI, at the crossings of process, supply and
 temperature that the three sign-off corners leave out. The run is ``make crossings``, on the schematic
-with estimated wire loads, two simulations at a time. The last crossing is the shortest delay step
-(fast, cold, highest logic supply).
+with estimated wire loads, two simulations at a time. It was run with the pixel's earlier 8 um by 0.5 um
+follower inputs, and the hold droop has not been run again at the crossings since. The last crossing is
+the shortest delay step (fast, cold, highest logic supply).
 
 ====================  =======  ========  ======  ======  ===========
 crossing              process  res, cap  vdda    vddd    temperature

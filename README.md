@@ -72,10 +72,10 @@ whole circuit, for the reasons in signoff/pending. Figures not yet met stand the
 
 | row | specification | figure | source | run |
 |---|---|---|---|---|
-| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast | schematic | `events`, clean-clone run of 7d84244 |
+| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast; 0 wrong at tt with the 12 um by 0.75 um pixel inputs | schematic | `events`, clean-clone run of 7d84244; at tt by `signoff sim` at 0a347bd |
 | gain | within 6% of C_in/C_fb at ten | 0.81 to 0.92% over the corners (0.79%, 0.79% and 0.84% at tt, slow and fast with the extracted amplifier) | schematic (extracted in a trial configuration) | `gain`, clean-clone run of 7d84244 (the trial configuration with the amplifier's layout) |
 | gain_five, gain_two (project rows) | within 6% through the gain pins | 0.40% and 0.16% at tt | schematic | `gain_pins`, clean-clone run of 7d84244 |
-| noise | at most 400 uV rms | 303.6 to 388.7 uV over the corners, 388.7 uV at fast (worst gain, two) | schematic | `noise`, clean-clone run of 7d84244 |
+| noise | at most 400 uV rms | 303.6 to 388.7 uV over the corners, 388.7 uV at fast (worst gain, two); 336.3 uV at tt and 378.6 uV at fast with the 12 um by 0.75 um pixel inputs, against 344.4 and 388.7 uV before | schematic | `noise`, clean-clone run of 7d84244; at tt and fast by `signoff sim` at 0a347bd and at af4725c |
 | offset_high, offset_low | sigma at most 3 mV | 0.69 and 0.70 mV over 30 samples | schematic | `offset` by `signoff sim --samples 30` at 5d63e96 |
 | offset_high_two, offset_low_two (project rows) | sigma at most 3 mV | 3.96 and 3.23 mV over 30 samples, not met | schematic | the same run |
 | settling | 1 mV within 400 ns at slow, into the amplifier | 296.9 ns | schematic | `settling`, clean-clone run of 7d84244 |
@@ -83,13 +83,20 @@ whole circuit, for the reasons in signoff/pending. Figures not yet met stand the
 | current | at most 170 uA at tt | 109.4 uA | schematic | `current`, clean-clone run of 7d84244 |
 | stability_buffer | at least 60 degrees | 72.1 to 84.8 over the corners (72.1, 79.7 and 64.9 at tt, slow and fast on the extracted buffer, by `signoff sim`) | schematic and extracted | `stability`, clean-clone run of 7d84244 |
 | stability_amplifier | at least 60 degrees | 70.2 to 76.5 over the corners, 70.2 at fast | schematic | `stability`, clean-clone run of 7d84244 |
-| guard, edge_gaps, power_up (project rows) | at least 30 ns, at least 10 ns, no event | 39.0 and 30.6 ns at the worst corner (fast), no event | schematic | `timing`, clean-clone run of 7d84244 |
-| hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.45 mV | schematic | `hold`, clean-clone run of 7d84244 |
+| guard, edge_gaps, power_up (project rows) | at least 30 ns, at least 10 ns, no event | 39.0 and 30.6 ns at the worst corner (fast), no event; 48.4 and 40.6 ns at tt and no event with the 12 um by 0.75 um pixel inputs, the same as before | schematic | `timing`, clean-clone run of 7d84244; at tt by `signoff sim` at 0a347bd and at af4725c |
+| hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.78 mV with the 12 um by 0.75 um pixel inputs, 0.45 mV before | schematic | `hold` at fast by `signoff sim` at 0a347bd and at af4725c |
 | buffer_range (project row) | at most 2 mV over 0.3 to 2.85 V | 0.087 mV at tt, 0.052 mV at slow, 0.450 mV at fast | extracted buffer | `range` in signoff/buffer_core.toml |
 | amplifier_rest (project row) | rest level within 3 mV of vref | 0.39 mV at tt, 0.56 mV at slow, 1.55 mV at fast | extracted amplifier | `amplifier_rest` in signoff/amplifier_loop.toml |
-| pixel_offset (project row) | sigma of still-scene D at most 3 mV | 3.70 mV over 30 samples, mean 1.16 mV, not met | schematic | `pixel_offset`, clean-clone run of 7d84244 |
+| pixel_offset (project row) | sigma of still-scene D at most 3 mV | 2.45 mV over 30 samples, mean 1.51 mV, with the 12 um by 0.75 um pixel inputs (3.70 mV and 1.16 mV with 8 um by 0.5 um) | schematic | `pixel_offset` by `signoff sim --samples 30` at 0a347bd (clean-clone run of 7d84244 before) |
+| pixel transfer (printed, not bound) | none | follower gain 0.831 on both lines, dark level 2.839 V, lowest col_cur with 90% of the gain 1.003 V, photodiode 518.7 fF at tt with the 12 um by 0.75 um pixel inputs, against 0.829, 2.812 V, 0.981 V and 518.7 fF before | schematic | `transfer` at tt by `signoff sim` at 0a347bd and at af4725c |
 | decision_time, delay_step (project rows) | at most 10 ns at slow, at least 30 ns | 5.3 ns, 34.8 ns at fast | schematic | `decision`, `delay`, clean-clone run of 7d84244 |
 | logic_reset | no unknown output after reset | 0 | RTL | `logic` (Icarus) |
+
+The column follower inputs of the pixel grew from 8 um by 0.5 um to 12 um by 0.75 um after the
+clean-clone run of 7d84244, for the pixel offset (design notes, under Pixel). The rows above that name
+0a347bd were run again with the new inputs, each at the corners given, and the same command at af4725c
+gives the figures before the change. The current, gain-pin and test-pin rows and the other corners of
+events, noise and timing have not been run with the new inputs yet.
 
 The noise row is an estimate, since ngspice has no periodic noise analysis. It takes the noise frozen on
 C_in as phi1 opens (with the capacitance at the inverter input measured on the simulated amplifier), the

@@ -393,9 +393,10 @@ Crossings
 
 The shortest bench of each block was run once, outside CI, at the crossings of process, supply and
 temperature that the three sign-off corners leave out. The run is ``make crossings``, on the schematic
-with estimated wire loads, two simulations at a time. It was run with the pixel's earlier 8 um by 0.5 um
-follower inputs, and the hold droop has not been run again at the crossings since. The last crossing is
-the shortest delay step (fast, cold, highest logic supply).
+with estimated wire loads, two simulations at a time. The hold droop row was run again on its own
+(``signoff sim benches/crossings.toml hold`` at the five crossings) with the pixel's 12 um by 0.75 um
+follower inputs; the other rows do not simulate the pixel. The last crossing is the shortest delay step
+(fast, cold, highest logic supply).
 
 ====================  =======  ========  ======  ======  ===========
 crossing              process  res, cap  vdda    vddd    temperature
@@ -421,7 +422,7 @@ decision_time      10 ns       5.67            7.53          5.46               
 buffer_range       2 mV        0.054           0.438         0.052               0.450               0.067
 settling           400 ns      271             239           244                 264                 237
 gain               6 %         0.79            0.91          0.84                0.86                0.83
-hold_droop         10 mV       0.29            0.44          0.33                0.27                0.37
+hold_droop         10 mV       0.38            0.65          0.49                0.57                0.55
 =================  ==========  ==============  ============  ==================  ==================  ====================
 
 The closest margins are the delay step at fast and cold with the 1.32 V logic supply (33.8 ns) and the

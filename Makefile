@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt
 
-.PHONY: all rtl layout events trip crossings check signoff pending test clean
+.PHONY: all rtl layout extracted events trip crossings check signoff pending test clean
 
 all: rtl layout
 
@@ -16,12 +16,21 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-# gds for the sign-off runs, png of each for the documents
-layout: $(DRAWN:%=build/gds/%.gds)
+# gds for the sign-off runs, png of each for the documents, merged netlists for signoff/events.toml
+layout: $(DRAWN:%=build/gds/%.gds) extracted
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	mkdir -p $(dir $@) doc/figures
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/$*.py $@ doc/figures/$*.png
+
+# Magic writes one device a finger, with which the operating points fail (design notes), so the
+# whole-circuit benches simulate the same extraction with each device's fingers merged again
+extracted: $(DRAWN:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py
+	mkdir -p $(dir $@)
+	$(SIGNOFF) extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice $@
 
 events: rtl layout
 	$(SIGNOFF) sim signoff/events.toml events --corner $(CORNER)

@@ -51,10 +51,19 @@ vhold xpixel.hold 0 1.4
 vac_pre core_pre col_pre dc 0 ac 1
 xcore col_cur core_pre tp tp vref vth vth $controls
 + 0 high rst_n q_high q_low ib_buffer ib_amplifier ib_shift vdda vddd 0 core
-* dc path of the floating amplifier input: a short for the operating point, open above a few Hz; the
-* source in it moves the output to the rest level that vref sets in the chain
-linput xcore.xamplifier.xloop.x rest_path 1e9
-vrest_shift rest_path xcore.amplifier_out dc 0
+* dc path of the floating amplifier input: a transconductance pulls x to the output plus the shift,
+* and both of its controls pass a low-pass with a corner near 1e-10 Hz, so above a few Hz it injects
+* nothing. The source in it moves the output to the rest level that vref sets in the chain. A 1e9 H
+* inductor to the output did the same, but with the extracted amplifier the operating point then
+* failed at fast and the transient fallback could not settle the inductor (design notes).
+etarget target 0 xcore.amplifier_out 0 1
+vrest_shift target_shifted target dc 0
+rtarget target_shifted target_slow 1 noisy=0
+ctarget target_slow 0 1e9
+ecopy x_copy 0 xcore.xamplifier.xloop.x 0 1
+rcopy x_copy x_slow 1 noisy=0
+ccopy x_slow 0 1e9
+gforce 0 xcore.xamplifier.xloop.x x_slow target_slow 1e-6
 vtp tp 0 1.9
 vref vref 0 1.1
 vth vth 0 2.05

@@ -15,8 +15,7 @@ xw_in in 0 cparasitic c=100f
 
 xdut in out ib vdda 0 buffer
 
-* amplifier in phi1 at gain ten, through the 40 fF wire of the core
-xw_out out 0 cparasitic c=40f
+* amplifier in phi1 at gain ten
 vdda_amplifier vdda_amplifier 0 {vdd}
 iib_amplifier bias_supply ib_amplifier 2u
 rib_amplifier bias_supply ib_amplifier 10meg
@@ -24,7 +23,6 @@ vref reference_source 0 1.1
 rref reference_source reference 1k
 xamplifier out amplifier_out reference phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n
 + g3_out g3_out_n g3_ref g3_ref_n ib_amplifier vdda_amplifier 0 amplifier
-xw_amplifier_out amplifier_out 0 cparasitic c=20f
 
 * switch gates held at the rails through 2 kohm
 * phi1 and the reset of groups 2 and 3 closed, phi2 and their output switches open

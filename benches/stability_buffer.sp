@@ -62,8 +62,8 @@ xw_x_noise x_noise 0 cparasitic c=50f
 rinverter_noise x_noise trip 9k noisy=0
 
 .control
-* at slow the extracted buffer finds its operating point above 1.5 V only by the
-* transient op, which stops with "timestep too small" at its default 100 ns step
+* at fast the operating point of the extracted buffer at 1.5 V is found only by the
+* transient op, which is held to 10 ns steps, as the range bench does
 optran 1 1 1 10n 10u 0
 let pm_low_deg = -1
 let pm_mid_deg = -1

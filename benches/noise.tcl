@@ -52,10 +52,9 @@ vac_pre core_pre col_pre dc 0 ac 1
 xcore col_cur core_pre tp tp vref vth vth $controls
 + 0 high rst_n q_high q_low ib_buffer ib_amplifier ib_shift vdda vddd 0 core
 * dc path of the floating amplifier input: a transconductance pulls x to the output plus the shift,
-* and both of its controls pass a low-pass with a corner near 1e-10 Hz, so above a few Hz it injects
-* nothing. The source in it moves the output to the rest level that vref sets in the chain. A 1e9 H
-* inductor to the output did the same, but with the extracted amplifier the operating point then
-* failed at fast and the transient fallback could not settle the inductor (design notes).
+* and its controls pass a low-pass near 1e-10 Hz, so it injects nothing in the noise band. An
+* inductor to the output left the operating point of the extracted amplifier failing at fast
+* (design notes). The shift moves the output to the rest level that vref sets in the chain.
 etarget target 0 xcore.amplifier_out 0 1
 vrest_shift target_shifted target dc 0
 rtarget target_shifted target_slow 1 noisy=0
@@ -63,7 +62,7 @@ ctarget target_slow 0 1e9
 ecopy x_copy 0 xcore.xamplifier.xloop.x 0 1
 rcopy x_copy x_slow 1 noisy=0
 ccopy x_slow 0 1e9
-gforce 0 xcore.xamplifier.xloop.x x_slow target_slow 1e-6
+gforce 0 xcore.xamplifier.xloop.x target_slow x_slow 1e-6
 vtp tp 0 1.9
 vref vref 0 1.1
 vth vth 0 2.05
@@ -166,6 +165,8 @@ echo \"low = \$&onoise_total\"
     lassign [whole::run noise_$gain [deck "phi2 noise at $gain" $body $measures]] log seconds
     set cpu [expr {$cpu + $seconds}]
     set rest($gain) [judge::figure $log rest]
+    # the dc path of x admits a second solution with the output railed
+    if {abs($rest($gain) - 1.1) > 0.01} { error "rest level [format %.4f $rest($gain)] V at gain $gain, not 1.1 V" }
     set path($gain) [judge::figure $log path]
     set output($gain) [judge::worst [list [judge::figure $log high] [judge::figure $log low]]]
 }

@@ -115,6 +115,32 @@ Events legs side by side
    run before the next clean-clone run.
 
 
+CPU of the extracted core
+   The merged netlists hold the schematic's 42 devices of the buffer and 26 of the amplifier, against
+   127 and 35 in Magic's netlists, plus 227 and 201 wiring capacitors. Each bench that lists the two
+   cells was run once on them and once with ``--schematic``, except events, whose schematic figure is
+   that of the clean-clone run of 7d84244. The figures are the user and system seconds of
+   ``signoff sim`` at one corner, with three other workers sharing the cores.
+
+   ==================  ======  =========  =========
+   bench               corner  schematic  extracted
+   ==================  ======  =========  =========
+   gain                tt      7.5        8.1
+   settling            slow    3.7        6.9
+   stability           tt      14.2       13.0
+   stability           fast    12.2       17.2
+   noise               tt      255.1      252.0
+   testpin             tt      403.5      423.9
+   offset, 2 samples   tt      356.3      343.7
+   current             tt      27.7       28.1
+   gain_pins           tt      100.4      108.7
+   events              tt      3420       EVENTS_CPU
+   ==================  ======  =========  =========
+
+   Within the spread of a shared machine the extracted core costs what the schematic costs, so the
+   CPU budget of CI is no further off than before. The stability deck at fast is slower by its
+   transient fallback at 1.5 V.
+
 Pixel
 -----
 
@@ -178,16 +204,48 @@ Stability bench at half bias
    its own bias source.
 
 No operating point for the extracted buffer
-   The extracted buffer holds each finger as a device of its own. With it, gmin and source stepping
-   fail in the operating point of the buffer alone at some input levels and in the noise deck of the
-   core, while a dc sweep of the same follower converges, and the schematic buffer converges in every
-   deck. Nodesets from a schematic run, a shunt of 1e10 to 1e12 ohm and a larger gmin did not help.
-   Merging the fingers again gives convergence. The range deck now takes the input-stage gain from one
-   transient over a staircase of input levels with a 1 MHz tone, and the range and stability decks set
-   ngspice's transient fallback to 10 ns steps over 10 us (optran), which finds every operating point.
-   The extracted amplifier has a similar fault: the operating point of the gain-two noise deck fails at
-   fast, and the transient fallback cannot settle the deck's 1e9 H dc path. Until both are mended, the
-   benches of the whole circuit use the schematic cells.
+   Magic writes each finger as a device of its own, 127 MOS devices in the extracted buffer against 42
+   in the schematic. With that netlist the operating point of the buffer alone, in unity feedback at
+   ten input levels from 0.3 to 2.85 V, failed gmin and source stepping at 4 levels at tt and 8 at slow
+   and was found only by ngspice's transient fallback, while the schematic converged at every level.
+   With ``set ngdebug`` each failure read ``node ib is nan``: ib is the first node of that deck, and as
+   in the transient stops (whole circuit, above) the whole Newton solution had turned NaN in a step of
+   the homotopy, after which every retry stayed NaN. The failure does not belong to one device. With
+   the fingers of a single group left apart and the rest merged, 5 of the 21 groups gave a fallback at
+   one of the levels 1.2, 1.5, 1.8 and 2.85 V, a different one each time, and with every group apart
+   all four levels fell back. The merged netlist also falls back at one level in two of three
+   shuffled device orders. So the homotopy runs close to such a step in any case, and a netlist of
+   three times as many instances meets it far more often. Nodesets from a schematic run, a shunt of
+   1e10 to 1e12 ohm and a larger gmin did not help.
+
+   ``make extracted`` therefore runs ``signoff extract`` on both drawn cells and merges the fingers of
+   each device again (scripts/merge_fingers.py) into build/merged/, and signoff/events.toml simulates
+   that netlist through its ``extracted`` key. The merge adds up w, ng and Magic's junction areas and
+   perimeters (swapping them for fingers drawn the other way round), drops the shorted dummies, as LVS
+   does, and keeps every wiring capacitance. The buffer alone then converges by gmin stepping at every
+   level and corner. The stability deck still needs the transient fallback at fast for its 1.5 V
+   level, where the schematic buffer converges, so it keeps its 10 ns fallback steps (optran), as the
+   range deck of the buffer's own configuration does on Magic's netlist as written.
+
+Operating point of the phi2 noise decks at fast
+   With the extracted amplifier, the operating points of the phi2 noise decks failed at fast once the
+   source that moves the output to its 1.1 V rest level was set (gain five, and two in an earlier
+   run). The transient fallback then stopped with "timestep too small", because it cannot settle the
+   1e9 H inductor that gave x its dc path. Removing only the extracted junction areas of the auto-zero
+   dummy (1.15 um2 and 12.8 um on its x side, 0.12 um2 in the schematic) made the deck converge, so
+   this is again a homotopy close to a NaN step rather than a fault of the cell. The dc path of x is
+   now a transconductance of 1 uS that pulls x to the output plus the shift, with both controls passed
+   through a low-pass near 1e-10 Hz. It sets the same operating point and injects nothing in the noise
+   band, and unlike the inductor it is a plain conductance to the homotopy, which then converges by
+   source stepping. At tt the estimate is 345.8 uV with either dc path. With the sign of the
+   transconductance reversed the deck converged at tt to a second solution with the output at 3.1 V,
+   so the noise bench fails when the rest level is not 1.1 V.
+
+Lower gain at five and two on the extracted amplifier
+   Through the gain pins at tt the extracted amplifier gives 4.881 and 1.970 where the schematic gives
+   4.980 and 1.997 (`gain_pins`, one run each), errors of 2.39% and 1.48% against 0.40% and 0.16%.
+   The extraction holds 3.7 fF from plate2 and 6.1 fF from plate3 to x, which add to C_fb when a group
+   is selected, against 15.7 fF from the input to x. Both rows stay within 6%.
 
 
 Amplifier and comparators
@@ -298,8 +356,8 @@ Comparator decision noise
    gain of each setting.
 
 Rest level of the phi2 noise runs
-   The phi2 noise decks gave the floating amplifier input its dc path by an inductor from x to the
-   output, so the output sat at the inverter's trip point, 0.894 V, instead of the 1.1 V rest level.
+   The phi2 noise decks gave the floating amplifier input its dc path from x to the output, so the
+   output sat at the inverter's trip point, 0.894 V, instead of the 1.1 V rest level.
    A source in that path now moves the output to 1.1 V in two corrections of the operating point.
 
 Amplifier layout coupling

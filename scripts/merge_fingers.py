@@ -41,11 +41,15 @@ def merge(lines):
             if key not in devices:
                 devices[key] = {"drain": drain, "source": source, "model": model, "gate": gate,
                                 "bulk": bulk, "l": params["l"], "w": 0.0, "ng": 0,
-                                "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0}
+                                "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "areas": True}
             device = devices[key]
             flipped = drain != device["drain"]
             device["w"] += number(params["w"])
             device["ng"] += int(params.get("ng", "1"))
+            if number(params.get("as", "0")) <= 0 or number(params.get("ad", "0")) <= 0:
+                device["areas"] = False
+
+            # a finger drawn the other way round brings its junctions swapped
             for side, other in (("d", "s"), ("s", "d")):
                 taken = other if flipped else side
                 device["a" + side] += number(params.get("a" + taken, "0"))
@@ -60,8 +64,8 @@ def merge(lines):
            for line in header]
     for index, device in enumerate(devices.values()):
         areas = ""
-        # an area of zero lets the kit compute the junctions from w and ng, as in the schematic
-        if device["as"] > 0 and device["ad"] > 0:
+        # a finger without areas leaves the whole device to the kit, which computes them from w and ng
+        if device["areas"]:
             areas = (f" ad={device['ad']:.6g} pd={device['pd']:.6g}"
                      f" as={device['as']:.6g} ps={device['ps']:.6g}")
         out.append(f"XM{index} {device['drain']} {device['gate']} {device['source']} {device['bulk']}"

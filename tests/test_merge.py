@@ -19,7 +19,7 @@ def merged_lines():
 
 def test_fingers_of_one_device_merge_with_flipped_junctions():
     merged, fingers, devices = merged_lines()
-    assert (fingers, devices) == (3, 2)
+    assert (fingers, devices) == (5, 3)
     pair = [line for line in merged if line.startswith("XM") and " inp " in line]
     assert len(pair) == 1
     fields = dict(item.split("=") for item in pair[0].split()[6:])
@@ -29,6 +29,14 @@ def test_fingers_of_one_device_merge_with_flipped_junctions():
     assert float(fields["ad"]) == pytest.approx(4.56e-12)
     assert float(fields["as"]) == pytest.approx(8.16e-12)
     assert float(fields["ps"]) == pytest.approx(49.36e-6)
+
+
+def test_finger_without_areas_leaves_them_to_the_kit():
+    merged, _, _ = merged_lines()
+    capacitor = [line for line in merged if line.startswith("XM") and " bias " in line]
+    assert len(capacitor) == 1
+    assert "ng=2" in capacitor[0]
+    assert " as=" not in capacitor[0] and " ad=" not in capacitor[0]
 
 
 def test_shorted_dummy_dropped_and_the_rest_kept():

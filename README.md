@@ -65,24 +65,27 @@ periods later and cleared at the next falling edge. While rst_n is low the photo
 
 ## Results
 
-The sign-off configuration signoff/events.toml still simulates every block from its schematic with
-estimated wire loads. The buffer and the amplifier are drawn (doc/figures), and their own configurations
-judge DRC, LVS and one row each on the extracted netlist. The extracted cells are not yet used in the
-whole circuit, for the reasons in signoff/pending. Figures not yet met stand there too.
+The buffer and the amplifier are drawn (doc/figures). Their own configurations judge DRC, LVS and one
+row each on Magic's extracted netlist, and signoff/events.toml simulates them from the same extraction
+with the fingers of each device merged again (`make extracted`, for the reason in the design notes).
+Every other block is simulated from its schematic with estimated wire loads. The figures marked
+extracted below come from `signoff sim signoff/events.toml BENCH --corner CORNER` on branch
+extracted-core, one run a corner, and the others still come from the schematic runs named. Figures not
+yet met stand in signoff/pending.
 
 | row | specification | figure | source | run |
 |---|---|---|---|---|
 | events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast | schematic | `events`, clean-clone run of 7d84244 |
-| gain | within 6% of C_in/C_fb at ten | 0.81 to 0.92% over the corners (0.79%, 0.79% and 0.84% at tt, slow and fast with the extracted amplifier) | schematic (extracted in a trial configuration) | `gain`, clean-clone run of 7d84244 (the trial configuration with the amplifier's layout) |
-| gain_five, gain_two (project rows) | within 6% through the gain pins | 0.40% and 0.16% at tt | schematic | `gain_pins`, clean-clone run of 7d84244 |
-| noise | at most 400 uV rms | 303.6 to 388.7 uV over the corners, 388.7 uV at fast (worst gain, two) | schematic | `noise`, clean-clone run of 7d84244 |
-| offset_high, offset_low | sigma at most 3 mV | 0.69 and 0.70 mV over 30 samples | schematic | `offset` by `signoff sim --samples 30` at 5d63e96 |
-| offset_high_two, offset_low_two (project rows) | sigma at most 3 mV | 3.96 and 3.23 mV over 30 samples, not met | schematic | the same run |
-| settling | 1 mV within 400 ns at slow, into the amplifier | 296.9 ns | schematic | `settling`, clean-clone run of 7d84244 |
-| testpin | within 5 mV at tt and slow | 0.021 mV and 0.034 mV at tt and slow | schematic | `testpin`, clean-clone run of 7d84244 |
-| current | at most 170 uA at tt | 109.4 uA | schematic | `current`, clean-clone run of 7d84244 |
-| stability_buffer | at least 60 degrees | 72.1 to 84.8 over the corners (72.1, 79.7 and 64.9 at tt, slow and fast on the extracted buffer, by `signoff sim`) | schematic and extracted | `stability`, clean-clone run of 7d84244 |
-| stability_amplifier | at least 60 degrees | 70.2 to 76.5 over the corners, 70.2 at fast | schematic | `stability`, clean-clone run of 7d84244 |
+| gain | within 6% of C_in/C_fb at ten | 0.79%, 0.79% and 0.85% at tt, slow and fast | extracted | `gain` by `signoff sim` |
+| gain_five, gain_two (project rows) | within 6% through the gain pins | 2.39% and 1.48% at tt (0.40% and 0.16% on the schematic) | extracted | `gain_pins` by `signoff sim` |
+| noise | at most 400 uV rms | 345.8, 305.3 and 390.1 uV at tt, slow and fast (worst gain, two) | extracted | `noise` by `signoff sim` |
+| offset_high, offset_low | sigma at most 3 mV | 0.69 and 0.70 mV over 30 samples (0.10 and 0.30 mV over 2 samples extracted) | schematic (2 samples extracted) | `offset` by `signoff sim --samples 30` at 5d63e96 (`--samples 2` on the extracted core) |
+| offset_high_two, offset_low_two (project rows) | sigma at most 3 mV | 3.96 and 3.23 mV over 30 samples, not met (2.09 and 1.09 mV over 2 samples extracted) | schematic (2 samples extracted) | the same runs |
+| settling | 1 mV within 400 ns at slow, into the amplifier | 299.2 ns | extracted | `settling` by `signoff sim` |
+| testpin | within 5 mV at tt and slow | 0.040 mV at tt (0.034 mV at slow on the schematic, not rerun) | extracted at tt | `testpin` by `signoff sim` at tt, clean-clone run of 7d84244 at slow |
+| current | at most 170 uA at tt | 109.4 uA | extracted | `current` by `signoff sim` |
+| stability_buffer | at least 60 degrees | 72.1, 79.7 and 64.9 at tt, slow and fast | extracted | `stability` by `signoff sim` |
+| stability_amplifier | at least 60 degrees | 81.9, 83.2 and 81.0 at tt, slow and fast | extracted | `stability` by `signoff sim` |
 | guard, edge_gaps, power_up (project rows) | at least 30 ns, at least 10 ns, no event | 39.0 and 30.6 ns at the worst corner (fast), no event | schematic | `timing`, clean-clone run of 7d84244 |
 | hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.45 mV | schematic | `hold`, clean-clone run of 7d84244 |
 | buffer_range (project row) | at most 2 mV over 0.3 to 2.85 V | 0.087 mV at tt, 0.052 mV at slow, 0.450 mV at fast | extracted buffer | `range` in signoff/buffer_core.toml |
@@ -122,7 +125,8 @@ make check      # builds the sequencer, runs signoff on every configuration, pri
 
 `make events CORNER=slow` runs the same pattern at another corner. `make trip` reads both trip points from a
 test-pin staircase with `scripts/trip.py`. `make layout` draws the buffer and the amplifier from the kit's
-PCells into build/gds/ and writes the pictures in doc/figures/. `make crossings` runs the shortest bench of
+PCells into build/gds/, writes the pictures in doc/figures/, and writes their extracted netlists with the
+fingers merged into build/merged/ (`make extracted`). `make crossings` runs the shortest bench of
 each block at the crossings of process, supply and temperature outside the sign-off corners (its table is
 in the design notes).
 
@@ -143,7 +147,7 @@ off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 | layout/ | KLayout scripts that draw buffer_core and amplifier_loop from the kit's PCells |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks and the Tcl drivers of the whole-circuit benches |
-| scripts/ | the trip-point reader |
+| scripts/ | the trip-point reader and the finger merge of the extracted netlists |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the project's own measurement code, inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design notes and the design review |

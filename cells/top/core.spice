@@ -17,7 +17,7 @@ xshift amplifier_out shifted ib_shift vdda vss shift_follower
 xcompare_high shifted vth_h strobe strobe_n rst_n q_high vdda vddd vss comparator
 xcompare_low vth_l shifted strobe strobe_n rst_n q_low vdda vddd vss comparator
 
-* estimated wire load of the follower output; the drawn buffer and amplifier bring their own
+* estimated wire load of the follower output
 xw_shifted shifted vss cparasitic c=30f
 
 .ends core

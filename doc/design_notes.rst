@@ -118,13 +118,13 @@ Events legs side by side
 CPU of the extracted core
    The merged netlists hold the schematic's 42 devices of the buffer and 26 of the amplifier, against
    127 and 35 in Magic's netlists, plus 227 and 201 wiring capacitors. Each bench that lists the two
-   cells was run once on them and once with ``--schematic``, except events, whose schematic figure is
-   that of the clean-clone run of 7d84244. The figures are the user and system seconds of
-   ``signoff sim`` at one corner, with three other workers sharing the cores.
+   cells was run once on them and once with ``--schematic``, and two of them also on Magic's netlists
+   as written. The figures are the user and system seconds of ``signoff sim`` at one corner, with
+   three other workers sharing the cores.
 
-   ==================  ======  =========  =========
-   bench               corner  schematic  extracted
-   ==================  ======  =========  =========
+   ==================  ======  =========  =========  ===============
+   bench               corner  schematic  extracted  Magic's netlist
+   ==================  ======  =========  =========  ===============
    gain                tt      7.5        8.1
    settling            slow    3.7        6.9
    stability           tt      14.2       13.0
@@ -132,14 +132,18 @@ CPU of the extracted core
    noise               tt      255.1      252.0
    testpin             tt      403.5      423.9
    offset, 2 samples   tt      356.3      343.7
-   current             tt      27.7       28.1
-   gain_pins           tt      100.4      108.7
-   events              tt      3420       EVENTS_CPU
-   ==================  ======  =========  =========
+   current             tt      27.7       28.1       37.5
+   gain_pins           tt      100.4      108.7      137.3
+   events              tt                 1093.2
+   ==================  ======  =========  =========  ===============
 
-   Within the spread of a shared machine the extracted core costs what the schematic costs, so the
-   CPU budget of CI is no further off than before. The stability deck at fast is slower by its
-   transient fallback at 1.5 V.
+   The longer benches cost within about 10% of the schematic on the extracted core, and the short
+   settling and stability decks a few seconds more, the stability deck at fast for its transient
+   fallback at 1.5 V. Magic's netlist costs 27 to 35% more for the same figures (gain_pins gave
+   2.3867% and 2.3866% at five). The events bench was not run on the schematic for this
+   table. Its 57 CPU minutes at tt in the clean-clone run of 7d84244 came with every bench of CI
+   sharing the cores and cannot be set against the 18.2 CPU minutes here.
+
 
 Pixel
 -----

@@ -75,7 +75,7 @@ yet met stand in signoff/pending.
 
 | row | specification | figure | source | run |
 |---|---|---|---|---|
-| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast | schematic | `events`, clean-clone run of 7d84244 |
+| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt (extracted), 0 wrong at slow and fast (schematic) | extracted at tt, schematic at slow and fast | `events` by `signoff sim` at tt, clean-clone run of 7d84244 at slow and fast |
 | gain | within 6% of C_in/C_fb at ten | 0.79%, 0.79% and 0.85% at tt, slow and fast | extracted | `gain` by `signoff sim` |
 | gain_five, gain_two (project rows) | within 6% through the gain pins | 2.39% and 1.48% at tt (0.40% and 0.16% on the schematic) | extracted | `gain_pins` by `signoff sim` |
 | noise | at most 400 uV rms | 345.8, 305.3 and 390.1 uV at tt, slow and fast (worst gain, two) | extracted | `noise` by `signoff sim` |
@@ -99,7 +99,7 @@ C_in as phi1 opens (with the capacitance at the inverter input measured on the s
 noise across each comparator's sampling capacitors in phi2 with the amplifier at its 1.1 V rest level,
 and the latch's own decision noise. The decision noise comes from an S-curve of 210 decisions of the high
 comparator with seeded noise currents sized from .noise in the middle of the integration (216 uV at the
-comparator at tt, 164 uV at fast, 110 and 82 uV at the column lines at gain two). The gates of the
+comparator at tt, 164 uV at fast, 110 and 84 uV at the column lines at gain two, extracted). The gates of the
 amplifier's current source, the shift follower's source and the column sources are fed through RC
 filters with a corner near 130 kHz, because the bias chains' noise otherwise dominated. These filters
 settle within two frames after power-up, so the benches judge nothing in the first two frames. The
@@ -115,6 +115,11 @@ the 150 CPU minutes that CI allows for a small machine (see signoff/pending). Th
 at reltol 1e-3 and the core decks at 1e-4, both with a longest step of 5 ns, for the reasons in the
 design notes; the core decks went back from reltol 3e-4 to 1e-4 after that run, in which two offset
 samples stopped; at 1e-4 the 30 samples ran without a stop in 216 CPU minutes on shared cores.
+
+Those figures are from the schematic. On the extracted core, run bench by bench against the schematic
+with three other workers on the machine, the longer benches took within about 10% of the schematic's CPU,
+and the events bench at tt took 18.2 CPU minutes and 11 minutes of wall time (design notes). Magic's
+netlist with one device a finger cost 27 to 35% more than the merged one.
 
 ## Use
 

@@ -51,10 +51,18 @@ vhold xpixel.hold 0 1.4
 vac_pre core_pre col_pre dc 0 ac 1
 xcore col_cur core_pre tp tp vref vth vth $controls
 + 0 high rst_n q_high q_low ib_buffer ib_amplifier ib_shift vdda vddd 0 core
-* dc path of the floating amplifier input: a short for the operating point, open above a few Hz; the
-* source in it moves the output to the rest level that vref sets in the chain
-linput xcore.xamplifier.xloop.x rest_path 1e9
-vrest_shift rest_path xcore.amplifier_out dc 0
+* dc path of the floating amplifier input: a transconductance pulls x to the output plus the shift,
+* and its controls pass a low-pass near 1e-10 Hz, so it injects nothing in the noise band. An
+* inductor to the output left the operating point of the extracted amplifier failing at fast
+* (design notes). The shift moves the output to the rest level that vref sets in the chain.
+etarget target 0 xcore.amplifier_out 0 1
+vrest_shift target_shifted target dc 0
+rtarget target_shifted target_slow 1 noisy=0
+ctarget target_slow 0 1e9
+ecopy x_copy 0 xcore.xamplifier.xloop.x 0 1
+rcopy x_copy x_slow 1 noisy=0
+ccopy x_slow 0 1e9
+gforce 0 xcore.xamplifier.xloop.x target_slow x_slow 1e-6
 vtp tp 0 1.9
 vref vref 0 1.1
 vth vth 0 2.05
@@ -157,6 +165,8 @@ echo \"low = \$&onoise_total\"
     lassign [whole::run noise_$gain [deck "phi2 noise at $gain" $body $measures]] log seconds
     set cpu [expr {$cpu + $seconds}]
     set rest($gain) [judge::figure $log rest]
+    # the dc path of x admits a second solution with the output railed
+    if {abs($rest($gain) - 1.1) > 0.01} { error "rest level [format %.4f $rest($gain)] V at gain $gain, not 1.1 V" }
     set path($gain) [judge::figure $log path]
     set output($gain) [judge::worst [list [judge::figure $log high] [judge::figure $log low]]]
 }

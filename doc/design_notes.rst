@@ -308,6 +308,37 @@ No operating point for the extracted buffer
    level, where the schematic buffer converges, so it keeps its 10 ns fallback steps (optran), as the
    range deck of the buffer's own configuration does on Magic's netlist as written.
 
+Offset at gain two
+   At gain two the trip points have a sigma of 4.01 mV (Evt_high) and 3.22 mV (Evt_low) over 30 samples
+   at typical, against the 3 mV of the project rows, while gain ten gives 0.66 and 0.70 mV. The offset
+   bench holds tp_pre at 1.4 V, where the input pairs hand over, so at gain two the frames reach the
+   buffer about 200 mV apart and pass it on different mixes of the pMOS and nMOS pairs, and the double
+   sampling keeps the change of the buffer's offset between the two levels. A dc sweep of the schematic
+   buffer alone in unity gain over the same 30 seeds gave a sigma of 2.09 mV for that change from 1.4
+   to 1.6 V and 0.31 mV from 1.4 to 1.2 V, against 0.8 mV in the offset budget. Sweeps with the
+   mismatch of one group of devices made negligible pointed at the input pairs and the nMOS mirror of
+   the folded stage, whose current goes from about 4 to 14 uA across the handover.
+
+   Three buffers were tried. Pairs and mirror of four times the area brought the change to 0.98 mV but
+   left 49 degrees of margin at fast. Both pairs at twice the length with a larger mirror gave 1.28 mV
+   and 3.59 mV at gain two, but the operating point of the phi1 noise deck then failed at typical. The
+   nMOS pair alone at twice the length (40 um by 2 um), a 6 um by 2.4 um mirror and 0.54 pF Miller
+   capacitors gave 1.46 mV in the sweep and 3.79 and 3.21 mV at gain two (``offset`` by ``signoff sim
+   --samples 30``, schematic, on the two-deck bench), at the cost of settling (330 ns at slow, from
+   297 ns), margin (63.9 degrees at fast extracted, from 64.9) and noise (394.6 uV at fast). None of
+   them meets the rows, so the buffer keeps its size.
+
+   The rest of the offset does not come from the buffer. Over the samples both trip points follow the
+   rest level at the comparator inputs, which has a sigma of 5.9 mV and is set after the buffer by the
+   amplifier's reset level, the shift follower and the comparators' own offsets. At gain two the path
+   divides it by only about 1.8 on its way back to the column lines, so it alone puts 3.20 and 3.01 mV
+   there, and a perfect buffer would leave both rows at or above 3 mV. The offset budget divides these
+   terms by ten and holds only at gain ten. Meeting the rows needs a smaller output-referred offset of
+   the amplifier, shift follower and comparators, or trimmed thresholds, which the rows do not allow.
+
+Amplifier and comparators
+-------------------------
+
 Operating point of the phi2 noise decks at fast
    With the extracted amplifier, the operating points of the phi2 noise decks failed at fast once the
    source that moves the output to its 1.1 V rest level was set (gain five, and two in an earlier
@@ -327,10 +358,6 @@ Lower gain at five and two on the extracted amplifier
    4.980 and 1.997 (`gain_pins`, one run each), errors of 2.39% and 1.48% against 0.40% and 0.16%.
    The extraction holds 3.7 fF from plate2 and 6.1 fF from plate3 to x, which add to C_fb when a group
    is selected, against 15.7 fF from the input to x. Both rows stay within 6%.
-
-
-Amplifier and comparators
--------------------------
 
 Floating bias pin
    The amplifier's bias diode first sat on an internal node, so ib floated. It now terminates on ib.

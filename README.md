@@ -69,9 +69,8 @@ The buffer and the amplifier are drawn (doc/figures). Their own configurations j
 row each on Magic's extracted netlist, and signoff/events.toml simulates them from the same extraction
 with the fingers of each device merged again (`make extracted`, for the reason in the design notes).
 Every other block is simulated from its schematic with estimated wire loads. The figures marked
-extracted below come from `signoff sim signoff/events.toml BENCH --corner CORNER` on branch
-extracted-core, one run a corner, and the others still come from the schematic runs named. Figures not
-yet met stand in signoff/pending.
+extracted below come from `signoff sim signoff/events.toml BENCH --corner CORNER`, one run a corner,
+and the others still come from the schematic runs named. Figures not yet met stand in signoff/pending.
 
 | row | specification | figure | source | run |
 |---|---|---|---|---|

@@ -74,7 +74,6 @@ vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u {vth_low})
 rvth_l vth_l_drive vth_l 1k
 
 * damped trapezoidal steps and a gmin of 1e-15, as in the whole-circuit benches; at reltol 3e-4 and
-* 1e-3 some mismatch samples stopped or missed a comparator's decision at the strobe, so the core
-* decks keep 1e-4; their inputs move by a few hundred millivolts at most, so a longest step of 20 ns gives the
-* trip points of 5 ns (design notes)
+* 1e-3, or with a longest step of 20 ns, some mismatch samples stopped at a strobe edge, so the core
+* decks keep 1e-4 and 5 ns (design notes)
 .option method=trap xmu=0.45 reltol=1e-4 gmin=1e-15

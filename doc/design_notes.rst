@@ -117,15 +117,17 @@ CI over its CPU budget
    stay at 5 ns.
 
    Third, the core decks. At reltol 1e-3 an offset sample took half the time, but 5 of 60 decks of the
-   30 samples stopped, at strobe edges and during power-up, so the core decks keep reltol 1e-4. Their
-   inputs move by a few hundred millivolts at most, and at 1e-4 a longest step of 20 ns gave the trip
-   points of the 5 ns runs to the last bisection step on four samples at each gain, with 32% fewer time
-   points. Both gains now run in one deck that switches the feedback groups after the gain-ten search
-   and measures the gain-two rest level in the next period, and each trip point is found in six
-   bisection steps (0.28 mV at gain ten, 0.56 mV at gain two, against sigmas of 0.7 and 3.5 mV). A
-   sample takes 106 CPU seconds against 186. The test-pin bench searches in five steps in place of
-   seven (0.8 mV through the test pins, 0.4 mV on the pixel path, against the 5 mV limit), 24 frames
-   in place of 32.
+   30 samples stopped, at strobe edges and during power-up, so the core decks keep reltol 1e-4. At 1e-4
+   a longest step of 20 ns gave the trip points of the 5 ns runs to the last bisection step on four
+   samples at each gain, with 32% fewer time points, and all 30 samples ran through on the schematic
+   core. In the clean-clone run of ee8dddf on the extracted core, sample 12 stopped at the strobe edge at
+   9 us, while the same deck ran through at 10 ns and at 5 ns with the same trip points, so the core
+   decks went back to 5 ns. Both gains now run in one deck that switches the feedback groups after the
+   gain-ten search and measures the gain-two rest level in the next period, and each trip point is found
+   in six bisection steps (0.28 mV at gain ten, 0.56 mV at gain two, against sigmas of 0.7 and 3.5 mV).
+   A sample takes about 120 CPU seconds at 5 ns against 186 for the two decks before. The test-pin bench
+   searches in five steps in place of seven (0.8 mV through the test pins, 0.4 mV on the pixel path,
+   against the 5 mV limit), 24 frames in place of 32.
 
 
 Sequencer not loaded in a clone with capitals in its path

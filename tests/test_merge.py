@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def merged_lines():
-    lines = (CASES / "extracted_fingers.spice").read_text().splitlines()
+    lines = (CASES / "fingers_magic_format.spice").read_text().splitlines()
     merged, fingers, devices = merge_fingers.merge(lines)
     return merged, fingers, devices
 

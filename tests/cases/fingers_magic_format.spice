@@ -1,4 +1,4 @@
-* pair, extracted by Magic
+* pair, written by hand in the form of an extracted netlist (one device a finger)
 .subckt pair inp inn out vdda vss
 X0 bot inp src vdda sg13_hv_pmos ad=2.28p pd=12.38u as=4.08p ps=24.68u w=12u l=0.5u pre_layout=0
 X1 src inp bot vdda sg13_hv_pmos ad=4.08p pd=24.68u as=2.28p ps=12.38u w=12u l=0.5u pre_layout=0

@@ -68,64 +68,65 @@ periods later and cleared at the next falling edge. While rst_n is low the photo
 The buffer and the amplifier are drawn (doc/figures). Their own configurations judge DRC, LVS and one
 row each on Magic's extracted netlist, and signoff/events.toml simulates them from the same extraction
 with the fingers of each device merged again (`make extracted`, for the reason in the design notes).
-Every other block is simulated from its schematic with estimated wire loads. The figures marked
-extracted below come from `signoff sim signoff/events.toml BENCH --corner CORNER`, one run a corner,
-and the others still come from the schematic runs named. Figures not yet met stand in signoff/pending.
+Every other block is simulated from its schematic with estimated wire loads, so "extracted core" below
+means the buffer and amplifier extracted and the rest schematic. Unless a row names another run, every
+figure comes from the clean-clone run of a0e2dd5 (`.ci/run` with an empty HOME), with the worst corner
+first. Figures not yet met stand in signoff/pending.
 
-| row | specification | figure | source | run |
-|---|---|---|---|---|
-| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt (extracted), 0 wrong at slow and fast (schematic) | extracted at tt, schematic at slow and fast | `events` by `signoff sim` at tt, clean-clone run of 7d84244 at slow and fast |
-| gain | within 6% of C_in/C_fb at ten | 0.79%, 0.79% and 0.85% at tt, slow and fast | extracted | `gain` by `signoff sim` |
-| gain_five, gain_two (project rows) | within 6% through the gain pins | 2.39% and 1.48% at tt (0.40% and 0.16% on the schematic) | extracted | `gain_pins` by `signoff sim` |
-| noise | at most 400 uV rms | 345.8, 305.3 and 390.1 uV at tt, slow and fast (worst gain, two) | extracted | `noise` by `signoff sim` |
-| offset_high, offset_low | sigma at most 3 mV | 0.66 and 0.70 mV over 30 samples | schematic | `offset` by `signoff sim --samples 30`, both gains in one deck |
-| offset_high_two, offset_low_two (project rows) | sigma at most 3 mV | 4.01 and 3.22 mV over 30 samples, not met | schematic | the same run |
-| settling | 1 mV within 400 ns at slow, into the amplifier | 299.2 ns | extracted | `settling` by `signoff sim` |
-| testpin | within 5 mV at tt and slow | 0.040 mV at tt (0.034 mV at slow on the schematic, not rerun) | extracted at tt | `testpin` by `signoff sim` at tt, clean-clone run of 7d84244 at slow |
-| current | at most 170 uA at tt | 109.4 uA | extracted | `current` by `signoff sim` |
-| stability_buffer | at least 60 degrees | 72.1, 79.7 and 64.9 at tt, slow and fast | extracted | `stability` by `signoff sim` |
-| stability_amplifier | at least 60 degrees | 81.9, 83.2 and 81.0 at tt, slow and fast | extracted | `stability` by `signoff sim` |
-| guard, edge_gaps, power_up (project rows) | at least 30 ns, at least 10 ns, no event | 39.0 and 30.6 ns at the worst corner (fast), no event | schematic | `timing`, clean-clone run of 7d84244 |
-| hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.78 mV with the 12 um by 0.75 um pixel inputs, 0.45 mV before | schematic | `hold` at fast by `signoff sim` at 0a347bd and at af4725c |
-| buffer_range (project row) | at most 2 mV over 0.3 to 2.85 V | 0.087 mV at tt, 0.052 mV at slow, 0.450 mV at fast | extracted buffer | `range` in signoff/buffer_core.toml |
-| amplifier_rest (project row) | rest level within 3 mV of vref | 0.39 mV at tt, 0.56 mV at slow, 1.55 mV at fast | extracted amplifier | `amplifier_rest` in signoff/amplifier_loop.toml |
-| pixel_offset (project row) | sigma of still-scene D at most 3 mV | 2.45 mV over 30 samples, mean 1.51 mV, with the 12 um by 0.75 um pixel inputs (3.70 mV and 1.16 mV with 8 um by 0.5 um) | schematic | `pixel_offset` by `signoff sim --samples 30` at 0a347bd (clean-clone run of 7d84244 before) |
-| pixel transfer (printed, not bound) | none | follower gain 0.831 on both lines, dark level 2.839 V, lowest col_cur with 90% of the gain 1.003 V, photodiode 518.7 fF at tt with the 12 um by 0.75 um pixel inputs, against 0.829, 2.812 V, 0.981 V and 518.7 fF before | schematic | `transfer` at tt by `signoff sim` at 0a347bd and at af4725c |
-| decision_time, delay_step (project rows) | at most 10 ns at slow, at least 30 ns | 5.3 ns, 34.8 ns at fast | schematic | `decision`, `delay`, clean-clone run of 7d84244 |
-| logic_reset | no unknown output after reset | 0 | RTL | `logic` (Icarus) |
+| row | specification | figure | source |
+|---|---|---|---|
+| events_typ, events | no pixel of the 64-pixel pattern wrong, gain ten | 0 wrong at tt, slow and fast | extracted core |
+| gain | within 6% of C_in/C_fb at ten | 0.85%, 0.79% and 0.79% at fast, tt and slow | extracted core |
+| gain_five, gain_two (project rows) | within 6% through the gain pins, at tt | 2.39% and 1.48% (0.40% and 0.16% on the schematic) | extracted core |
+| noise | at most 400 uV rms, an estimate | 379.4, 337.3 and 298.4 uV at fast, tt and slow (worst gain, two) | extracted core |
+| offset_high, offset_low | sigma at most 3 mV over 30 samples | 0.88 and 0.63 mV | extracted core |
+| offset_high_two, offset_low_two (project rows) | sigma at most 3 mV over 30 samples | 3.62 mV (Evt_high), not met, and 2.90 mV (Evt_low), not met | extracted core |
+| settling | 1 mV within 400 ns at slow, into the amplifier | 299.2 ns | extracted core |
+| testpin | within 5 mV at tt and slow | 0.26 mV at slow, 0.24 mV at tt (five-step searches, 0.8 mV steps) | extracted core |
+| current | at most 170 uA at tt | 109.4 uA | extracted core |
+| stability_buffer | at least 60 degrees | 64.9, 72.1 and 79.7 at fast, tt and slow | extracted buffer |
+| stability_amplifier | at least 60 degrees | 81.0, 81.9 and 83.2 at fast, tt and slow | extracted amplifier |
+| guard, edge_gaps, power_up (project rows) | at least 30 ns, at least 10 ns, no event | 37.9 and 30.7 ns at fast, no event at any corner | extracted core |
+| hold_droop (project row) | at most 10 mV over 8.2 ms at fast | 0.78 mV | schematic |
+| pixel_offset (project row) | sigma of still-scene D at most 3 mV over 30 samples | 2.45 mV, mean 1.51 mV | schematic |
+| decision_time, delay_step (project rows) | at most 10 ns at slow, at least 30 ns | 5.3 ns, 34.8 ns at fast | schematic |
+| logic_reset | no unknown output after reset | 0 | RTL |
+| buffer_range (project row) | at most 2 mV over 0.3 to 2.85 V | 0.087 mV at tt, 0.052 mV at slow, 0.450 mV at fast | extracted buffer, signoff/buffer_core.toml |
+| amplifier_rest (project row) | rest level within 3 mV of vref | 0.39 mV at tt, 0.56 mV at slow, 1.55 mV at fast | extracted amplifier, signoff/amplifier_loop.toml |
+| pixel transfer (printed, not bound) | none | follower gain 0.831 on both lines, dark level 2.839 V, lowest col_cur with 90% of the gain 1.003 V, photodiode 518.7 fF at tt | schematic, `transfer` by `signoff sim` at 0a347bd |
 
-The column follower inputs of the pixel grew from 8 um by 0.5 um to 12 um by 0.75 um after the
-clean-clone run of 7d84244, for the pixel offset (design notes, under Pixel). The rows above that name
-0a347bd were run again with the new inputs, each at the corners given, and the same command at af4725c
-gives the figures before the change. The current, gain-pin and test-pin rows and the other corners of
-events, noise and timing have not been run with the new inputs yet.
+The gain at five and two is lower on the extracted amplifier, because the extraction holds 3.7 fF from
+plate2 and 6.1 fF from plate3 to x, which add to C_fb. The column follower inputs of the pixel are 12 um
+by 0.75 um, which brought the pixel offset from 3.70 to 2.45 mV (design notes, under Pixel).
 
 The noise row is an estimate, since ngspice has no periodic noise analysis. It takes the noise frozen on
 C_in as phi1 opens (with the capacitance at the inverter input measured on the simulated amplifier), the
 noise across each comparator's sampling capacitors in phi2 with the amplifier at its 1.1 V rest level,
 and the latch's own decision noise. The decision noise comes from an S-curve of 210 decisions of the high
-comparator with seeded noise currents sized from .noise in the middle of the integration (216 uV at the
-comparator at tt, 164 uV at fast, 110 and 84 uV at the column lines at gain two, extracted). The gates of the
-amplifier's current source, the shift follower's source and the column sources are fed through RC
-filters with a corner near 130 kHz, because the bias chains' noise otherwise dominated. These filters
-settle within two frames after power-up, so the benches judge nothing in the first two frames. The
-photodiode's reset, hold and shot noise are calculated and printed by the noise bench (74, 103 and 394 uV
-at tt through the follower), not bound.
+comparator with seeded noise currents sized from .noise in the middle of the integration (216 uV at the comparator at tt and 164 uV at fast, 110 and 84 uV at the column lines at gain two). The
+gates of the amplifier's current source, the shift follower's source and the column sources are fed
+through RC filters with a corner near 130 kHz, because the bias chains' noise otherwise dominated. These
+filters settle within two frames after power-up, so the benches judge nothing in the first two frames.
+The photodiode's reset, hold and shot noise are calculated and printed by the noise bench (74, 103 and 394 uV at tt
+through the follower), not bound.
 
-A clean-clone run of 7d84244 (`.ci/run` with an empty HOME) took 61 minutes on 8 cores and 392 CPU
-minutes. The events bench took 57, 78 and 61 CPU minutes at tt, slow and fast (a calibration run and two
-legs side by side, about 25 minutes of wall time a corner), the offset samples about 200 CPU minutes for
-30 samples at both gains, and the test pins 18 and 14 CPU minutes at tt and slow; all runs shared the
-cores, so each figure is longer than on an idle machine. No whole-circuit run stopped. This is far over
-the 150 CPU minutes that CI allows for a small machine (see signoff/pending). The whole-circuit decks run
-at reltol 1e-3 and the core decks at 1e-4, both with a longest step of 5 ns, for the reasons in the
-design notes; the core decks went back from reltol 3e-4 to 1e-4 after that run, in which two offset
-samples stopped; at 1e-4 the 30 samples ran without a stop in 216 CPU minutes on shared cores.
+The same run took 25 minutes on 8 cores and 162 CPU minutes (user and system time of the whole
+`.ci/run`), against 150 CPU minutes for a 2-core machine (signoff/pending). The benches print the seconds
+of their ngspice runs as `cpu_s`; these are wall seconds of each run, with up to eleven runs sharing the
+eight cores, so they sum to more than the CPU time:
 
-Those figures are from the schematic. On the extracted core, run bench by bench against the schematic
-with three other workers on the machine, the longer benches took within about 10% of the schematic's CPU,
-and the events bench at tt took 18.2 CPU minutes and 11 minutes of wall time (design notes). Magic's
-netlist with one device a finger cost 27 to 35% more than the merged one.
+| bench | corners or samples | printed seconds of the ngspice runs, in minutes |
+|---|---|---|
+| events | tt, slow, fast | 23.8, 33.5, 25.7 |
+| offset | 30 samples at tt | 80.1 (132 to 211 s a sample) |
+| testpin | tt, slow | 5.4, 7.9 |
+| noise | tt, slow, fast | 4.1, 4.3, 4.2 |
+| timing | tt, slow, fast | 0.6, 0.8, 0.7 |
+| gain_pins, current, stability | tt; tt; three corners | 1.7, 0.5, 0.6 |
+
+The whole-circuit decks run at reltol 1e-3 and the core decks at 1e-4, both with a longest step of 5 ns,
+for the reasons in the design notes. The clean-clone run of 7d84244, before the offset decks were joined
+and the test-pin searches shortened, took 392 CPU minutes and 61 minutes on 8 cores.
 
 ## Use
 

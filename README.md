@@ -110,7 +110,8 @@ filters settle within two frames after power-up, so the benches judge nothing in
 The photodiode's reset, hold and shot noise are calculated and printed by the noise bench (74, 103 and 394 uV at tt
 through the follower), not bound.
 
-The same run took 25 minutes on 8 cores and 162 CPU minutes (user and system time of the whole
+The same run took 25 minutes on 8 cores and 162 CPU minutes, and the clean-clone run of 532d214, which gave
+the same figures, 24 minutes and 154 CPU minutes (user and system time of the whole
 `.ci/run`), against 150 CPU minutes for a 2-core machine (signoff/pending). The benches print the seconds
 of their ngspice runs as `cpu_s`; these are wall seconds of each run, with up to eleven runs sharing the
 eight cores, so they sum to more than the CPU time:

@@ -1,6 +1,7 @@
 whole circuit analog supply current over a read period
 .include $ROOT/cells/top/event_generator.spice
-xdut clk rst_n gain0 gain1 test tp_pre tp_cur vth_h vth_l ibias vref iph evt_high evt_low vdda vddd 0 event_generator
+xdut clk rst_n gain0 gain1 test frame_start exposure0 exposure1 exposure2 exposure3 exposure4 exposure5
++ tp_pre tp_cur vth_h vth_l ibias vref vrst iph evt_high evt_low vdda vddd 0 event_generator
 
 * logic supply first, then the analog one
 vdda vdda 0 pwl(0 0 0.5u 0 2.5u {vdd})
@@ -8,8 +9,17 @@ vddd vddd 0 pwl(0 0 0.2u {vdd_logic})
 
 vclk clk_source 0 pulse(0 {vdd_logic} 1u 2n 2n 998n 2u)
 rclk clk_source clk 200
-vrst rst_source 0 pwl(0 0 4.5u 0 4.502u {vdd_logic})
+vrst rst_source 0 pwl(0 0 7.3u 0 7.302u {vdd_logic})
 rrst rst_source rst_n 1k
+
+* frames back to back at the shortest exposure
+rframe_start vddd frame_start 1k
+rexposure0 0 exposure0 1k
+rexposure1 0 exposure1 1k
+rexposure2 0 exposure2 1k
+rexposure3 0 exposure3 1k
+rexposure4 0 exposure4 1k
+rexposure5 0 exposure5 1k
 rgain0 0 gain0 1k
 rgain1 0 gain1 1k
 rtest 0 test 1k
@@ -20,6 +30,8 @@ rtp_pre tp_source tp_pre 10k
 ctp_pre tp_pre 0 2p
 vref_source vref_drive 0 pwl(0 0 0.5u 0 2.5u 1.1)
 rvref vref_drive vref 1k
+vrst_source vrst_drive 0 pwl(0 0 0.5u 0 2.5u 2.9)
+rvrst vrst_drive vrst 1k
 vth_h_source vth_h_drive 0 pwl(0 0 0.5u 0 2.5u 2.45)
 rvth_h vth_h_drive vth_h 1k
 vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u 1.65)
@@ -38,10 +50,10 @@ xload_low evt_low 0 cparasitic c=20f
 .save i(vdda) i(vddd)
 
 .control
-tran 5n 15.2u
-* read slot of frame 1, row selected
-meas tran analog_avg avg i(vdda) from=13u to=15u
-meas tran logic_avg avg i(vddd) from=13u to=15u
+tran 5n 23.2u
+* read slot of frame 2, the first one strobed, row selected
+meas tran analog_avg avg i(vdda) from=21u to=23u
+meas tran logic_avg avg i(vddd) from=21u to=23u
 let analog = -analog_avg * 1e6
 let logic = -logic_avg * 1e6
 echo "analog_ua = $&analog"

@@ -13,7 +13,7 @@ set large 0.066
 set small 0.014
 set large_bound $judge::large_bound
 set threshold_offset 0.4
-# thresholds until each leg has its own rest level at frame 1
+# thresholds until each leg has its own rest level at frame 2
 set nominal_rest 2.06
 set top_margin 0.02
 set seed 20261221
@@ -106,6 +106,7 @@ set legs [dict create up [shuffle $up $seed] down [shuffle $down [expr {$seed + 
 proc leg_currents {steps start_level} {
     global cur_rising current_rising currents pre_levels
     set photo [list [interpolate $cur_rising $current_rising $start_level]]
+    lappend photo [lindex $photo 0]
     foreach step $steps {
         set stored [interpolate $currents $pre_levels [lindex $photo end]]
         set current [interpolate $cur_rising $current_rising [expr {$stored + $step}]]
@@ -118,14 +119,15 @@ set top [expr {[lindex $cur_levels 0] - $top_margin}]
 set rise 0.0
 foreach step [dict get $legs up] { set rise [expr {$rise + $step}] }
 
-# both legs side by side: priming frame, rest-level frame, judged frames
-set frames [expr {$judged / 2 + 2}]
+# both legs side by side: frame 1 primes the hold node unstrobed, frame 2 gives the rest level through
+# the test pins while its store repeats the level of frame 1, the judged frames follow
+set frames [expr {$judged / 2 + 3}]
 set measures ""
 for {set k 1} {$k < $frames} {incr k} { append measures [whole::frame_measures $k] }
 set texts {}
 foreach leg {up down} start [list [expr {$top - $rise}] $top] {
     set photo [leg_currents [dict get $legs $leg] $start]
-    lappend texts [whole::deck "events $leg leg" $frames [whole::photocurrent $photo] {1} 2.0 \
+    lappend texts [whole::deck "events $leg leg" $frames [whole::photocurrent $photo] {2} 2.0 \
         [expr {$nominal_rest + $threshold_offset}] [expr {$nominal_rest - $threshold_offset}] $measures 0 $threshold_offset]
 }
 lassign [whole::run_all {up down} $texts] leg_log(up) seconds_up leg_log(down) seconds_down
@@ -142,10 +144,10 @@ set table [format "%-6s %-6s %-8s %-10s %-10s %-6s %-6s %s\n" leg frame aim_mv d
 foreach leg {up down} {
     set pattern [whole::records $leg_log($leg) frame 5]
     set steps [dict get $legs $leg]
-    for {set k 2} {$k < $frames} {incr k} {
+    for {set k 3} {$k < $frames} {incr k} {
         if {![dict exists $pattern $k]} { error "frame $k of the $leg leg missing from the log" }
         lassign [dict get $pattern $k] cur pre shifted high low
-        set aim [lindex $steps [expr {$k - 2}]]
+        set aim [lindex $steps [expr {$k - 3}]]
         set difference [expr {$cur - $pre}]
         set high [logic_high $high]
         set low [logic_high $low]
@@ -163,8 +165,8 @@ foreach leg {up down} {
             $leg $k [expr {$aim * 1e3}] [expr {$difference * 1e3}] $cur $high $low $verdict]
     }
     set thresholds [whole::records $leg_log($leg) thresholds 3]
-    if {![dict exists $thresholds 1]} { error "no rest level in the $leg leg's log" }
-    set rest_leg($leg) [lindex [dict get $thresholds 1] 0]
+    if {![dict exists $thresholds 2]} { error "no rest level in the $leg leg's log" }
+    set rest_leg($leg) [lindex [dict get $thresholds 2] 0]
 }
 whole::write_file $dir/frames.txt $table
 puts stderr $table

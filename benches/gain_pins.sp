@@ -1,6 +1,7 @@
 closed-loop gain at the three settings, set through the gain pins of the whole circuit
 .include $ROOT/cells/top/event_generator.spice
-xdut clk rst_n gain0 gain1 test tp_pre tp_cur vth_h vth_l ibias vref iph evt_high evt_low vdda vddd 0 event_generator
+xdut clk rst_n gain0 gain1 test frame_start exposure0 exposure1 exposure2 exposure3 exposure4 exposure5
++ tp_pre tp_cur vth_h vth_l ibias vref vrst iph evt_high evt_low vdda vddd 0 event_generator
 
 * logic supply first, then the analog one
 vdda vdda 0 pwl(0 0 0.5u 0 2.5u {vdd})
@@ -8,8 +9,17 @@ vddd vddd 0 pwl(0 0 0.2u {vdd_logic})
 
 vclk clk_source 0 pulse(0 {vdd_logic} 1u 2n 2n 998n 2u)
 rclk clk_source clk 200
-vrst rst_source 0 pwl(0 0 4.5u 0 4.502u {vdd_logic})
+vrst rst_source 0 pwl(0 0 7.3u 0 7.302u {vdd_logic})
 rrst rst_source rst_n 1k
+
+* frames back to back at the shortest exposure
+rframe_start vddd frame_start 1k
+rexposure0 0 exposure0 1k
+rexposure1 0 exposure1 1k
+rexposure2 0 exposure2 1k
+rexposure3 0 exposure3 1k
+rexposure4 0 exposure4 1k
+rexposure5 0 exposure5 1k
 vtest test_source 0 pwl(0 0 2u 0 2.002u {vdd_logic})
 rtest test_source test 1k
 
@@ -31,6 +41,8 @@ ctp_pre tp_pre 0 2p
 
 vref_source vref_drive 0 pwl(0 0 0.5u 0 2.5u 1.1)
 rvref vref_drive vref 1k
+vrst_source vrst_drive 0 pwl(0 0 0.5u 0 2.5u 2.9)
+rvrst vrst_drive vrst 1k
 vth_h_source vth_h_drive 0 pwl(0 0 0.5u 0 2.5u 2.45)
 rvth_h vth_h_drive vth_h 1k
 vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u 1.65)

@@ -88,6 +88,8 @@ module logic_run #(
   logic rst_n = 1'b1;
   logic [1:0] gain = 2'b00;
   logic test = 1'b0;
+  logic frame_start = 1'b1;
+  logic [5:0] exposure = 6'd0;
   real d = 0.0;
   real vth_h = HIGH_V;
   real vth_l = LOW_V;
@@ -114,7 +116,7 @@ module logic_run #(
 
   sequencer dut (
       .clk(clk), .clk_d1(clk_d1), .clk_d2(clk_d2), .rst_n(rst_n), .gain(gain), .test(test),
-      .cmp_high(cmp_high), .cmp_low(cmp_low),
+      .frame_start(frame_start), .exposure(exposure), .cmp_high(cmp_high), .cmp_low(cmp_low),
       .phi1(outputs[PHI1]), .phi2(outputs[PHI2]), .g2_out(outputs[G2_OUT]), .g2_ref(outputs[G2_REF]),
       .g3_out(outputs[G3_OUT]), .g3_ref(outputs[G3_REF]), .en_cur(outputs[EN_CUR]), .en_pre(outputs[EN_PRE]),
       .en_tcur(outputs[EN_TCUR]), .en_tpre(outputs[EN_TPRE]), .strobe(outputs[STROBE]),
@@ -170,20 +172,61 @@ module logic_run #(
     if (good !== 1'b1) fail(what);
   endtask
 
-  // frame slot and reset window as the bench sees them
-  logic [1:0] slot = INTEGRATE;
+  // frame slot and reset window as the bench sees them; the release reaches the slots at the
+  // second fall of the late tap, and the reset slot repeats while no frame is started
+  logic [1:0] slot = RESET;
+  logic [1:0] release_sync = 2'b00;
+  logic run;
+  logic idle = 1'b0;
+  logic pd_armed = 1'b0;
+  logic primed = 1'b0;
+  logic strobed = 1'b0;
+  logic [7:0] remaining = 8'd0;
+  logic [5:0] exposure_used = 6'd0;
   logic armed = 1'b0;
   logic in_reset = 1'b0;
+  logic fresh = 1'b0;
   realtime clk_rose_at = -1.0;
   realtime clk_fell_at = -1.0;
+  realtime reset_opened_at = -1.0;
 
-  always @(posedge clk or negedge rst_n)
-    if (!rst_n) slot <= INTEGRATE;
-    else slot <= slot + 2'd1;
+  always @(negedge clk_d2 or negedge rst_n)
+    if (!rst_n) release_sync <= 2'b00;
+    else release_sync <= {release_sync[0], 1'b1};
+
+  assign run = release_sync[1];
+
+  always @(posedge clk or negedge run)
+    if (!run) begin
+      slot <= RESET;
+      remaining <= 8'd0;
+      primed <= 1'b0;
+    end else begin
+      if (slot == STORE) primed <= 1'b1;
+      if (slot == RESET) begin
+        remaining <= {exposure, 2'b00};
+        exposure_used <= exposure;
+      end else if (slot == INTEGRATE && remaining != 8'd0) remaining <= remaining - 8'd1;
+      if (slot == RESET && idle) slot <= RESET;
+      else if (slot == INTEGRATE && remaining != 8'd0) slot <= INTEGRATE;
+      else slot <= slot + 2'd1;
+    end
+
+  always @(negedge clk or negedge run)
+    if (!run) begin
+      idle <= 1'b0;
+      strobed <= 1'b0;
+    end else begin
+      idle <= (slot == RESET) && !frame_start;
+      strobed <= (slot == READ) && primed;
+    end
+
+  always @(posedge clk) pd_armed <= ~run;
 
   always @(posedge clk) begin
     clk_rose_at = $realtime;
-    if (rst_n === 1'b1) in_reset = 1'b0;
+    fresh = in_reset && run === 1'b1;
+    if (run === 1'b1) in_reset = 1'b0;
   end
 
   always @(negedge clk) clk_fell_at = $realtime;
@@ -246,6 +289,15 @@ module logic_run #(
     if (outputs[STROBE] === 1'b1) held(index, move, STROBE, 1'b1, GUARD, t);
   endtask
 
+  // exposure from the photodiode reset opening to the col_cur sample as phi1 opens
+  task automatic exposure_check(input realtime t);
+    real wanted;
+    wanted = 4000.0 + 8000.0 * exposure_used - FALL1;
+    check(reset_opened_at >= 0.0 && t - reset_opened_at > wanted - 0.001 && t - reset_opened_at < wanted + 0.001,
+          $sformatf("exposure of %0.3f ns at the col_cur sample, %0.3f ns expected for %0d rows", t - reset_opened_at,
+                    wanted, exposure_used));
+  endtask
+
   task automatic judge_edge(input int index, input realtime t);
     logic value;
     string move;
@@ -253,6 +305,13 @@ module logic_run #(
     move = value ? "rose" : "fell";
     check(moves[index] == 1, $sformatf("%0s moved %0d times in one instant", name(index), moves[index]));
     check(value !== 1'bx && value !== 1'bz, $sformatf("%0s went unknown", name(index)));
+    if (index == PD_RESET && !value) reset_opened_at = t;
+
+    // inside the reset window the photodiode reset still closes only after store and compensation
+    if (in_reset && index == PD_RESET && value) begin
+      held(index, move, PD_STORE, 1'b0, GAP, t);
+      held(index, move, COMP, 1'b0, GAP, t);
+    end
 
     // orders, outside the reset window
     if (!in_reset) begin
@@ -261,10 +320,13 @@ module logic_run #(
           if (value) begin
             held(index, move, PHI2, 1'b0, GAP, t);
             guarded(index, move, t);
-          end else held(index, move, col_cur(), 1'b1, GAP, t);
+          end else begin
+            held(index, move, col_cur(), 1'b1, GAP, t);
+            if (slot == READ) exposure_check(t);
+          end
         PHI2:
           if (value) held(index, move, PHI1, 1'b0, GAP, t);
-          else held(index, move, STROBE, 1'b1, GUARD, t);
+          else if (strobed) held(index, move, STROBE, 1'b1, GUARD, t);
         G2_OUT, G3_OUT:
           if (value) held(index, move, index + 1, 1'b0, GAP, t);
           else guarded(index, move, t);
@@ -343,7 +405,7 @@ module logic_run #(
     if (in_reset) begin
       value[PHI1] = 1'b1;
       value[SEL] = 1'b1;
-      value[PD_RESET] = ~rst_n;
+      value[PD_RESET] = pd_armed & clk_d1 & clk_d2 & (slot == RESET);
     end else begin
       case (slot)
         READ: begin
@@ -354,18 +416,18 @@ module logic_run #(
         STORE: begin
           value[PHI1] = interval >= 2;
           value[PHI2] = interval == 0;
-          value[STROBE] = interval <= 2;
+          value[STROBE] = strobed && interval <= 2;
           value[PD_STORE] = interval == 2;
           value[COMP] = interval == 2 || interval == 3;
           value[SEL] = interval <= 4;
         end
         RESET: begin
           value[PHI1] = 1'b1;
-          value[PD_RESET] = interval == 2;
+          value[PD_RESET] = interval == 2 || interval == 3 || idle;
         end
         default: begin
           value[PHI1] = 1'b1;
-          value[SEL] = interval == 5;
+          value[SEL] = (interval == 5) ? remaining == 8'd0 : fresh;
         end
       endcase
       value[EVT_HIGH] = shown == HIGH;
@@ -433,7 +495,7 @@ module logic_run #(
 
   always @(posedge clk) begin
     #0.002;
-    if (armed && !in_reset && slot == STORE) begin : decide
+    if (armed && !in_reset && slot == STORE && strobed) begin : decide
       real trip_high, trip_low, d_mv;
       logic high, low;
       logic [1:0] decided;
@@ -521,6 +583,10 @@ module logic_run #(
     #500 rst_n = 1'b0;
     #5000 rst_n = 1'b1;
 
+    // the first read after a release compares with a hold node no store has written, so it is never
+    // strobed; its D would give an event
+    frame(2'b00, 1'b0, 60.0, 1'b0, NONE);
+
     // gain ten, both signs on either side of each trip point
     frame(2'b00, 1'b0, 60.0, 1'b0, HIGH);
     frame(2'b00, 1'b0, -60.0, 1'b0, LOW);
@@ -531,24 +597,28 @@ module logic_run #(
     frame(2'b00, 1'b0, -43.2, 1'b0, LOW);
     frame(2'b00, 1'b0, -41.2, 1'b0, NONE);
 
-    // gain five, reset while phi2 is closed
+    // gain five, reset while phi2 is closed, released just after the late tap falls
     frame(2'b01, 1'b0, 87.0, 1'b0, HIGH);
     frame(2'b01, 1'b0, 80.0, 1'b0, NONE);
-    reset_inside(READ, 1700.0, 2800.0);
+    reset_inside(READ, 1700.0, 3301.0 + FALL2);
+    frame(2'b01, 1'b0, -86.5, 1'b0, NONE);
     frame(2'b01, 1'b0, -86.5, 1'b0, LOW);
     frame(2'b01, 1'b0, -80.0, 1'b0, NONE);
 
-    // gain two through the test pins, reset between the strobe and the event register
+    // gain two through the test pins, reset between the strobe and the event register, released just
+    // before the late tap falls
     frame(2'b10, 1'b1, 220.0, 1'b0, HIGH);
     frame(2'b10, 1'b1, 200.0, 1'b0, NONE);
     frame(2'b10, 1'b1, -215.0, 1'b0, LOW);
-    reset_inside(STORE, 600.0, 3100.0);
+    reset_inside(STORE, 600.0, 4399.0 + FALL2);
+    frame(2'b10, 1'b1, 220.0, 1'b0, NONE);
     frame(2'b10, 1'b1, -200.0, 1'b0, NONE);
 
-    // pins 11 give ten, reset while an event is shown
+    // pins 11 give ten, reset while an event is shown, released just after a rising edge
     frame(2'b11, 1'b1, 45.0, 1'b0, HIGH);
     frame(2'b11, 1'b0, -45.0, 1'b0, LOW);
-    reset_inside(RESET, 500.0, 4200.0);
+    reset_inside(RESET, 500.0, 3501.0);
+    frame(2'b00, 1'b0, 60.0, 1'b1, NONE);
 
     // swapped thresholds: both comparators trip near the rest level and no event is set
     frame(2'b00, 1'b0, 0.0, 1'b1, NONE);
@@ -559,11 +629,27 @@ module logic_run #(
     frame(2'b10, 1'b0, 0.0, 1'b1, NONE);
     frame(2'b00, 1'b0, 0.0, 1'b0, NONE);
 
+    // frame_start low for three reset slots of idle, raised while clk is low, then frames of one and
+    // two exposure rows; the frame in flight decides its D of zero
+    wait_slot(INTEGRATE);
+    exposure = 6'd1;
+    frame_start = 1'b0;
+    wait_slot(RESET);
+    repeat (3) @(posedge clk);
+    #1300 frame_start = 1'b1;
+    frame(2'b00, 1'b0, 60.0, 1'b0, HIGH);
+    frame(2'b00, 1'b0, -60.0, 1'b0, LOW);
+    exposure = 6'd2;
+    frame(2'b00, 1'b0, 20.0, 1'b0, NONE);
+    frame(2'b10, 1'b0, -215.0, 1'b0, LOW);
+    exposure = 6'd0;
+    frame(2'b00, 1'b0, 0.0, 1'b0, NONE);
+
     // let the last event clear
     repeat (8) @(posedge clk);
-    check(frames == 30, $sformatf("%0d frames decided, 30 expected", frames));
-    check(high_events == 6 && low_events == 7,
-          $sformatf("%0d high and %0d low events, 6 and 7 expected", high_events, low_events));
+    check(frames == 32, $sformatf("%0d frames decided, 32 expected", frames));
+    check(high_events == 7 && low_events == 7,
+          $sformatf("%0d high and %0d low events, 7 and 7 expected", high_events, low_events));
     $display("%0s: %0d frames, %0d high and %0d low events, %0d checks, %0d failures", LABEL, frames, high_events,
              low_events, checks, failures);
     done = 1'b1;

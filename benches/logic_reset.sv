@@ -16,7 +16,7 @@ module logic_reset;
 
   sequencer dut (
       .clk(clk), .clk_d1(clk_d1), .clk_d2(clk_d2), .rst_n(rst_n), .gain(gain), .test(test),
-      .cmp_high(cmp_high), .cmp_low(cmp_low),
+      .frame_start(1'b1), .exposure(6'd0), .cmp_high(cmp_high), .cmp_low(cmp_low),
       .phi1(outputs[0]), .phi2(outputs[1]), .g2_out(outputs[2]), .g2_ref(outputs[3]),
       .g3_out(outputs[4]), .g3_ref(outputs[5]), .en_cur(outputs[6]), .en_pre(outputs[7]),
       .en_tcur(outputs[8]), .en_tpre(outputs[9]), .strobe(outputs[10]), .reset(outputs[11]),

@@ -1,7 +1,8 @@
 test-pin staircase of the whole circuit for the trip-point reader
 * one frame per step of D = tp_cur - tp_pre, from -60 to +60 mV; the table goes to staircase.txt
 .include $ROOT/cells/top/event_generator.spice
-xdut clk rst_n gain0 gain1 test tp_pre tp_cur vth_h vth_l ibias vref iph evt_high evt_low vdda vddd 0 event_generator
+xdut clk rst_n gain0 gain1 test frame_start exposure0 exposure1 exposure2 exposure3 exposure4 exposure5
++ tp_pre tp_cur vth_h vth_l ibias vref vrst iph evt_high evt_low vdda vddd 0 event_generator
 
 * logic supply first, then the analog one
 vdda vdda 0 pwl(0 0 0.5u 0 2.5u {vdd})
@@ -9,8 +10,17 @@ vddd vddd 0 pwl(0 0 0.2u {vdd_logic})
 
 vclk clk_source 0 pulse(0 {vdd_logic} 1u 2n 2n 998n 2u)
 rclk clk_source clk 200
-vrst rst_source 0 pwl(0 0 4.5u 0 4.502u {vdd_logic})
+vrst rst_source 0 pwl(0 0 7.3u 0 7.302u {vdd_logic})
 rrst rst_source rst_n 1k
+
+* frames back to back at the shortest exposure
+rframe_start vddd frame_start 1k
+rexposure0 0 exposure0 1k
+rexposure1 0 exposure1 1k
+rexposure2 0 exposure2 1k
+rexposure3 0 exposure3 1k
+rexposure4 0 exposure4 1k
+rexposure5 0 exposure5 1k
 rgain0 0 gain0 1k
 rgain1 0 gain1 1k
 vtest test_source 0 pwl(0 0 2u 0 2.002u {vdd_logic})
@@ -18,14 +28,14 @@ rtest test_source test 1k
 
 * tp_cur = tp_pre + D; D moves in the integrate slot before each read
 vtp_pre tp_pre_drive 0 pwl(0 0 0.5u 0 2.5u 1.45)
-vdifference tp_cur_drive tp_pre_drive pwl(0 -0.0600 11u -0.0600 11.02u -0.0550 19u -0.0550 19.02u 
-+ -0.0500 27u -0.0500 27.02u -0.0450 35u -0.0450 35.02u -0.0400 43u -0.0400 43.02u -0.0350 51u 
-+ -0.0350 51.02u -0.0300 59u -0.0300 59.02u -0.0250 67u -0.0250 67.02u -0.0200 75u -0.0200 75.02u 
-+ -0.0150 83u -0.0150 83.02u -0.0100 91u -0.0100 91.02u -0.0050 99u -0.0050 99.02u 0.0000 107u 
-+ 0.0000 107.02u 0.0050 115u 0.0050 115.02u 0.0100 123u 0.0100 123.02u 0.0150 131u 0.0150 131.02u 
-+ 0.0200 139u 0.0200 139.02u 0.0250 147u 0.0250 147.02u 0.0300 155u 0.0300 155.02u 0.0350 163u 
-+ 0.0350 163.02u 0.0400 171u 0.0400 171.02u 0.0450 179u 0.0450 179.02u 0.0500 187u 0.0500 187.02u 
-+ 0.0550 195u 0.0550 195.02u 0.0600)
+vdifference tp_cur_drive tp_pre_drive pwl(0 -0.0600 27u -0.0600 27.02u -0.0550 35u -0.0550 35.02u 
++ -0.0500 43u -0.0500 43.02u -0.0450 51u -0.0450 51.02u -0.0400 59u -0.0400 59.02u -0.0350 67u 
++ -0.0350 67.02u -0.0300 75u -0.0300 75.02u -0.0250 83u -0.0250 83.02u -0.0200 91u -0.0200 91.02u 
++ -0.0150 99u -0.0150 99.02u -0.0100 107u -0.0100 107.02u -0.0050 115u -0.0050 115.02u 0.0000 123u 
++ 0.0000 123.02u 0.0050 131u 0.0050 131.02u 0.0100 139u 0.0100 139.02u 0.0150 147u 0.0150 147.02u 
++ 0.0200 155u 0.0200 155.02u 0.0250 163u 0.0250 163.02u 0.0300 171u 0.0300 171.02u 0.0350 179u 
++ 0.0350 179.02u 0.0400 187u 0.0400 187.02u 0.0450 195u 0.0450 195.02u 0.0500 203u 0.0500 203.02u 
++ 0.0550 211u 0.0550 211.02u 0.0600)
 rtp_cur tp_cur_drive tp_cur 10k
 ctp_cur tp_cur 0 2p
 rtp_pre tp_pre_drive tp_pre 10k
@@ -34,6 +44,8 @@ ctp_pre tp_pre 0 2p
 * thresholds 0.4 V either side of the rest level at typical
 vref_source vref_drive 0 pwl(0 0 0.5u 0 2.5u 1.1)
 rvref vref_drive vref 1k
+vrst_source vrst_drive 0 pwl(0 0 0.5u 0 2.5u 2.9)
+rvrst vrst_drive vrst 1k
 vth_h_source vth_h_drive 0 pwl(0 0 0.5u 0 2.5u 2.4639)
 rvth_h vth_h_drive vth_h 1k
 vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u 1.6639)
@@ -48,17 +60,17 @@ xload_low evt_low 0 cparasitic c=20f
 .save v(evt_high) v(evt_low) v(vddd)
 
 .control
-tran 5n 205.2u
+tran 5n 221.2u
 let logic = v(vddd)
 let half = logic[length(logic) - 1] / 2
 
-* events of step k, registered 4 us after its read slot at 5 + 8k us
+* events of step k, registered 4 us after its read slot at 21 + 8k us, from the first strobed frame
 let steps = 25
 let highs = vector(steps) * 0
 let lows = vector(steps) * 0
 let k = 0
 while k lt steps
-  let at = 9u + 8u * k
+  let at = 25u + 8u * k
   let high = -1
   let low = -1
   meas tran high find v(evt_high) at=$&at

@@ -4,10 +4,11 @@ namespace eval whole {
     variable root [pwd]
     variable period 2e-6
     variable frame 8e-6
-    # first rising clock edge, and reset held over two clock periods
+    # first rising clock edge; rst_n is released mid-slot, and the sequencer's release follows at
+    # the second fall of the late tap, so frame 1 is the first read and frame 2 the first strobed one
     variable clock_start 1e-6
-    variable reset_release 4.5e-6
-    # read slot of frame 0 starts at the first rising edge after reset
+    variable reset_release 7.3e-6
+    # frame k reads from first_read + k frames; frame 0 falls inside the reset
     variable first_read 5e-6
     # integrate window inside a frame, with 20 ns edges
     variable window_start 6.05e-6
@@ -110,9 +111,9 @@ proc whole::test_wave {frames supply} {
 }
 
 # one deck of the whole circuit; measurements are ngspice control lines. With a threshold offset, the
-# thresholds are placed that far either side of the shifted level at the strobe of frame 1 and the run
-# resumes; the comparators have decided frame 1 by then, and the next strobe is a frame later.
-proc whole::deck {title frames photo test_frames test_level vth_high vth_low measures {gain 0} {offset ""}} {
+# thresholds are placed that far either side of the shifted level at the strobe of the rest frame and the run
+# resumes; the comparators have decided the rest frame by then, and the next strobe is a frame later.
+proc whole::deck {title frames photo test_frames test_level vth_high vth_low measures {gain 0} {offset ""} {rest_frame 2}} {
     variable root
     variable clock_start
     variable reset_release
@@ -126,7 +127,8 @@ proc whole::deck {title frames photo test_frames test_level vth_high vth_low mea
     append text ".include [env SIGNOFF_NETLIST]\n"
     append text [netlist]
     append text "
-xdut clk rst_n gain0 gain1 test tp_pre tp_cur vth_h vth_l ibias vref iph evt_high evt_low vdda vddd 0 event_generator
+xdut clk rst_n gain0 gain1 test frame_start exposure0 exposure1 exposure2 exposure3 exposure4 exposure5
++ tp_pre tp_cur vth_h vth_l ibias vref vrst iph evt_high evt_low vdda vddd 0 event_generator
 
 * logic supply first, then the analog one; at a dc start the photodiode and the latches float
 vdda vdda 0 pwl(0 0 0.5u 0 2.5u $vdd)
@@ -144,6 +146,15 @@ rgain1 gain1_source gain1 1k
 vtest test_source 0 pwl([test_wave $test_frames $logic])
 rtest test_source test 1k
 
+* frames back to back at the shortest exposure
+rframe_start vddd frame_start 1k
+rexposure0 0 exposure0 1k
+rexposure1 0 exposure1 1k
+rexposure2 0 exposure2 1k
+rexposure3 0 exposure3 1k
+rexposure4 0 exposure4 1k
+rexposure5 0 exposure5 1k
+
 * analog inputs ramp with vdda, so no junction is forward biased during power-up
 
 * test pins through 10 kohm and 2 pF
@@ -156,6 +167,8 @@ ctp_pre tp_pre 0 2p
 * references through 1 kohm, bias current with 10 Mohm across
 vref_source vref_drive 0 pwl(0 0 0.5u 0 2.5u 1.1)
 rvref vref_drive vref 1k
+vrst_source vrst_drive 0 pwl(0 0 0.5u 0 2.5u 2.9)
+rvrst vrst_drive vrst 1k
 vth_h_source vth_h_drive 0 pwl(0 0 0.5u 0 2.5u $vth_high)
 rvth_h vth_h_drive vth_h 1k
 vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u $vth_low)
@@ -174,7 +187,7 @@ xload_low evt_low 0 cparasitic c=20f
 .save v(xdut.col_cur) v(xdut.col_pre) v(evt_high) v(evt_low) v(xdut.xcore.shifted) v(xdut.xcore.amplifier_out)
 
 .control
-[control $stop $offset]
+[control $stop $offset $rest_frame]
 $measures
 .endc
 .end
@@ -182,24 +195,24 @@ $measures
     return $text
 }
 
-proc whole::control {stop offset} {
+proc whole::control {stop offset rest_frame} {
     variable step
     if {$offset eq ""} { return "tran $step $stop" }
-    set strobe [expr {[read_start 1] + 1.995e-6}]
+    set strobe [expr {[read_start $rest_frame] + 1.995e-6}]
     return [format {stop when time ge %.9e
 tran %s %.9e
 let rest = -99
 meas tran rest find v(xdut.xcore.shifted) at=%.9e
 if rest lt 0
-  echo "Error: no rest level at the strobe of frame 1"
+  echo "Error: no rest level at the strobe of frame %d"
 end
 let threshold_high = rest + %s
 let threshold_low = rest - %s
 alter @vth_h_source[pwl] = [ 0 0 0.5u 0 2.5u $&threshold_high ]
 alter @vth_l_source[pwl] = [ 0 0 0.5u 0 2.5u $&threshold_low ]
-echo "thresholds 1 $&rest $&threshold_high $&threshold_low"
+echo "thresholds %d $&rest $&threshold_high $&threshold_low"
 delete all
-resume} [expr {$strobe + 0.105e-6}] $step $stop $strobe $offset $offset]
+resume} [expr {$strobe + 0.105e-6}] $step $stop $strobe $rest_frame $offset $offset $rest_frame]
 }
 
 # CPU seconds of the children this process has waited for, from /proc
@@ -318,15 +331,23 @@ proc whole::pixel_deck {title frames photo measures} {
     set early 40e-9
     set late 80e-9
 
-    # pixel slots from each read slot; reset and row select are held while rst_n is low
-    set reset [list [list 1e-9 $reset_release]]
+    # Within rst_n the photodiode reset closes once a period until the sequencer's release, at the
+    # second fall of the late tap after rst_n rises. Row select stays closed from power-up through
+    # the store of frame 1, the first frame read.
+    set release [expr {$clock_start + 0.5 * $period + $late}]
+    while {$release <= $reset_release} { set release [expr {$release + $period}] }
+    set release [expr {$release + $period}]
+    set reset {}
+    for {set edge $clock_start} {$edge < $release} {set edge [expr {$edge + $period}]} {
+        lappend reset [list [expr {$edge + $late}] [expr {$edge + 0.5 * $period + $early}]]
+    }
     set store {}; set comp {}
-    set sel [list [list 1e-9 [expr {[read_start 0] + 1.5 * $period + $late}]]]
-    for {set k 0} {$k < $frames} {incr k} {
+    set sel [list [list 1e-9 [expr {[read_start 1] + 1.5 * $period + $late}]]]
+    for {set k 1} {$k < $frames} {incr k} {
         set read [read_start $k]
         lappend store [list [expr {$read + $period + $late}] [expr {$read + 1.5 * $period}]]
         lappend comp [list [expr {$read + $period + $late}] [expr {$read + 1.5 * $period + $early}]]
-        lappend reset [list [expr {$read + 2 * $period + $late}] [expr {$read + 2.5 * $period}]]
+        lappend reset [list [expr {$read + 2 * $period + $late}] [expr {$read + 2.5 * $period + $early}]]
         lappend sel [list [expr {$read + 3.5 * $period + $late}] [expr {$read + 5.5 * $period + $late}]]
     }
 
@@ -341,7 +362,7 @@ proc whole::pixel_deck {title frames photo measures} {
     append text ".include [env SIGNOFF_HEADER]\n"
     append text ".include [env SIGNOFF_NETLIST]\n"
     append text "
-xpixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vdda 0 pixel
+xpixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vrst vdda 0 pixel
 xcolumn col_cur col_pre vbn ib_column vdda 0 column
 xbias ibias ib_column ib_buffer ib_amplifier ib_shift vdda 0 bias
 xmux col_cur col_pre tp_cur tp_pre buffer_in en_cur en_cur_n en_pre en_pre_n en_test en_test_n en_test en_test_n vdda 0 mux
@@ -353,6 +374,8 @@ ramplifier_bias ib_amplifier 0 100k
 rshift_bias ib_shift 0 100k
 
 vdda vdda 0 pwl(0 0 0.5u 0 2.5u $vdd)
+vrst_source vrst_drive 0 pwl(0 0 0.5u 0 2.5u 2.9)
+rvrst vrst_drive vrst 1k
 ibias_source vdda ibias 5u
 ribias vdda ibias 10meg
 vtp tp_source 0 pwl(0 0 0.5u 0 2.5u 2.0)

@@ -509,6 +509,35 @@ Sequencer
 The sequencer is judged by the logic bench (the reset test and the self-checking bench around the
 real-number model, both in Icarus) and has not been changed for it.
 
+False event at the first read after a reset
+   At power-up the hold node keeps whatever the supply ramp left on its capacitor, and after a reset
+   inside a frame it keeps an old frame, yet the first read after release was strobed. The startup
+   run shows the size of it at tt: frame 1 after power-up reads D = 1.076 V. The sequencer now strobes
+   only a read whose hold node was stored since the release. A primed flag is cleared by the internal
+   reset and set by the store slot, so the first read after release is never strobed and the second
+   one is. The release comes through the reset slot, so the photodiode reset always ends at the same
+   point of the frame, and the first store after release carries a full exposure. The logic bench
+   gives every first read after a release a D that would set an event, and the planted fault without
+   the primed flag fails it.
+
+Photodiode reset closed before store opened
+   rst_n closed the photodiode reset through one gate, while store and compensation opened only after
+   the slot register had reset and the decode had followed, so a reset inside the store slot pulled
+   the hold node toward the reset level. The photodiode reset within rst_n is now a pulse once a period,
+   from the rise of clk_d2 after a rising clk edge that found the internal reset asserted. The first
+   such pulse comes at least the delay of clk_d2 after rst_n falls, while store and compensation open
+   as the slot register resets. The flag that arms the pulse has no reset and is unknown until the
+   first clock edge. It is gated by the taps, which are low until then, so no output is unknown in the
+   reset test. The startup run measures 1588 ns from compensation opening to the photodiode reset
+   closing at tt, with rst_n falling 0.42 us into the store window.
+
+Release near a clock edge
+   rst_n was timed as an input released 100 to 700 ns after clk_d2 fell, so a release elsewhere in the
+   slot could break recovery at the slot register. The release now passes a two-stage synchroniser on
+   the fall of clk_d2, and the flow times the synchroniser's output as the reset of every other
+   register. rst_n carries no timing. The benches release it 0.3 us into a slot and the logic bench
+   at four other instants, among them 1 ns before and after the fall of clk_d2.
+
 Test pin moved the mux without a break
    The test pin reaches the mux enables through gates alone, so a change of test inside a mux window
    drops en_cur and raises en_tcur (or the col_pre pair) at the same instant, and for the overlap of the
@@ -538,7 +567,9 @@ Reset release checked against the next tap edge
    register on the falling edge of clk_d2, was taken against the tap's fall 60 ns after clk's and failed
    by 740 ns, although the release comes after that fall and is caught by the next one. The release is
    now timed from the falling edge of clk_d2 (100 to 700 ns after it), the same window, and the timer
-   pairs it with the right edges: recovery and removal hold with 179.5 and 40.1 ns.
+   pairs it with the right edges: recovery and removal hold with 179.5 and 40.1 ns. Since the release
+   passes a synchroniser (Sequencer, release near a clock edge), rst_n is a false path and the timer
+   checks the synchroniser's output against each register instead.
 
 
 Real-number model

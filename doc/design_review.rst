@@ -201,3 +201,33 @@ flow, the planted faults and the CI time added the cases 20 to 24.
      - blocks the logic bench
      - From rst_n falling to the first read slot after release, reset states are checked instead.
      - ``logic_bench`` with resets inside the read, store and reset slots at two tap settings
+   * - 25
+     - The first read after rst_n is released compares the photodiode with a hold node that no store has
+       written since (at power-up whatever the supply ramp left, after a reset an old frame), and its
+       strobe registers an event. The power-up row runs through the test pins with D = 0.
+     - a false event at every power-up and reset
+     - The sequencer strobes only a read whose hold node was stored since the release (a primed flag),
+       and the release always comes through the reset slot, so the first store carries a full exposure.
+     - ``power_up_pixel`` row (startup run through the pixel path with a lit still scene, power-up and a
+       reset inside the store slot, each released mid-slot); ``logic_bench`` expects no strobe at the first
+       read after each release, and the [[fault]] without the primed flag fails it
+   * - 26
+     - rst_n falling inside the store slot closes the photodiode reset through one gate, before store and
+       compensation open through the slot register and its decode.
+     - corrupts a stored frame
+     - Within rst_n the photodiode reset closes only from the rise of clk_d2 after a rising clk edge, so
+       store and compensation open first.
+     - ``reset_order`` row (startup run); ``logic_bench`` order check inside the reset window, with a
+       pytest case that closes the reset from rst_n at once
+   * - 27
+     - The kit junction under the photodiode drains the photodiode long before the read of an 8.2 ms frame.
+     - no events in real frames, most of all when hot
+     - The sequencer sets the exposure (frame_start and exposure pins): the photodiode is held in reset
+       between frames, and its reset opens a stated time before the read.
+     - ``frame_range`` row (pixel over two real 8.2 ms frames at fast); ``logic_bench`` exposure check
+   * - 28
+     - A vdda sag between store and read moves col_pre by about 0.94 of it and col_cur not at all.
+     - false events over the whole array on supply droop
+     - The photodiode resets to a quiet reference pin (vrst) and the hold capacitor is a MIM capacitor to
+       vss, so neither frame follows vdda.
+     - ``supply_step`` row (startup run, 50 mV sag and recovery through 1 ohm, D shift printed)

@@ -26,7 +26,7 @@ set_timing_derate -late 1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sg13g2_inv_2 -pin Y [get_ports {clk_d1 clk_d2}]
 set_driving_cell -lib_cell sg13g2_inv_1 -pin Y [get_ports {cmp_high cmp_low}]
-set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n gain[*] test}]
+set_driving_cell -lib_cell sg13g2_buf_1 -pin X [get_ports {rst_n gain[*] test frame_start exposure[*]}]
 set_load 0.010 [all_outputs]
 
 # The comparators' set-reset latches move only on a decision, at most one 30 ns guard after the
@@ -35,10 +35,14 @@ set_load 0.010 [all_outputs]
 set_input_delay -clock clk -clock_fall -max [expr {$half + 30.0}] [get_ports {cmp_high cmp_low}]
 set_input_delay -clock clk -clock_fall -min $half [get_ports {cmp_high cmp_low}]
 
-# rst_n is released while clk is low, 100 to 700 ns after clk_d2 has fallen. It is timed from
-# that edge because counted from clk's fall the timer would check sel against the tap's next fall.
-set_input_delay -clock clk_d2 -clock_fall -max 700.0 [get_ports rst_n]
-set_input_delay -clock clk_d2 -clock_fall -min 100.0 [get_ports rst_n]
+# rst_n may move at any time. Its release passes a two-stage synchroniser on the fall of clk_d2,
+# whose output resets every other register and is timed as an internal recovery path, so the pin
+# itself carries no timing.
+set_false_path -from [get_ports rst_n]
+
+# frame_start and exposure come from logic on clk and move 100 to 500 ns after its rising edge
+set_input_delay -clock clk -max 500.0 [get_ports {frame_start exposure[*]}]
+set_input_delay -clock clk -min 100.0 [get_ports {frame_start exposure[*]}]
 
 # gain and test change only between frames and reach no register, so they carry no delay. The
 # outputs drive level shifters, whose edge gaps are judged on the whole circuit in ngspice.

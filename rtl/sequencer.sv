@@ -7,6 +7,8 @@ module sequencer (
     input  logic       rst_n,
     input  logic [1:0] gain,
     input  logic       test,
+    input  logic       frame_start,
+    input  logic [5:0] exposure,
     input  logic       cmp_high,
     input  logic       cmp_low,
     output logic       phi1,
@@ -34,6 +36,12 @@ module sequencer (
   localparam logic [1:0] INTEGRATE = 2'd3;
 
   logic [1:0] slot;
+  logic [1:0] release_sync;
+  logic       run_n;
+  logic       armed;
+  logic       idle;
+  logic [7:0] remaining;
+  logic       primed;
   logic       strobe_en;
   logic       sel_q;
   logic       g2_sel;
@@ -42,23 +50,56 @@ module sequencer (
   logic       pre_window;
   logic       idle_d1;
   logic       idle_d2;
+  logic       last_integrate;
 
-  // frame slot, advanced on the rising edge
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) slot <= INTEGRATE;
+  // release synchronised to the late tap's fall, far from every edge the registers use
+  always_ff @(negedge clk_d2 or negedge rst_n)
+    if (!rst_n) release_sync <= 2'b00;
+    else release_sync <= {release_sync[0], 1'b1};
+
+  assign run_n = release_sync[1];
+
+  // frame slot, advanced on the rising edge; the reset slot repeats while no frame is started
+  assign last_integrate = (remaining == 8'd0);
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) slot <= RESET;
+    else if (slot == RESET && idle) slot <= RESET;
+    else if (slot == INTEGRATE && !last_integrate) slot <= INTEGRATE;
     else slot <= slot + 2'd1;
 
-  // strobe only at the end of the read slot; the enable moves while clk is low, so the strobe cannot glitch
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) strobe_en <= 1'b0;
-    else strobe_en <= (slot == READ);
+  // exposure rows of four slots after the first integrate slot
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) remaining <= 8'd0;
+    else if (slot == RESET) remaining <= {exposure, 2'b00};
+    else if (slot == INTEGRATE && !last_integrate) remaining <= remaining - 8'd1;
+
+  // frame request, sampled as the reset slot's clk falls; its reset then stays closed past the slot
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) idle <= 1'b0;
+    else idle <= (slot == RESET) && !frame_start;
+
+  // The photodiode reset closes only on a rising edge after rst_n falls, so store and compensation,
+  // which open as the slot register resets, are open before it. armed is sampled without a reset
+  // and is unknown until the first edge, while the clock gates it low.
+  always_ff @(posedge clk) armed <= ~run_n;
+
+  // the hold node holds an exposed frame only after a whole reset, integrate, read and store since release
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) primed <= 1'b0;
+    else if (slot == STORE) primed <= 1'b1;
+
+  // strobe only at the end of a primed read slot; the enable moves while clk is low, so the strobe cannot glitch
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) strobe_en <= 1'b0;
+    else strobe_en <= (slot == READ) && primed;
 
   assign strobe = clk & strobe_en;
 
   // row select spans two slot changes, so it is a register on the late tap instead of a slot decode
-  always_ff @(negedge clk_d2 or negedge rst_n)
-    if (!rst_n) sel_q <= 1'b1;
-    else sel_q <= (slot == INTEGRATE) || (slot == READ);
+  always_ff @(negedge clk_d2 or negedge run_n)
+    if (!run_n) sel_q <= 1'b1;
+    else sel_q <= (slot == INTEGRATE && last_integrate) || (slot == READ);
 
   assign sel = sel_q;
 
@@ -66,12 +107,12 @@ module sequencer (
   // Outside the read slot the amplifier is held in phi1, because an idle column line would rail
   // its output and kick the filtered bias gates. The idle flags change on the same taps as the
   // phases they extend, and only while those phases already agree, so neither phase can glitch.
-  always_ff @(posedge clk_d1 or negedge rst_n)
-    if (!rst_n) idle_d1 <= 1'b1;
+  always_ff @(posedge clk_d1 or negedge run_n)
+    if (!run_n) idle_d1 <= 1'b1;
     else idle_d1 <= (slot != READ);
 
-  always_ff @(posedge clk_d2 or negedge rst_n)
-    if (!rst_n) idle_d2 <= 1'b1;
+  always_ff @(posedge clk_d2 or negedge run_n)
+    if (!run_n) idle_d2 <= 1'b1;
     else idle_d2 <= (slot != READ);
 
   assign phi1 = (clk & clk_d2) | idle_d2;
@@ -93,15 +134,17 @@ module sequencer (
   assign en_tcur = cur_window & test;
   assign en_tpre = pre_window & test;
 
-  // pixel switches; the slot changes only while clk_d2 is low, so these cannot glitch
+  // pixel switches; the slot changes only while both taps are low, so these cannot glitch
   assign store = (slot == STORE) & clk & clk_d2;
   assign comp = (slot == STORE) & clk_d1 & clk_d2;
-  // the photodiode is held in reset while the chip is, so it never floats
-  assign reset = ((slot == RESET) & clk & clk_d2) | ~rst_n;
+
+  // The reset opens at the early tap's fall, 40 ns after idle has settled on clk's fall, so a held
+  // reset never drops for a gate delay. Within rst_n it closes once a period, from the second tap.
+  assign reset = (slot == RESET) & ((clk_d1 & clk_d2 & (run_n | armed)) | idle);
 
   // events, gated ahead of the registers and held for one clock
-  always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(negedge clk or negedge run_n)
+    if (!run_n) begin
       evt_high <= 1'b0;
       evt_low  <= 1'b0;
     end else begin

@@ -44,7 +44,7 @@ def test_bench_passes_on_sequencer(tmp_path):
     assert figure(text, "failures") == 0
     assert figure(text, "checks") > 30000
     assert "logic failure" not in text
-    assert text.count("30 frames, 6 high and 7 low events") == 2
+    assert text.count("32 frames, 7 high and 7 low events") == 2
 
 
 def test_bench_catches_swapped_groups(tmp_path):
@@ -59,6 +59,19 @@ def test_bench_catches_unknown_output(tmp_path):
     text = run_bench(tmp_path, patched_sequencer(tmp_path, CASES / "sequencer_sel_unknown.patch"))
     assert figure(text, "failures") > 0
     assert "sel x as rst_n fell, 1 expected" in text
+
+
+def test_bench_catches_strobe_before_a_store(tmp_path):
+    text = run_bench(tmp_path, patched_sequencer(tmp_path, FAULTS / "sequencer_strobe_unprimed.patch"))
+    assert figure(text, "failures") > 0
+    assert "strobe 1 in interval 0 of the store slot, 0 expected" in text
+
+
+def test_bench_catches_reset_closing_with_store(tmp_path):
+    text = run_bench(tmp_path, patched_sequencer(tmp_path, CASES / "sequencer_reset_at_once.patch"))
+    assert figure(text, "failures") > 0
+    assert "reset rose while store had been 0 for 0.000 ns, store at 0 for 10 ns needed" in text
+    assert "reset rose while comp had been 0 for 0.000 ns, comp at 0 for 10 ns needed" in text
 
 
 def test_bench_does_not_build_without_a_port(tmp_path):

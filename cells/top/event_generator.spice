@@ -1,9 +1,9 @@
 .include $ROOT/cells/top/core.spice
 
-.subckt event_generator clk rst_n gain0 gain1 test tp_pre tp_cur vth_h vth_l ibias vref iph
-+ evt_high evt_low vdda vddd vss
+.subckt event_generator clk rst_n gain0 gain1 test frame_start exposure0 exposure1 exposure2 exposure3
++ exposure4 exposure5 tp_pre tp_cur vth_h vth_l ibias vref vrst iph evt_high evt_low vdda vddd vss
 
-xpixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vdda vss pixel
+xpixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vrst vdda vss pixel
 xcolumn col_cur col_pre vbn ib_column vdda vss column
 xbias ibias ib_column ib_buffer ib_amplifier ib_shift vdda vss bias
 
@@ -16,9 +16,12 @@ xcore col_cur col_pre tp_cur tp_pre vref vth_h vth_l
 xdelay clk clk_d1 clk_d2 vddd vss delay
 
 * sequencer, co-simulated
-aseq_in [clk clk_d1 clk_d2 rst_n gain1 gain0 test q_high q_low]
-+ [d_clk d_clk_d1 d_clk_d2 d_rst_n d_gain1 d_gain0 d_test d_q_high d_q_low] logic_in
-aseq [d_clk d_clk_d1 d_clk_d2 d_rst_n d_gain1 d_gain0 d_test d_q_high d_q_low]
+aseq_in [clk clk_d1 clk_d2 rst_n gain1 gain0 test frame_start exposure5 exposure4 exposure3 exposure2
++ exposure1 exposure0 q_high q_low]
++ [d_clk d_clk_d1 d_clk_d2 d_rst_n d_gain1 d_gain0 d_test d_frame_start d_exposure5 d_exposure4
++ d_exposure3 d_exposure2 d_exposure1 d_exposure0 d_q_high d_q_low] logic_in
+aseq [d_clk d_clk_d1 d_clk_d2 d_rst_n d_gain1 d_gain0 d_test d_frame_start d_exposure5 d_exposure4
++ d_exposure3 d_exposure2 d_exposure1 d_exposure0 d_q_high d_q_low]
 + [d_phi1 d_phi2 d_g2_out d_g2_ref d_g3_out d_g3_ref d_en_cur d_en_pre d_en_tcur d_en_tpre
 + d_strobe d_reset d_store d_comp d_sel d_evt_high d_evt_low] sequencer_logic
 aseq_out [d_phi1 d_phi2 d_g2_out d_g2_ref d_g3_out d_g3_ref d_en_cur d_en_pre d_en_tcur d_en_tpre

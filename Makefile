@@ -40,6 +40,11 @@ trip: rtl
 	$(SIGNOFF) sim benches/trip.toml staircase --corner $(CORNER)
 	$(PYTHON) scripts/trip.py build/signoff/trip.sim.staircase/spec/staircase/$(CORNER)/staircase.txt
 
+# D shift per 100 mV of vdda sag at five instants between store and read, outside ci
+.PHONY: supply
+supply:
+	$(SIGNOFF) sim benches/supply.toml supply_step --corner tt,slow,fast -j 2 --out build/supply
+
 # event-probability curves of the model, with the parameters of the model bench at each corner
 .PHONY: probability
 probability: rtl layout

@@ -7,6 +7,8 @@ hold-node droop over one 8.2 ms frame and store pedestal
 .csparam measure={measure}
 
 vanalog vdda 0 {vdd}
+vreset_level reset_level 0 2.9
+rreset_level reset_level vrst 1k
 
 * bias for each column
 iib_dark vdda ib_dark 2u
@@ -53,9 +55,9 @@ vkeep_low keep_low 0 0.8
 rkeep_dark iph_dark keep_low 1g
 rkeep_bright iph_bright vdda 1g
 
-xpixel_dark iph_dark cur_dark col_pre_dark reset reset_n store store_n comp comp_n sel sel_n vbn_dark vdda 0 pixel
+xpixel_dark iph_dark cur_dark col_pre_dark reset reset_n store store_n comp comp_n sel sel_n vbn_dark vrst vdda 0 pixel
 xcolumn_dark cur_dark col_pre_dark vbn_dark ib_dark vdda 0 column
-xpixel_bright iph_bright cur_bright col_pre_bright reset reset_n store store_n comp comp_n sel sel_n vbn_bright vdda 0 pixel
+xpixel_bright iph_bright cur_bright col_pre_bright reset reset_n store store_n comp comp_n sel sel_n vbn_bright vrst vdda 0 pixel
 xcolumn_bright cur_bright col_pre_bright vbn_bright ib_bright vdda 0 column
 
 .option method=gear reltol=1e-4

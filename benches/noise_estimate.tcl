@@ -55,7 +55,7 @@ $measures
 # and a series source at the core's previous-frame input measures the path gain
 proc noise::core_body {controls} {
     return "
-xpixel iph col_cur col_pre 0 high 0 high 0 high high 0 vbn vdda 0 pixel
+xpixel iph col_cur col_pre 0 high 0 high 0 high high 0 vbn vdda vdda 0 pixel
 xcolumn col_cur col_pre vbn ib_column vdda 0 column
 vphoto iph 0 2.4
 vhold xpixel.hold 0 1.4

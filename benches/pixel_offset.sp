@@ -4,6 +4,8 @@ pixel and column offset between col_cur and col_pre for a still scene
 .param i_still=225n
 
 vanalog vdda 0 {vdd}
+vreset_level reset_level 0 2.9
+rreset_level reset_level vrst 1k
 
 * bias from the 5 uA reference, with the other blocks' outputs terminated
 ibias_source vdda ibias 5u
@@ -53,16 +55,16 @@ ctest_pre tp_pre 0 2p
 * the same photocurrent in every integrate slot, mid-range at the column
 iphoto iph 0 pulse(0 {i_still} 6u 20n 20n 1.96u {frame})
 
-xpixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vdda 0 pixel
+xpixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vrst vdda 0 pixel
 xcolumn col_cur col_pre vbn ib_column vdda 0 column
 xmux col_cur col_pre tp_cur tp_pre buffer_in en_cur en_cur_n en_pre en_pre_n en_test en_test_n en_test en_test_n vdda 0 mux
 xbuffer_in buffer_in 0 cparasitic c=100f
 
 .option method=gear reltol=1e-4
 
-* start the photodiode at the rail and the open hold node at a mid level, because a failed
-* operating point turns into a transient one that leaves a leak on the hold node
-.ic v(iph)={vdd} v(xpixel.hold)=2 v(xpixel.middle)=2
+* start the photodiode at its reset level and the open hold node at a mid level, because a
+* failed operating point turns into a transient one that leaves a leak on the hold node
+.ic v(iph)=2.9 v(xpixel.hold)=2 v(xpixel.middle)=2
 
 .save v(col_cur) v(col_pre)
 

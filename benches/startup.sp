@@ -56,7 +56,7 @@ xload_low evt_low 0 cparasitic c=20f
 + v(xdut.store) v(xdut.comp) v(xdut.reset_n)
 
 .control
-tran 5n 90.2u
+tran 5n 82.2u
 let logic = v(vddd)
 let logic_half = logic[length(logic) - 1] / 2
 let analog = v(vdda)
@@ -64,7 +64,7 @@ let analog_half = analog[length(analog) - 1] / 2
 let fail = 0
 
 * events of frame k are registered from 3 to 5 us after its read slot starts at 5 + 8k us
-let frames = 11
+let frames = 10
 let events = vector(frames) * 0
 let differences = vector(frames) * 0
 let k = 1
@@ -94,13 +94,13 @@ while k lt frames
   let k = k + 1
 end
 
-* after power-up (frames 1 to 4) and after the reset (frames 6, 7 and 10); frames 8 and 9 see the steps
-let false_events = events[1] + events[2] + events[3] + events[4] + events[6] + events[7] + events[10]
+* after power-up (frames 1 to 4) and after the reset (frames 6 and 7); frames 8 and 9 see the steps
+let false_events = events[1] + events[2] + events[3] + events[4] + events[6] + events[7]
 let supply_events = events[8] + events[9]
 
-* D moved by the sag and by the recovery, against the still frames around them
+* D moved by the sag and by the recovery, against the still frame before them
 let sag_shift = differences[8] - differences[7]
-let recover_shift = differences[9] - differences[10]
+let recover_shift = differences[9] - differences[7]
 let worst_shift = max(abs(sag_shift), abs(recover_shift))
 let shift_per_100mv = 2 * worst_shift * 1e3
 

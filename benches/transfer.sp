@@ -7,6 +7,8 @@ pixel and column transfer through frames of four pixel periods
 vpixel vdda_pixel 0 {vdd}
 vcolumn vdda_column 0 {vdd}
 vanalog vdda 0 {vdd}
+vreset_level reset_level 0 2.9
+rreset_level reset_level vrst 1k
 
 * bias
 iib vdda ib 2u
@@ -57,7 +59,7 @@ iphoto iph 0 pwl(0 0
 + {3*frame+6u} 0 {3*frame+6.02u} {i3} {4*frame-0.02u} {i3} {4*frame} 0
 + {4*frame+6u} 0 {4*frame+6.02u} {i4} {5*frame-0.02u} {i4} {5*frame} 0)
 
-xpixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vdda_pixel 0 pixel
+xpixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vrst vdda_pixel 0 pixel
 xcolumn col_cur col_pre vbn ib vdda_column 0 column
 xmux col_cur col_pre tp_cur tp_pre buffer_in en_cur en_cur_n en_pre en_pre_n en_test en_test_n en_test en_test_n vdda 0 mux
 xbuffer_in buffer_in 0 cparasitic c=100f
@@ -70,7 +72,7 @@ rramp_reset_n ramp_reset_n_drive ramp_reset_n 2k
 rramp_closed vdda ramp_closed 2k
 rramp_closed_n 0 ramp_closed_n 2k
 iramp ramp_iph 0 pwl(0 0 3u 0 3.02u {iramp} 53u {iramp} 53.02u 0)
-xramp_pixel ramp_iph ramp_cur ramp_pre ramp_reset ramp_reset_n ramp_closed ramp_closed_n ramp_closed ramp_closed_n ramp_closed ramp_closed_n ramp_vbn vdda 0 pixel
+xramp_pixel ramp_iph ramp_cur ramp_pre ramp_reset ramp_reset_n ramp_closed ramp_closed_n ramp_closed ramp_closed_n ramp_closed ramp_closed_n ramp_vbn vrst vdda 0 pixel
 xramp_column ramp_cur ramp_pre ramp_vbn ramp_ib vdda 0 column
 iramp_ib vdda ramp_ib 2u
 rramp_ib vdda ramp_ib 10meg
@@ -86,10 +88,10 @@ rprobe_idle probe_idle 0 1meg
 
 .option method=gear reltol=1e-4
 
-* start the photodiode at the rail, away from the kit diode's step near 0.1 V, and the open
+* start the photodiode at its reset level, away from the kit diode's step near 0.1 V, and the open
 * hold node at a mid level. a failed operating point turns into a transient one, which
 * leaves a leak of a few pS on the hold node.
-.ic v(iph)={vdd} v(xpixel.hold)=2 v(xpixel.middle)=2
+.ic v(iph)=2.9 v(xpixel.hold)=2 v(xpixel.middle)=2
 
 .save v(iph) v(col_cur) v(col_pre) i(vpixel) i(vcolumn) v(ramp_iph) v(ramp_cur) v(probe_in) v(probe_out)
 

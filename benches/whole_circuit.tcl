@@ -320,6 +320,29 @@ proc whole::control_pair {name windows stop} {
     return $text
 }
 
+# photodiode reset windows for taps 40 and 80 ns after clk. Within rst_n the reset closes once a
+# period until the sequencer's release, at the second fall of the late tap after rst_n rises, and
+# then in the reset slot of every frame read.
+proc whole::reset_windows {frames release_at} {
+    variable period
+    variable clock_start
+    set early 40e-9
+    set late 80e-9
+    if {![string is double -strict $release_at]} { error "reset release '$release_at' is not a time" }
+    set release [expr {$clock_start + 0.5 * $period + $late}]
+    while {$release <= $release_at} { set release [expr {$release + $period}] }
+    set release [expr {$release + $period}]
+    set windows {}
+    for {set edge $clock_start} {$edge < $release} {set edge [expr {$edge + $period}]} {
+        lappend windows [list [expr {$edge + $late}] [expr {$edge + 0.5 * $period + $early}]]
+    }
+    for {set k 1} {$k < $frames} {incr k} {
+        set read [read_start $k]
+        lappend windows [list [expr {$read + 2 * $period + $late}] [expr {$read + 2.5 * $period + $early}]]
+    }
+    return $windows
+}
+
 # pixel and column alone, with the pixel switches and the mux driven at the sequencer's times for
 # taps 40 and 80 ns after clk, for the transfer curve that aims the photocurrents
 proc whole::pixel_deck {title frames photo measures} {
@@ -331,23 +354,14 @@ proc whole::pixel_deck {title frames photo measures} {
     set early 40e-9
     set late 80e-9
 
-    # Within rst_n the photodiode reset closes once a period until the sequencer's release, at the
-    # second fall of the late tap after rst_n rises. Row select stays closed from power-up through
-    # the store of frame 1, the first frame read.
-    set release [expr {$clock_start + 0.5 * $period + $late}]
-    while {$release <= $reset_release} { set release [expr {$release + $period}] }
-    set release [expr {$release + $period}]
-    set reset {}
-    for {set edge $clock_start} {$edge < $release} {set edge [expr {$edge + $period}]} {
-        lappend reset [list [expr {$edge + $late}] [expr {$edge + 0.5 * $period + $early}]]
-    }
+    # row select stays closed from power-up through the store of frame 1, the first frame read
+    set reset [reset_windows $frames $reset_release]
     set store {}; set comp {}
     set sel [list [list 1e-9 [expr {[read_start 1] + 1.5 * $period + $late}]]]
     for {set k 1} {$k < $frames} {incr k} {
         set read [read_start $k]
         lappend store [list [expr {$read + $period + $late}] [expr {$read + 1.5 * $period}]]
         lappend comp [list [expr {$read + $period + $late}] [expr {$read + 1.5 * $period + $early}]]
-        lappend reset [list [expr {$read + 2 * $period + $late}] [expr {$read + 2.5 * $period + $early}]]
         lappend sel [list [expr {$read + 3.5 * $period + $late}] [expr {$read + 5.5 * $period + $late}]]
     }
 

@@ -1,10 +1,12 @@
-.subckt pixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vdda vss
+.subckt pixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vrst vdda vss
 
 * photodiode and reset
-* the kit junction carries a fixed breakdown-tail current (0.45 nA at 3.2 V and 27 C,
-* 1.35 nA at 85 C) whatever its area, so the diode is made large to slow that drift.
-xpd vss iph dantenna w=30u l=30u $ 900 um2 n+ junction, about 520 fF at 3 v
-xreset iph reset_n vdda vdda sg13_hv_pmos w=1u l=0.45u $ resets 520 fF from ground to the rail inside 900 ns
+* the kit junction carries a fixed reverse current (0.35 nA at 2.9 V and 27 C, 1.1 nA at 85 C)
+* whatever its area, so the diode is made large to slow that drift.
+* the reset level comes from the quiet vrst line and the hold capacitor sits on vss, so a vdda
+* sag between store and read moves D by less than 1% of the sag.
+xpd vss iph dantenna w=30u l=30u $ 900 um2 n+ junction, about 520 fF at 2.9 v
+xreset iph reset_n vrst vdda sg13_hv_pmos w=1u l=0.45u $ resets 520 fF from ground to vrst inside 900 ns
 
 * source follower with row select and load
 xfollow vdda iph follow vss sg13_hv_nmos w=1u l=1u $ 3 uA near weak inversion, keeps the photodiode range above 1.1 v
@@ -16,8 +18,8 @@ xload load vbn vss vss sg13_hv_nmos w=3u l=2u $ 1.5 times the column diode, 3 uA
 * isolates the hold node while comp still ties its other side to the driven follower
 * output, then comp opens 40 ns later, so its own charge never reaches the hold node.
 xcomp follow comp middle vss sg13_hv_nmos w=0.3u l=0.45u $ low resistance, its charge stays off the hold node
-xstore middle store hold vss sg13_hv_nmos w=0.15u l=0.45u $ minimum width for the least charge and junction leak
-xhold vdda hold vdda vdda sg13_hv_pmos w=8u l=8u $ about 270 fF in inversion, sets the pedestal
+xstore middle store hold vss sg13_hv_nmos w=0.3u l=0.45u $ the kit's narrowest, for the least charge and junction leak
+xhold hold vss cap_cmim w=13.4u l=13.4u $ 270 fF, linear over the held range, sets the pedestal and the droop
 
 * column follower inputs with row access
 * the 63 idle rows repeat these inputs on each line, which only the column source pulls up.

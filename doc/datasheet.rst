@@ -36,10 +36,13 @@ clk                input      1.2 V    500 kHz pixel clock, 50% duty
 rst_n              input      1.2 V    asynchronous reset, active low, see below
 gain1, gain0       input      1.2 V    C_in/C_fb: 00 and 11 give ten, 01 five, 10 two
 test               input      1.2 V    high selects tp_cur and tp_pre in place of the column lines
+frame_start        input      1.2 V    starts the next frame, see below; held high, frames follow back to back
+exposure5..0       input      1.2 V    rows of 8 us added to the shortest exposure of 3.96 us
 tp_pre, tp_cur     input      3.3 V    analog test pins
 vth_h, vth_l       input      3.3 V    comparator thresholds
 ibias              input      3.3 V    5 uA reference current sunk by the block
 vref               input      3.3 V    1.1 V rest level of the amplifier output
+vrst               input      3.3 V    2.9 V photodiode reset level, a quiet reference independent of vdda
 iph                input      pixel    photodiode cathode, the photocurrent is sunk from it
 evt_high, evt_low  output     1.2 V    registered events, never both high, each lasting one clock
 =================  =========  =======  ==============================================================
@@ -56,6 +59,7 @@ temperature   -20 to 85 C
 clk           500 kHz, 50% duty     2 ns edges in the benches
 ibias         5 uA
 vref          1.1 V
+vrst          2.9 V                 at most vdda, from a source independent of vdda
 vth_h, vth_l  rest level +/- 0.4 V  the shifted rest level of each part, read through the test pins
 column level  1.0 to 2.84 V         col_cur with at least 90% of the follower gain at tt
 ============  ====================  ===============================================================
@@ -114,7 +118,7 @@ same pattern in every period:
 The comparators decide on the strobe's rising edge, 40 ns before phi2 opens. From the rise of clk_d2
 after the strobe to the fall of clk in the next read slot, phi1 stays closed and phi2 open, so the
 amplifier rests in reset while the column lines are idle. Its output then never rails, and its filtered
-bias gates are not kicked. A pixel takes four periods, or slots, in the benches:
+bias gates are not kicked. A frame takes four periods, or slots, at the shortest exposure:
 
 .. list-table::
    :header-rows: 1
@@ -126,17 +130,39 @@ bias gates are not kicked. A pixel takes four periods, or slots, in the benches:
    * - store
      - store and compensation close as clk_d2 rises; store opens as clk falls, compensation as clk_d1 falls, row select as clk_d2 falls
    * - reset
-     - reset closes as clk_d2 rises and opens as clk falls
+     - reset closes as clk_d2 rises and opens as clk_d1 falls; while frame_start is low at the fall of clk the slot repeats and the reset stays closed
    * - integrate
-     - the photocurrent integrates; row select closes as clk_d2 falls
+     - the photocurrent integrates for 1 + 4 x exposure slots; row select closes as clk_d2 falls in the last one
 
+The exposure runs from the reset opening to the col_cur sample as phi1 opens, 3.96 us + 8 us x
+exposure at typical taps, and every frame has the same exposure. A real frame is started by a pulse
+of frame_start once per frame (for example every 8.2 ms), which must cover a falling edge of clk in a
+reset slot. Between frames the photodiode stays in reset and the hold node keeps the stored frame.
+frame_start and exposure change 100 to 500 ns after a rising edge of clk, and exposure is read at the
+end of each reset slot.
+
+The stored level is taken 2 us after the col_cur sample, at the end of the store slot's first half.
+Under steady light the photodiode keeps integrating in between, so a still scene gives
+D = -(2 us / exposure) x (column signal). The benches drive the photocurrent in the integrate slot
+only, which stands for an exposure long against those 2 us.
 
 An event of a pixel whose read slot starts at a rising clock edge is registered at the falling edge 1.5
-periods later and cleared at the next falling edge. While rst_n is low the photodiode is held in reset.
+periods later and cleared at the next falling edge.
 
-rst_n must stay low for at least one clock period and rise while clk is low, 100 to 700 ns after
-clk_d2 falls, which is the window in which the routed sequencer meets recovery and removal. test
-reaches the mux without a register, so it must change between mux windows or while rst_n is low. A
+Reset
+-----
+
+rst_n is asynchronous and may fall and rise at any time. As it falls every switch returns to its reset
+state at once, store and compensation open, and the photodiode reset closes at the next rise of clk_d2
+after a rising clk edge and then once a period, while phi1 and row select stay closed. The release
+passes a two-stage synchroniser on the fall of clk_d2 and reaches the slots at the second fall of
+clk_d2 after rst_n rises. The sequencer then ends a reset slot, runs the exposure, and reads the pixel
+without a strobe, because the hold node holds no frame stored since the release. That frame's store
+primes the block, and the read of the next frame is the first one strobed, so no event can appear
+before the second read after a release. rst_n must stay low for at least two clock periods for the
+photodiode to be reset.
+
+test reaches the mux without a register, so it must change between mux windows or while rst_n is low. A
 change inside a window joins a column line to a test pin for a moment.
 
 Results

@@ -210,6 +210,95 @@ Photodiode drift during the hold
    leaves 1.9 to 2.3 mV of still-scene offset at typical and up to 6.7 mV at fast. The events bench takes
    this offset into its aim, because it measures both column lines on its own transfer curve.
 
+Photodiode drained before the read of a real frame
+   The photodiode reset ran in the slot after the store, so in a real frame of 8.2 ms the photodiode
+   integrated the kit junction's fixed reverse current for the whole frame, and at fast that uses up
+   its range within about 0.6 ms. The sequencer now sets the exposure. Between frames the reset slot
+   repeats with the photodiode reset closed, a frame is started by frame_start, and the reset opens
+   3.96 us + 8 us x exposure before the col_cur sample, so the leak acts over the exposure alone. The
+   frame bench runs a pixel over two real frames. Its row holds the column range left above a dark
+   pixel at the read to at least 1.30 V, the 1.28 V that the events pattern uses below a 20 mV top
+   margin. At fast the range left falls with the exposure (schematic, frame bench at fast):
+
+   ========  ==========  =============  ==============
+   exposure  T_exp (us)  dark drop (V)  range left (V)
+   ========  ==========  =============  ==============
+   28        228         0.341          1.418
+   32        260         0.382          1.377
+   36        292         0.421          1.338
+   39        316         0.450          1.309
+   40        324         0.459          1.2997
+   ========  ==========  =============  ==============
+
+   The bench runs an exposure of 32 rows, and the datasheet gives that as the longest at 85 C.
+
+   The reverse current of the kit's dantenna model at 2.9 V is 0.354 nA at 27 C and 1.107 nA at 85 C
+   for junctions of 10 um, 30 um and 60 um squares alike (plain ngspice runs of the diode alone). It
+   comes from the breakdown terms of the area card darea in the kit's diode models (bv 11.64 V, ibv
+   0.346 uA, nbv 48.9). The simulator takes ibv as an absolute current, so the knee sits at the same
+   current for every area, and the emission coefficient of 48.9 stretches it into a tail of one decade
+   in 2.9 V. Without bv and ibv the same card gives 0.2 fA at 27 C and 0.49 pA at 85 C for 900 um2.
+   The card is marked as an initial model for the reverse direction, without statistics. The tail is
+   therefore most likely a fit of the breakdown region carried 8.7 V below it and not the junction's
+   leak. The design is still held to it, because it is what the kit simulates. The range row allows
+   about 0.55 V of dark drop at fast, 0.29 pC into 520 fF, so the pixel tolerates a dark current of
+   1.10 nA over an exposure of 32 rows and 35 pA over a full 8.2 ms exposure. A junction with the
+   area terms alone would allow exposures up to the frame at every temperature.
+
+Still scene read with an offset under steady light
+   The stored level is taken 2 us after the col_cur sample, at the end of the store slot's first half,
+   so under steady light the photodiode integrates for 2 us more into the stored frame than into the
+   read one, and a still scene reads D = -(2 us / T_exp) of the column signal. At the compressed
+   exposure of 3.96 us that is half the signal, which is why every bench drives the photocurrent in the
+   integrate slot only. At an exposure of 32 rows the frame bench reads a still D of 11.89 mV at fast
+   for 0.571 V of signal (9.65 mV at tt, 8.47 mV at slow), of which about 4.9 mV is the light between
+   the two samples and the rest the junction leak over those 2 us and the store pedestal, which a dark
+   pixel shows alone (7.03 mV at fast). A longer exposure shrinks the light term, and the junction
+   bounds it when hot. The 2 us are set by the slot structure. Storing at the col_cur sample would need
+   a second hold capacitor or the opposite mux order, and neither is built, so the datasheet gives
+   this offset.
+
+Frames referenced to different supplies
+   The hold capacitor was a pMOS gate capacitor on vdda and the photodiode reset to vdda and then
+   floated against vss. A vdda sag after the exposure started moved col_pre by 0.985 of it and col_cur
+   not at all. The photodiode now resets to vrst, a quiet 2.9 V reference pin, and the hold capacitor
+   is a MIM capacitor (cap_cmim, 13.4 um x 13.4 um, 271 fF) to vss, linear over the held range where
+   the pMOS capacitor moved from 287 to 278 fF. The reset pMOS keeps its well on vdda. D shift for each
+   100 mV of a sag with a 10 ns edge through 1 Ohm, pixel and column with compressed frames, sag lasting
+   past the read (schematic, make supply):
+
+   ==============================  =====  =====  =====  ============  ==============
+   sag                             tt     slow   fast   previous, tt  previous, fast
+   ==============================  =====  =====  =====  ============  ==============
+   just after the store            -0.23  -0.28  -0.12  21.5          20.9
+   during the reset                -0.19  -0.28  -0.14  21.4          20.8
+   just after the exposure starts  -0.43  -0.51  -0.33  98.5          98.4
+   mid exposure                    -0.37  -0.44  -0.27  98.5          98.5
+   just before the read            -0.19  -0.30  -0.02  98.8          98.9
+   ==============================  =====  =====  =====  ============  ==============
+
+   The worst instant is just after the exposure starts, when the photodiode first floats and couples
+   to vdda through the reset pMOS well and the follower drain. The startup run puts its 50 mV sag
+   0.46 us after the exposure of frame 8 starts and its recovery 0.46 us after that of frame 9, with
+   the whole circuit on the same 1 Ohm source. A reset level of 2.9 V leaves the dark column level at
+   slow 0.444 V below vdda (transfer bench at slow, 2.556 V), with the column range reaching 1.070 V.
+
+Store switch below the kit's narrowest
+   The store switch was 0.15 um wide, under the 0.30 um that the kit's PCell draws for an HV nMOS. At
+   0.30 um its charge doubles, and the pedestal at fast went from -1.16 to -3.85 mV, the hold droop
+   over 8.2 ms at fast from 0.78 to 1.60 mV, and the mean still-scene D of the pixel offset samples
+   from 1.51 to 4.61 mV, with its sigma from 2.45 to 2.80 mV (30 samples at tt). The sigma rose with
+   the MIM capacitor and not with the switch (2.80 mV with either width), and over 100 seeds of plain
+   ngspice runs it is 2.61 mV against 2.41 mV for the previous pixel. The events bench aims each frame
+   from its own transfer curve, so the mean offset moves no event.
+
+Frame bench measures named after nodes
+   In the first frame bench a line ``let cur_dark = -99`` replaced the saved vector of node cur_dark,
+   so every measure of that node failed and kept its sentinel. Measured values are now named apart from
+   every node. The bottom pixel of the same bench first sat at 0.6 V, where col_cur still followed the
+   photodiode with a slope of 0.23 at fast. Its light now folds back below 0.45 V and then 0.4 V, and
+   the slope between the two reads (0.03 at fast against a follower gain of 0.82) shows the flat bottom.
+
 Photodiode stopped the simulator near 0.1 V
    The same model has a step in its leakage near 0.08 V, and a photodiode drained that far stops the run.
    Every bench keeps the photodiode above 0.4 V.

@@ -129,6 +129,22 @@ def test_control_pair_fails_on_overlap():
     assert fails("set ::env(SIGNOFF_VDD) 3.3; whole::control_pair store {{1e-6 2e-6} {1.5e-6 3e-6}} 5e-6")
 
 
+# photodiode reset of the transfer run: pulses within rst_n up to the synchronised release, then one
+# a frame; a release before the late tap's fall at 6.08 us ends the pulses a period earlier
+def test_reset_windows_known_answer():
+    late = [[float(v) for v in window.split()] for window in
+            value("join [whole::reset_windows 3 7.3e-6] ,").split(",")]
+    assert [w[0] for w in late] == pytest.approx([1.08e-6, 3.08e-6, 5.08e-6, 7.08e-6, 9.08e-6, 17.08e-6, 25.08e-6])
+    assert [w[1] - w[0] for w in late] == pytest.approx([0.96e-6] * 7)
+    early = [[float(v) for v in window.split()] for window in
+             value("join [whole::reset_windows 3 6.0e-6] ,").split(",")]
+    assert [w[0] for w in early] == pytest.approx([1.08e-6, 3.08e-6, 5.08e-6, 7.08e-6, 17.08e-6, 25.08e-6])
+
+
+def test_reset_windows_fail_on_garbled_release():
+    assert fails("whole::reset_windows 3 soon")
+
+
 # CPU of reaped children: a child that spins for about 0.3 s of CPU
 def test_child_cpu_counts_a_busy_child():
     seconds = float(value("set before [whole::child_cpu]; "

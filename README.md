@@ -84,7 +84,7 @@ make check      # builds the sequencer, runs signoff on every configuration, pri
 make flow       # the sequencer through the stock OpenROAD flow into build/flow/, then its three figures
 ```
 
-`make events CORNER=slow` runs the same pattern at another corner. `make trip` reads both trip points from a
+`make events CORNER=slow` runs the same pattern at another corner. `make supply` runs the pixel under a vdda sag at five instants between store and read. `make trip` reads both trip points from a
 test-pin staircase with `scripts/trip.py`. `make layout` draws the buffer and the amplifier from the kit's
 PCells into build/gds/, writes the pictures in doc/figures/, and writes their extracted netlists with the
 fingers merged into build/merged/ (`make extracted`). `make crossings` runs the shortest bench of

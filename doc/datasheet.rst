@@ -141,10 +141,21 @@ reset slot. Between frames the photodiode stays in reset and the hold node keeps
 frame_start and exposure change 100 to 500 ns after a rising edge of clk, and exposure is read at the
 end of each reset slot.
 
+The kit's junction model gives the photodiode a fixed dark current of about 0.35 nA at 27 C and 1.1 nA
+at 85 C, so the dark level falls with the exposure. At an exposure of 32 rows (260 us) and 85 C a dark
+pixel drops by 0.382 V and leaves 1.377 V of column range at the read of an 8.2 ms frame, against the
+1.30 V that the events pattern uses (frame bench at fast, schematic). 32 rows is the longest exposure
+given for 85 C; at 27 C the drop is 0.138 V.
+
 The stored level is taken 2 us after the col_cur sample, at the end of the store slot's first half.
 Under steady light the photodiode keeps integrating in between, so a still scene gives
 D = -(2 us / exposure) x (column signal). The benches drive the photocurrent in the integrate slot
 only, which stands for an exposure long against those 2 us.
+
+The photodiode resets to vrst and the hold capacitor is referred to vss, so neither frame follows
+vdda. A vdda sag between a store and the next read moves D by at most 0.51 mV for each 100 mV, worst
+just after the exposure starts (make supply, pixel and column at slow, schematic), and a 50 mV sag and
+recovery through 1 Ohm set no event at gain ten (startup run, whole circuit).
 
 An event of a pixel whose read slot starts at a rising clock edge is registered at the falling edge 1.5
 periods later and cleared at the next falling edge.
@@ -168,9 +179,8 @@ change inside a window joins a column line to a test pin for a moment.
 Results
 -------
 
-Every figure below comes from the clean-clone run of 038285c (``.ci/run`` in a fresh clone with an empty HOME, which
-runs ``signoff run`` on each configuration) unless the row names another run, and the clean-clone runs of 87e4dbc and
-18015bc gave the same figures. "Extracted core" means
+Every figure below comes from the clean-clone run of 193e07d (``.ci/run`` in a fresh clone with an empty HOME, which
+runs ``signoff run`` on each configuration) unless the row names another run. "Extracted core" means
 that the buffer and the amplifier are simulated from Magic's extraction of their layout, with the
 fingers of each device merged again, and every other block from its schematic with estimated wire
 loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, passives wcs) and fast
@@ -186,7 +196,7 @@ loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, pass
      - source
    * - events_typ, events
      - every +/-60 mV pixel flagged and no +/-20 mV one, gain ten, 64 pixels
-     - 0 wrong at tt, slow and fast; smallest large D 63.86 mV, largest small D 14.32 mV (fast)
+     - 0 wrong at tt, slow and fast; smallest large D 60.93 mV, largest small D 14.86 mV (fast and tt)
      - extracted core
    * - gain
      - within 6% of C_in/C_fb at ten
@@ -218,11 +228,11 @@ loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, pass
      - extracted core
    * - testpin
      - test-pin and pixel-path trip points within 5 mV, tt and slow
-     - 0.26 mV at slow, 0.24 mV at tt
+     - 0.16 mV at tt, 0.14 mV at slow
      - extracted core
    * - current
      - at most 170 uA over a pixel period at tt
-     - 109.4 uA
+     - 108.8 uA, averaged over the read slot of the first strobed frame
      - extracted core
    * - stability_buffer, stability_amplifier
      - phase margin at least 60 degrees
@@ -234,15 +244,28 @@ loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, pass
      - model against the extracted core
    * - guard, edge_gaps, power_up (project rows)
      - at least 30 ns, at least 10 ns, no event after power-up
-     - 37.9 and 30.7 ns at fast, no event at any corner
+     - 38.3 and 30.7 ns at fast, no event at any corner
      - extracted core
+   * - power_up_pixel, reset_order (project rows)
+     - no event after power-up and after rst_n inside the store slot, each released mid-slot, pixel path
+       with a lit still scene; store and compensation open at least 10 ns before the photodiode reset closes
+     - no event at any corner; 1575 ns at fast
+     - extracted core
+   * - supply_step (project row)
+     - no event at gain ten for a 50 mV vdda sag through 1 ohm just after an exposure starts, and its recovery
+     - no event at any corner; D moved by 3.23 mV per 100 mV at fast (2.83 at tt, 2.31 at slow)
+     - extracted core
+   * - frame_range (project row)
+     - at least 1.30 V of column range above a dark pixel at the read of an 8.2 ms frame, exposure of 32 rows
+     - 1.377 V at fast, 1.575 V at tt, 1.627 V at slow
+     - schematic
    * - hold_droop (project row)
      - at most 10 mV over 8.2 ms at fast
-     - 0.78 mV
+     - 1.60 mV
      - schematic
    * - pixel_offset (project row)
      - sigma of still-scene D at most 3 mV over 30 samples
-     - 2.45 mV, mean 1.51 mV
+     - 2.80 mV, mean 4.61 mV
      - schematic
    * - decision_time, delay_step (project rows)
      - at most 10 ns at slow, at least 30 ns
@@ -258,7 +281,7 @@ loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, pass
      - RTL with the model
    * - flow_routing, flow_setup, flow_hold
      - no routing violation, no negative slack at slow and fast with a 5% derate
-     - 0, 29.24 ns (slow), 0.165 ns (fast)
+     - 0, 28.82 ns (slow), 0.120 ns (fast)
      - routed sequencer after extraction
 
 Both drawn cells are DRC clean in the kit's KLayout deck and match their schematics in LVS in the same
@@ -276,10 +299,10 @@ Transfer and thresholds
 .. image:: figures/column_transfer.png
    :width: 60%
 
-The column followers have a gain of 0.831 from the photodiode at tt, the dark level is 2.839 V, and
-col_cur keeps 90% of that gain down to 1.003 V (``transfer`` by ``signoff sim`` at 0a347bd,
-schematic). The curve is drawn by ``make figures`` from the transfer bench's ramp pixel at each
-corner (schematic, run on the tree committed as 03157e6).
+The column followers have a gain of 0.823 from the photodiode at tt, the dark level is 2.503 V with the
+photodiode reset to vrst, and col_cur keeps 90% of that gain down to 0.996 V (``transfer`` by ``signoff
+sim`` on the tree committed as 193e07d, schematic). The curve is drawn by ``make figures`` from the
+transfer bench's ramp pixel at each corner (schematic, run on the same tree).
 
 The shifted rest level, around which the thresholds are placed, and the events pattern's margins, from
 the events bench on the extracted core:
@@ -287,10 +310,10 @@ the events bench on the extracted core:
 ==================================  ========  ========  ========
 figure                              tt        slow      fast
 ==================================  ========  ========  ========
-rest level (V)                      2.0535    2.1293    1.9588
-span of col_cur in the pattern (V)  1.287     1.276     1.357
-smallest large D (mV)               64.42     64.19     63.86
-largest small D (mV)                14.28     14.20     14.32
+rest level (V)                      2.0534    2.1289    1.9588
+span of col_cur in the pattern (V)  1.342     1.305     1.406
+smallest large D (mV)               62.89     63.44     60.93
+largest small D (mV)                14.86     14.43     14.65
 ==================================  ========  ========  ========
 
 Gain and noise
@@ -300,7 +323,7 @@ Gain and noise
    :width: 80%
 
 The gain and noise curves are drawn by ``make figures`` from the gain and noise benches on the extracted
-core (run on the tree committed as 03157e6), and agree with the tables below to the last digit.
+core (run on the tree committed as 193e07d), and agree with the tables below to the last digit.
 
 ngspice has no periodic noise analysis, so the noise is an estimate from .noise plus sampled kT/C. It
 sums the noise frozen on C_in as phi1 opens, the noise across each comparator's sampling capacitors in

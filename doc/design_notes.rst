@@ -200,6 +200,16 @@ CPU of the extracted core
    sharing the cores and cannot be set against the 18.2 CPU minutes here.
 
 
+Startup run four times slower at slow
+   The startup run takes 156 CPU seconds at tt and fast and 547 at slow in the clean-clone run of
+   193e07d, about 7 CPU seconds a simulated microsecond at slow against 2.7 for the events legs, while
+   at tt the two cost the same. Its first 12 us take 92 CPU seconds and its first 30 us 219 at slow,
+   so the cost is spread over the run and not in the power-up. The same deck with vdda ideal, or with
+   1 nF at the pin behind the 1 Ohm, took the same 9.2 CPU minutes and gave the same figures, so the
+   supply's source impedance is not the cause. The cause is not found, and the run keeps its place in
+   the CPU budget (signoff/pending).
+
+
 Pixel
 -----
 
@@ -218,7 +228,8 @@ Photodiode drained before the read of a real frame
    3.96 us + 8 us x exposure before the col_cur sample, so the leak acts over the exposure alone. The
    frame bench runs a pixel over two real frames. Its row holds the column range left above a dark
    pixel at the read to at least 1.30 V, the 1.28 V that the events pattern uses below a 20 mV top
-   margin. At fast the range left falls with the exposure (schematic, frame bench at fast):
+   margin. At fast the range left falls with the exposure (schematic, plain ngspice runs of the frame
+   bench at fast with signoff's corner header, on the tree committed as 193e07d):
 
    ========  ==========  =============  ==============
    exposure  T_exp (us)  dark drop (V)  range left (V)
@@ -230,7 +241,8 @@ Photodiode drained before the read of a real frame
    40        324         0.459          1.2997
    ========  ==========  =============  ==============
 
-   The bench runs an exposure of 32 rows, and the datasheet gives that as the longest at 85 C.
+   The bench runs an exposure of 32 rows, and the datasheet gives that as the longest at 85 C. The
+   frame_range row reads 1.377 V at fast in the clean-clone run of 193e07d.
 
    The reverse current of the kit's dantenna model at 2.9 V is 0.354 nA at 27 C and 1.107 nA at 85 C
    for junctions of 10 um, 30 um and 60 um squares alike (plain ngspice runs of the diode alone). It
@@ -265,7 +277,8 @@ Frames referenced to different supplies
    is a MIM capacitor (cap_cmim, 13.4 um x 13.4 um, 271 fF) to vss, linear over the held range where
    the pMOS capacitor moved from 287 to 278 fF. The reset pMOS keeps its well on vdda. D shift for each
    100 mV of a sag with a 10 ns edge through 1 Ohm, pixel and column with compressed frames, sag lasting
-   past the read (schematic, make supply):
+   past the read (schematic, plain ngspice runs of the deck that ``make supply`` runs, on the tree
+   committed as 193e07d; the previous pixel from the tree of 6250fc2):
 
    ==============================  =====  =====  =====  ============  ==============
    sag                             tt     slow   fast   previous, tt  previous, fast
@@ -285,9 +298,10 @@ Frames referenced to different supplies
 
 Store switch below the kit's narrowest
    The store switch was 0.15 um wide, under the 0.30 um that the kit's PCell draws for an HV nMOS. At
-   0.30 um its charge doubles, and the pedestal at fast went from -1.16 to -3.85 mV, the hold droop
-   over 8.2 ms at fast from 0.78 to 1.60 mV, and the mean still-scene D of the pixel offset samples
-   from 1.51 to 4.61 mV, with its sigma from 2.45 to 2.80 mV (30 samples at tt). The sigma rose with
+   0.30 um its charge doubles, and with the MIM capacitor the pedestal at fast went from -1.16 to
+   -3.85 mV, the hold droop over 8.2 ms at fast from 0.78 to 1.60 mV, and the mean still-scene D of
+   the pixel offset samples from 1.51 to 4.61 mV, with its sigma from 2.45 to 2.80 mV (30 samples at
+   tt; the clean-clone run of 193e07d against that of 038285c). The sigma rose with
    the MIM capacitor and not with the switch (2.80 mV with either width), and over 100 seeds of plain
    ngspice runs it is 2.61 mV against 2.41 mV for the previous pixel. The events bench aims each frame
    from its own transfer curve, so the mean offset moves no event.

@@ -21,10 +21,9 @@ run and source, the model's parameters and the curves.
 
 ## Results
 
-From the clean-clone run of 038285c (`.ci/run` with an empty HOME); the clean-clone runs of 87e4dbc and
-18015bc gave the same figures. "Extracted core" means the buffer
-and the amplifier from their extracted layout and every other block from its schematic. Figures not yet
-met stand in signoff/pending.
+From the clean-clone run of 193e07d (`.ci/run` with an empty HOME and the shared folder beside it).
+"Extracted core" means the buffer and the amplifier from their extracted layout and every other block
+from its schematic. Figures not yet met stand in signoff/pending.
 
 | row | specification | figure, worst corner | source |
 |---|---|---|---|
@@ -34,14 +33,19 @@ met stand in signoff/pending.
 | offset_high, offset_low | sigma at most 3 mV, 30 samples | 0.87 and 0.63 mV | extracted core |
 | offset_high_two, offset_low_two (project rows) | the same at gain two | 3.62 mV, not met, and 2.90 mV | extracted core |
 | settling | 1 mV within 400 ns at slow | 299.2 ns | extracted core |
-| testpin | within 5 mV at tt and slow | 0.26 mV at slow | extracted core |
-| current | at most 170 uA at tt | 109.4 uA | extracted core |
+| testpin | within 5 mV at tt and slow | 0.16 mV at tt | extracted core |
+| current | at most 170 uA at tt | 108.8 uA | extracted core |
 | stability_buffer, stability_amplifier | at least 60 degrees | 64.9 and 81.0 degrees at fast | extracted cells |
 | model | model trip points within 4 mV | 0.158 mV at fast | model against the extracted core |
+| power_up_pixel (project row) | no event after power-up and after a reset inside the store slot, pixel path, still scene | 0 events at tt, slow and fast | extracted core |
+| reset_order (project row) | store and compensation open at least 10 ns before the photodiode reset closes | 1575 ns at fast | extracted core |
+| supply_step (project row) | no event for a 50 mV vdda sag and recovery through 1 ohm at gain ten | 0 events at every corner, D moved 3.23 mV per 100 mV at fast | extracted core |
+| frame_range (project row) | at least 1.30 V of column range left above a dark pixel at the read of an 8.2 ms frame, exposure 32 rows | 1.377 V at fast | schematic (pixel and column) |
+| hold_droop, pixel_offset (project rows) | at most 10 mV over 8.2 ms at fast; sigma at most 3 mV | 1.60 mV; 2.80 mV | schematic |
 | logic_reset, logic_bench | no unknown output, no failure | 0 and 0 | RTL with the model |
-| flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0, 29.24 ns, 0.165 ns | routed sequencer |
+| flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0, 28.82 ns, 0.120 ns | routed sequencer |
 
-Both drawn cells pass DRC and LVS, and the three planted faults of signoff/events.toml and the layout
+Both drawn cells pass DRC and LVS, and the four planted faults of signoff/events.toml and the layout
 fault of signoff/amplifier_loop.toml are caught.
 
 `signoff run signoff/events.toml --release`, run once at 1d853ab, ended with this line:
@@ -56,23 +60,25 @@ locked limits.
 
 ### CPU time
 
-The same run took 22.4 minutes on 8 cores and 147.3 CPU minutes (146.2 user and 1.0 system, for the
-whole `.ci/run`), against 150 CPU minutes for a 2-core machine. The clean-clone runs of 87e4dbc and
-18015bc, with the same benches, took 200.2 CPU minutes in 29.5 minutes and 158.5 CPU minutes in 23.7
-minutes, every bench 35 to 40% and about 8% more, so the budget does not hold from run to run on this
-host (signoff/pending). The benches print the CPU seconds of their ngspice runs as
-`cpu_s`, here from the run of 038285c:
+The same run took 30.3 minutes on 8 cores and 188.6 CPU minutes (187.3 user and 1.3 system, for the
+whole `.ci/run`), against 150 CPU minutes for a 2-core machine. The benches that did not change ran
+about 16% slower than in the clean-clone run of 038285c on a quiet host (events 60.9 against 52.4 CPU
+minutes, offset 63.7 against 54.7), which puts this run near 163 CPU minutes on that host, still over
+the budget (signoff/pending). The benches print the CPU seconds of their ngspice runs as `cpu_s`, here
+from the run of 193e07d:
 
 | bench | corners or samples | CPU minutes of the ngspice runs |
 |---|---|---|
-| events | tt, slow, fast | 14.8, 21.9, 15.7 |
-| offset | 30 samples at tt | 54.7 (105 to 117 s a sample) |
-| testpin | tt, slow | 4.7, 7.1 |
-| noise | tt, slow, fast | 3.8, 3.8, 3.9 |
-| model | tt, slow, fast | 2.2, 2.7, 2.2 |
-| timing, gain_pins, current, stability | | 1.8, 1.6, 0.4, 0.5 |
+| events | tt, slow, fast | 17.1, 25.4, 18.4 |
+| offset | 30 samples at tt | 63.7 |
+| testpin | tt, slow | 5.9, 8.6 |
+| startup | tt, slow, fast | 2.6, 9.1, 2.6 |
+| noise | tt, slow, fast | 4.4, 4.4, 4.4 |
+| model | tt, slow, fast | 2.7, 3.4, 2.7 |
+| timing | tt, slow, fast | 0.8, 1.2, 0.9 |
+| gain_pins, current, stability | tt; tt; every corner | 2.0, 0.7, 0.6 |
 
-The longest single run is an events leg at slow, about 11 CPU minutes. The whole-circuit decks run at
+The longest single run is an events leg at slow, about 13 CPU minutes here. The whole-circuit decks run at
 reltol 1e-3 with a longest step of 5 ns, and the core decks at 1e-4 with 20 ns, for the reasons in the
 design notes (CI over its CPU budget).
 

@@ -3,8 +3,8 @@
 * photodiode and reset
 * the kit junction carries a fixed reverse current (0.35 nA at 2.9 V and 27 C, 1.1 nA at 85 C)
 * whatever its area, so the diode is made large to slow that drift.
-* the reset level comes from the quiet vrst line and the hold capacitor sits on vss, so a vdda
-* sag between store and read moves D by less than 1% of the sag.
+* the reset level comes from the quiet vrst line and the hold capacitor sits on vss, so
+* neither frame is referred to vdda.
 xpd vss iph dantenna w=30u l=30u $ 900 um2 n+ junction, about 520 fF at 2.9 v
 xreset iph reset_n vrst vdda sg13_hv_pmos w=1u l=0.45u $ resets 520 fF from ground to vrst inside 900 ns
 

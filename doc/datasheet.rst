@@ -61,7 +61,7 @@ ibias         5 uA
 vref          1.1 V
 vrst          2.9 V                 at most vdda, from a source independent of vdda
 vth_h, vth_l  rest level +/- 0.4 V  the shifted rest level of each part, read through the test pins
-column level  1.0 to 2.84 V         col_cur with at least 90% of the follower gain at tt
+column level  1.0 to 2.50 V         col_cur with at least 90% of the follower gain at tt
 ============  ====================  ===============================================================
 
 The thresholds are set from the shifted rest level, which a test station reads through the test pins
@@ -154,8 +154,9 @@ only, which stands for an exposure long against those 2 us.
 
 The photodiode resets to vrst and the hold capacitor is referred to vss, so neither frame follows
 vdda. A vdda sag between a store and the next read moves D by at most 0.51 mV for each 100 mV, worst
-just after the exposure starts (make supply, pixel and column at slow, schematic), and a 50 mV sag and
-recovery through 1 Ohm set no event at gain ten (startup run, whole circuit).
+just after the exposure starts (make supply, pixel and column at slow, schematic). In the whole circuit a
+50 mV sag and its recovery through 1 Ohm set no event at gain ten and moved D at the column lines by
+up to 3.23 mV for each 100 mV at fast (startup run, extracted core).
 
 An event of a pixel whose read slot starts at a rising clock edge is registered at the falling edge 1.5
 periods later and cleared at the next falling edge.

@@ -293,7 +293,10 @@ Frames referenced to different supplies
    The worst instant is just after the exposure starts, when the photodiode first floats and couples
    to vdda through the reset pMOS well and the follower drain. The startup run puts its 50 mV sag
    0.46 us after the exposure of frame 8 starts and its recovery 0.46 us after that of frame 9, with
-   the whole circuit on the same 1 Ohm source. A reset level of 2.9 V leaves the dark column level at
+   the whole circuit on the same 1 Ohm source. There D moves by 2.83, 2.31 and 3.23 mV for each
+   100 mV at tt, slow and fast (clean-clone run of 193e07d), several times the pixel's own figure. The
+   startup run samples col_cur and col_pre 1 us apart on a supply that carries the whole circuit's
+   current, and which part of the difference that explains was not measured. A reset level of 2.9 V leaves the dark column level at
    slow 0.444 V below vdda (transfer bench at slow, 2.556 V), with the column range reaching 1.070 V.
 
 Store switch below the kit's narrowest

@@ -76,4 +76,4 @@ rvth_l vth_l_drive vth_l 1k
 * damped trapezoidal steps as in the whole-circuit benches, at reltol 1e-4, because at 3e-4 and 1e-3
 * some mismatch samples stopped at a strobe edge; ngspice's default gmin, because with 1e-15 one sample
 * stopped at a strobe edge at a 20 ns longest step (design notes)
-.option method=trap xmu=0.45 reltol=1e-4
+.option method=trap xmu=0.45 reltol=1e-4 klu

@@ -201,13 +201,16 @@ CPU of the extracted core
 
 
 Startup run four times slower at slow
-   The startup run takes 156 CPU seconds at tt and fast and 547 at slow in the clean-clone run of
-   193e07d, about 7 CPU seconds a simulated microsecond at slow against 2.7 for the events legs, while
-   at tt the two cost the same. Its first 12 us take 92 CPU seconds and its first 30 us 219 at slow,
-   so the cost is spread over the run and not in the power-up. The same deck with vdda ideal, or with
-   1 nF at the pin behind the 1 Ohm, took the same 9.2 CPU minutes and gave the same figures, so the
-   supply's source impedance is not the cause. The cause is not found, and the run keeps its place in
-   the CPU budget (signoff/pending).
+   The startup run took 156 CPU seconds at tt and fast and 547 at slow in the clean-clone run of
+   193e07d, while the events legs cost the same per simulated microsecond as it at tt. Over its first
+   12 us at slow it took the same 3202 time points and 10076 iterations as an events leg, yet 2.4
+   times the CPU. The 1 Ohm in series with vdda made the difference (the deck with vdda on its source
+   took 48 CPU seconds for those 12 us, with the resistor 122 to 128, and with 1 nF at the pin the
+   same), because vdda then becomes a node of the matrix that touches every device, and the default
+   Sparse 1.3 solver fills it in. With the KLU solver the same 12 us took 29 CPU seconds, and the
+   whole run at slow 129.6 CPU seconds with every frame's D equal to the last printed digit, except the
+   unstrobed first frame after power-up (1.02486 against 1.02485 V). The whole-circuit and core decks
+   now run with KLU. The noise decks keep the default solver, because KLU breaks .noise.
 
 
 Pixel

@@ -79,7 +79,7 @@ from the run of 193e07d:
 | gain_pins, current, stability | tt; tt; every corner | 2.0, 0.7, 0.6 |
 
 The longest single run is an events leg at slow, about 13 CPU minutes here. The whole-circuit decks run at
-reltol 1e-3 with a longest step of 5 ns, and the core decks at 1e-4 with 20 ns, for the reasons in the
+reltol 1e-3 with a longest step of 5 ns, and the core decks at 1e-4 with 20 ns, both with the KLU solver, for the reasons in the
 design notes (CI over its CPU budget).
 
 ## Use

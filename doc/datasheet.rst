@@ -180,7 +180,7 @@ change inside a window joins a column line to a test pin for a moment.
 Results
 -------
 
-Every figure below comes from the clean-clone run of 193e07d (``.ci/run`` in a fresh clone with an empty HOME, which
+Every figure below comes from the clean-clone run of 882ac4d (``.ci/run`` in a fresh clone with an empty HOME, which
 runs ``signoff run`` on each configuration) unless the row names another run. "Extracted core" means
 that the buffer and the amplifier are simulated from Magic's extraction of their layout, with the
 fingers of each device merged again, and every other block from its schematic with estimated wire
@@ -245,7 +245,7 @@ loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, pass
      - model against the extracted core
    * - guard, edge_gaps, power_up (project rows)
      - at least 30 ns, at least 10 ns, no event after power-up
-     - 38.3 and 30.7 ns at fast, no event at any corner
+     - 38.2 and 30.7 ns at fast, no event at any corner
      - extracted core
    * - power_up_pixel, reset_order (project rows)
      - no event after power-up and after rst_n inside the store slot, each released mid-slot, pixel path

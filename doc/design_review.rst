@@ -178,8 +178,9 @@ flow, the planted faults and the CI time added the cases 20 to 24.
        The whole-circuit decks hold their longest step to 5 ns, the repeat of a stopped run is removed,
        the events legs run side by side with their transfer curve from the pixel alone, and the core
        decks run at 20 ns with the default gmin. The clean-clone run of 038285c took 147.3 CPU minutes,
-       those of 87e4dbc and 18015bc 200.2 and 158.5 with the same benches, so the budget stays in
-       signoff/pending.
+       those of 87e4dbc and 18015bc 200.2 and 158.5 with the same benches. With the whole-circuit and
+       core decks on the KLU solver the clean-clone run of 882ac4d took 142.9 CPU minutes, the startup
+       run of the real-operation rows included.
      - the integration table in the design notes; CPU table in the README
    * - 22
      - Gating the events after the registers instead of before gives the same outputs in a zero-delay

@@ -21,7 +21,9 @@ run and source, the model's parameters and the curves.
 
 ## Results
 
-From the clean-clone run of 193e07d (`.ci/run` with an empty HOME and the shared folder beside it).
+From the clean-clone run of 882ac4d (`.ci/run` with an empty HOME and the shared folder beside it). The
+run of 193e07d, before the whole-circuit and core decks moved to the KLU solver, gave the same figures
+to the printed digit except the guard (38.28 against 38.23 ns) and the gains at five and two (fourth digit).
 "Extracted core" means the buffer and the amplifier from their extracted layout and every other block
 from its schematic. Figures not yet met stand in signoff/pending.
 
@@ -60,25 +62,24 @@ locked limits.
 
 ### CPU time
 
-The same run took 30.3 minutes on 8 cores and 188.6 CPU minutes (187.3 user and 1.3 system, for the
-whole `.ci/run`), against 150 CPU minutes for a 2-core machine. The benches that did not change ran
-about 16% slower than in the clean-clone run of 038285c on a quiet host (events 60.9 against 52.4 CPU
-minutes, offset 63.7 against 54.7), which puts this run near 163 CPU minutes on that host, still over
-the budget (signoff/pending). The benches print the CPU seconds of their ngspice runs as `cpu_s`, here
-from the run of 193e07d:
+The same run took 19.4 minutes on 8 cores and 142.9 CPU minutes (141.9 user and 1.1 system, for the
+whole `.ci/run`), against 150 CPU minutes for a 2-core machine. The run of 193e07d on the same host,
+with the default Sparse solver, took 188.6 CPU minutes; the startup run's supply resistance made that
+solver fill in (design notes). Earlier runs with the same benches moved by up to 35% from host to host.
+The benches print the CPU seconds of their ngspice runs as `cpu_s`, here from the run of 882ac4d:
 
 | bench | corners or samples | CPU minutes of the ngspice runs |
 |---|---|---|
-| events | tt, slow, fast | 17.1, 25.4, 18.4 |
-| offset | 30 samples at tt | 63.7 |
-| testpin | tt, slow | 5.9, 8.6 |
-| startup | tt, slow, fast | 2.6, 9.1, 2.6 |
-| noise | tt, slow, fast | 4.4, 4.4, 4.4 |
-| model | tt, slow, fast | 2.7, 3.4, 2.7 |
-| timing | tt, slow, fast | 0.8, 1.2, 0.9 |
-| gain_pins, current, stability | tt; tt; every corner | 2.0, 0.7, 0.6 |
+| events | tt, slow, fast | 14.6, 14.9, 15.5 |
+| offset | 30 samples at tt | 52.7 |
+| testpin | tt, slow | 4.6, 4.7 |
+| noise | tt, slow, fast | 4.1, 4.2, 4.2 |
+| model | tt, slow, fast | 2.3, 2.2, 2.2 |
+| startup | tt, slow, fast | 1.9, 1.9, 2.0 |
+| timing | tt, slow, fast | 0.7, 0.7, 0.7 |
+| gain_pins, current, stability | tt; tt; every corner | 1.5, 0.6, 0.7 |
 
-The longest single run is an events leg at slow, about 13 CPU minutes here. The whole-circuit decks run at
+The longest single run is an events leg, about 7.5 CPU minutes. The whole-circuit decks run at
 reltol 1e-3 with a longest step of 5 ns, and the core decks at 1e-4 with 20 ns, both with the KLU solver, for the reasons in the
 design notes (CI over its CPU budget).
 

@@ -5,8 +5,8 @@
 * whatever its area, so the diode is made large to slow that drift.
 * the reset level comes from the quiet vrst line and the hold capacitor sits on vss, so
 * neither frame is referred to vdda.
-xpd vss iph dantenna w=30u l=30u $ 900 um2 n+ junction, about 520 fF at 2.9 v
-xreset iph reset_n vrst vdda sg13_hv_pmos w=1u l=0.45u $ resets 520 fF from ground to vrst inside 900 ns
+xpd vss iph dantenna w=30u l=30u $ 900 um2 n+ junction, about 540 fF at 2.9 v
+xreset iph reset_n vrst vdda sg13_hv_pmos w=1u l=0.45u $ resets 540 fF from ground to vrst inside the 960 ns window
 
 * source follower with row select and load
 xfollow vdda iph follow vss sg13_hv_nmos w=1u l=1u $ 3 uA near weak inversion, keeps the photodiode range above 1.1 v

@@ -144,7 +144,7 @@ end of each reset slot.
 The kit's junction model gives the photodiode a fixed dark current of about 0.35 nA at 27 C and 1.1 nA
 at 85 C, so the dark level falls with the exposure. At an exposure of 32 rows (260 us) and 85 C a dark
 pixel drops by 0.382 V and leaves 1.377 V of column range at the read of an 8.2 ms frame, against the
-1.30 V that the events pattern uses (frame bench at fast, schematic). 32 rows is the longest exposure
+1.30 V that the events pattern uses (frame bench at fast in the clean-clone run of 882ac4d, schematic). 32 rows is the longest exposure
 given for 85 C; at 27 C the drop is 0.138 V.
 
 The stored level is taken 2 us after the col_cur sample, at the end of the store slot's first half.
@@ -154,7 +154,8 @@ only, which stands for an exposure long against those 2 us.
 
 The photodiode resets to vrst and the hold capacitor is referred to vss, so neither frame follows
 vdda. A vdda sag between a store and the next read moves D by at most 0.51 mV for each 100 mV, worst
-just after the exposure starts (make supply, pixel and column at slow, schematic). In the whole circuit a
+just after the exposure starts (the deck of make supply, pixel and column at slow, run on the tree
+committed as 193e07d, schematic). In the whole circuit a
 50 mV sag and its recovery through 1 Ohm set no event at gain ten and moved D at the column lines by
 up to 3.23 mV for each 100 mV at fast (startup run, extracted core).
 

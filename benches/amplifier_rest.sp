@@ -1,11 +1,15 @@
-rest level of the switched-capacitor amplifier at gain ten
+rest level of the switched-capacitor amplifier at gain ten, driven through the level shifters
 .include $ROOT/cells/top/amplifier.spice
+.include $ROOT/cells/complement.spice
+.include $ROOT/cells/level_up.spice
 .include $ROOT/cells/shift_follower.spice
 .include $ROOT/cells/comparator.spice
 
 .option method=gear reltol=1e-4
 
-vdda vdda 0 {vdd}
+* logic supply first, then the analog one
+vdda vdda 0 pwl(0 0 0.5u 0 2.5u {vdd})
+vddd vddd 0 pwl(0 0 0.2u {vdd_logic})
 iib_amplifier vdda ib_amplifier 2u
 rib_amplifier vdda ib_amplifier 10meg
 iib_follower vdda ib_follower 2u
@@ -17,55 +21,48 @@ rin in_src in 1k
 vref vref_src 0 1.1
 rref vref_src vref 1k
 
-* phi1 closed for the first microsecond of each period, phi2 closed in the second
-vphi1 phi1_src 0 pulse({vdd} 0 1000n 2n 2n 1038n 2u)
-rphi1 phi1_src phi1 2k
-vphi1_n phi1_n_src 0 pulse(0 {vdd} 1000n 2n 2n 1038n 2u)
-rphi1_n phi1_n_src phi1_n 2k
-vphi2 phi2_src 0 pulse(0 {vdd} 1010n 2n 2n 1018n 2u)
-rphi2 phi2_src phi2 2k
-vphi2_n phi2_n_src 0 pulse({vdd} 0 1010n 2n 2n 1018n 2u)
-rphi2_n phi2_n_src phi2_n 2k
+* logic-level phases with 2 ns edges through 500 ohm, timed as the sequencer gives them
+vphi1 l_phi1s 0 pulse(0 {vdd_logic} 5.08u 2n 2n 918n 2u)
+vphi2 l_phi2s 0 pulse(0 {vdd_logic} 4.04u 2n 2n 998n 2u)
+vlow l_lows 0 0
+vhigh l_highs 0 {vdd_logic}
+rphi1 l_phi1s l_phi1 500
+rphi2 l_phi2s l_phi2 500
+rlow l_lows l_low 500
+rhigh l_highs l_high 500
 
 * groups 2 and 3 held at vref
-vgroup_off group_off_src 0 0
-vgroup_on group_on_src 0 {vdd}
-rg2_out group_off_src g2_out 2k
-rg2_out_n group_on_src g2_out_n 2k
-rg2_ref group_on_src g2_ref 2k
-rg2_ref_n group_off_src g2_ref_n 2k
-rg3_out group_off_src g3_out 2k
-rg3_out_n group_on_src g3_out_n 2k
-rg3_ref group_on_src g3_ref 2k
-rg3_ref_n group_off_src g3_ref_n 2k
+xup_phi1 l_phi1 phi1 phi1_n vdda vddd 0 level_up
+xup_phi2 l_phi2 phi2 phi2_n vdda vddd 0 level_up
+xup_g2_out l_low g2_out g2_out_n vdda vddd 0 level_up
+xup_g2_ref l_high g2_ref g2_ref_n vdda vddd 0 level_up
+xup_g3_out l_low g3_out g3_out_n vdda vddd 0 level_up
+xup_g3_ref l_high g3_ref g3_ref_n vdda vddd 0 level_up
+xw_phi1 phi1 0 cparasitic c=15f
+xw_phi2 phi2 0 cparasitic c=15f
 
-xamplifier in out vref phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n ib_amplifier vdda 0 amplifier
+xamplifier in out vref phi1 phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n ib_amplifier vdda 0 amplifier
 
 * next stages as the load, comparators held in reset
 xfollow out shifted ib_follower vdda 0 shift_follower
-vddd vddd 0 {vdd_logic}
 vth_high high_src 0 2.45
-rth_high high_src high 1k
+rth_high high_src th_high 1k
 vth_low low_src 0 1.65
-rth_low low_src low 1k
-vstrobe strobe_src 0 0
-rstrobe strobe_src strobe 2k
-vstrobe_n strobe_n_src 0 {vdd}
-rstrobe_n strobe_n_src strobe_n 2k
+rth_low low_src th_low 1k
 vrst rst_src 0 {vdd_logic}
 rrst rst_src rst_n 2k
-xhigh shifted high strobe strobe_n rst_n q_high vdda vddd 0 comparator
-xlow low shifted strobe strobe_n rst_n q_low vdda vddd 0 comparator
+xhigh shifted th_high 0 vdda rst_n q_high vdda vddd 0 comparator
+xlow th_low shifted 0 vdda rst_n q_low vdda vddd 0 comparator
 
 .control
 save v(out) v(vref)
-tran 10n 4u
+tran 10n 13.1u
 
-* end of phi2 in the second period
+* end of phi2 in the fifth period, after the bias filters have settled from power-up
 let out_v = -1
 let vref_v = -1
-meas tran out_v find v(out) at=3990n
-meas tran vref_v find v(vref) at=3990n
+meas tran out_v find v(out) at=13.0u
+meas tran vref_v find v(vref) at=13.0u
 let rest_error_mv = abs(out_v - vref_v)*1000
 if out_v < 0 | vref_v < 0
   echo "error: the output was not sampled"

@@ -2,7 +2,7 @@
 * core with its level shifters, driven like the sequencer with a strobe every period; first edge at 5 us
 xcore col_cur col_pre tp_cur tp_pre vref vth_h vth_l
 + en_cur en_cur_n en_pre en_pre_n en_tcur en_tcur_n en_tpre en_tpre_n
-+ phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n
++ phi1 phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n
 + strobe strobe_n rst_n q_high q_low ib_buffer ib_amplifier ib_shift vdda vddd 0 core
 xbias ibias ib_column ib_buffer ib_amplifier ib_shift vdda 0 bias
 xcolumn_load ib_column 0 cparasitic c=10f

@@ -26,8 +26,6 @@ rref vref_src vref 1k
 * phases through 2 kohm, phi1 closed in the first microsecond of each period and phi2 in the second
 vphi1 phi1_src 0 pulse({vdd} 0 1000n 2n 2n 1038n 2u)
 rphi1 phi1_src phi1 2k
-vphi1_n phi1_n_src 0 pulse(0 {vdd} 1000n 2n 2n 1038n 2u)
-rphi1_n phi1_n_src phi1_n 2k
 vphi2 phi2_src 0 pulse(0 {vdd} 1010n 2n 2n 1018n 2u)
 rphi2 phi2_src phi2 2k
 vphi2_n phi2_n_src 0 pulse({vdd} 0 1010n 2n 2n 1018n 2u)
@@ -51,7 +49,7 @@ rg3_ref g3_ref_src g3_ref 2k
 vg3_ref_n g3_ref_n_src 0 pulse(0 {vdd} 11000n 2n 2n 1038n 2u)
 rg3_ref_n g3_ref_n_src g3_ref_n 2k
 
-xamplifier in amplifier_out vref phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n
+xamplifier in amplifier_out vref phi1 phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n
 + ib_amplifier vdda 0 amplifier
 xshift amplifier_out shifted ib_shift vdda 0 shift_follower
 xw_shifted shifted 0 cparasitic c=30f

@@ -10,12 +10,13 @@ namespace eval noise {
     # feedback and input capacitance in half units
     variable input_units 20.0
     variable feedback_units {ten {2} five {2 2} two {2 2 6}}
-    # order of the controls: en_cur en_pre en_tcur en_tpre, phi1 phi2, g2_out g2_ref g3_out g3_ref, each with its complement
-    variable phase1 "high 0 0 high 0 high 0 high high 0 0 high 0 high high 0 0 high high 0"
+    # order of the controls: en_cur en_pre en_tcur en_tpre, phi1, phi2, g2_out g2_ref g3_out g3_ref, each but phi1 with its
+    # complement (the amplifier makes phi1's own)
+    variable phase1 "high 0 0 high 0 high 0 high high 0 high 0 high high 0 0 high high 0"
     variable phase2 [dict create \
-        ten "0 high high 0 0 high 0 high 0 high high 0 0 high high 0 0 high high 0" \
-        five "0 high high 0 0 high 0 high 0 high high 0 high 0 0 high 0 high high 0" \
-        two "0 high high 0 0 high 0 high 0 high high 0 high 0 0 high high 0 0 high"]
+        ten "0 high high 0 0 high 0 high 0 high 0 0 high high 0 0 high high 0" \
+        five "0 high high 0 0 high 0 high 0 high 0 high 0 0 high 0 high high 0" \
+        two "0 high high 0 0 high 0 high 0 high 0 high 0 0 high high 0 0 high"]
     # seconds of the ngspice runs so far
     variable seconds 0.0
 }

@@ -21,14 +21,13 @@ iib_amplifier bias_supply ib_amplifier 2u
 rib_amplifier bias_supply ib_amplifier 10meg
 vref reference_source 0 1.1
 rref reference_source reference 1k
-xamplifier out amplifier_out reference phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n
+xamplifier out amplifier_out reference phi1 phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n
 + g3_out g3_out_n g3_ref g3_ref_n ib_amplifier vdda_amplifier 0 amplifier
 
 * switch gates held at the rails through 2 kohm
 * phi1 and the reset of groups 2 and 3 closed, phi2 and their output switches open
 vhigh gate_high 0 {vdd}
 rphi1 gate_high phi1 2k
-rphi1_n 0 phi1_n 2k
 rphi2 0 phi2 2k
 rphi2_n gate_high phi2_n 2k
 rg2_out 0 g2_out 2k

@@ -9,7 +9,7 @@ xbias ibias ib_column ib_buffer ib_amplifier ib_shift vdda vss bias
 
 xcore col_cur col_pre tp_cur tp_pre vref vth_h vth_l
 + en_cur en_cur_n en_pre en_pre_n en_tcur en_tcur_n en_tpre en_tpre_n
-+ phi1 phi1_n phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n
++ phi1 phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n
 + strobe strobe_n rst_n q_high q_low ib_buffer ib_amplifier ib_shift vdda vddd vss core
 
 * delayed clocks for the sequencer's edge gaps

@@ -8,9 +8,9 @@ set judged 64
 if {[lindex $argv 0] eq "--judged"} { set judged [lindex $argv 1] }
 if {$judged % 4 != 0 || $judged < 4} { error "--judged takes a multiple of four" }
 
-# pattern aims, volts at the column lines
-set large 0.066
-set small 0.014
+# pattern aims, volts at the column lines, 1 mV inside the bounds of each class
+set large 0.061
+set small 0.019
 set large_bound $judge::large_bound
 set threshold_offset 0.4
 # thresholds until each leg has its own rest level at frame 2
@@ -18,9 +18,10 @@ set nominal_rest 2.06
 set top_margin 0.02
 set seed 20261221
 
-# calibration: photocurrent staircase, about 3.2 mV at the column for each nA
-set transfer_steps 10
-set transfer_max 480e-9
+# calibration: photocurrent staircase, about 3.2 mV at the column for each nA, down past the lowest
+# level of the down leg, which the pedestal of every store lowers by about 0.13 V more than its aims
+set transfer_steps 13
+set transfer_max 600e-9
 
 proc shuffle {items seed} {
     set state $seed
@@ -70,14 +71,13 @@ lassign [whole::run calibration $text] calibration_log seconds
 set cpu [expr {$cpu + $seconds}]
 set calibration [whole::records $calibration_log frame 2]
 
-# transfer curves: frame k reads photo(k-1) on col_cur and photo(k-2) on col_pre
-set currents {}; set cur_levels {}; set pre_levels {}
+# transfer curve: frame k reads photo(k-1) on col_cur
+set currents {}; set cur_levels {}
 for {set j 0} {$j < $transfer_steps} {incr j} {
     set k [expr {$j + 3}]
-    if {![dict exists $calibration [expr {$k + 1}]]} { continue }
+    if {![dict exists $calibration $k]} { continue }
     lappend currents [lindex $levels $j]
     lappend cur_levels [lindex [dict get $calibration $k] 0]
-    lappend pre_levels [lindex [dict get $calibration [expr {$k + 1}]] 1]
 }
 
 # the usable part falls monotonically; its inverse maps a level to a current
@@ -88,7 +88,6 @@ for {set j 1} {$j < [llength $cur_levels]} {incr j} {
 }
 set currents [lrange $currents 0 [expr {$usable - 1}]]
 set cur_levels [lrange $cur_levels 0 [expr {$usable - 1}]]
-set pre_levels [lrange $pre_levels 0 [expr {$usable - 1}]]
 if {$usable < 4} { error "transfer curve has only $usable usable points" }
 set cur_rising [lreverse $cur_levels]
 set current_rising [lreverse $currents]
@@ -103,32 +102,28 @@ for {set i 0} {$i < $quarter} {incr i} {
 set legs [dict create up [shuffle $up $seed] down [shuffle $down [expr {$seed + 1}]]]
 
 # the up leg starts low enough to end just below the dark level, the down leg starts there
-proc leg_currents {steps start_level} {
-    global cur_rising current_rising currents pre_levels
-    set photo [list [interpolate $cur_rising $current_rising $start_level]]
-    lappend photo [lindex $photo 0]
-    foreach step $steps {
-        set stored [interpolate $currents $pre_levels [lindex $photo end]]
-        set current [interpolate $cur_rising $current_rising [expr {$stored + $step}]]
-        if {$current < 0} { set current 0.0 }
-        lappend photo $current
-    }
-    return $photo
-}
 set top [expr {[lindex $cur_levels 0] - $top_margin}]
+set rising_nanoamps {}
+foreach current $current_rising { lappend rising_nanoamps [expr {$current * 1e9}] }
 set rise 0.0
 foreach step [dict get $legs up] { set rise [expr {$rise + $step}] }
 
 # both legs side by side: frame 1 primes the hold node unstrobed, frame 2 gives the rest level through
-# the test pins while its store repeats the level of frame 1, the judged frames follow
-set frames [expr {$judged / 2 + 3}]
+# the test pins while its store repeats the level of frame 1, frame 3 repeats it once more, and the
+# judged frames follow. From the read of frame 3 on, the run steers each next frame's photocurrent from
+# the levels it has just read. Steering waits for frame 3 because the pedestal measured at frame 2
+# follows the large step stored in frame 1 and is about 0.9 mV off.
+set first_judged 4
+set frames [expr {$judged / 2 + $first_judged}]
 set measures ""
 for {set k 1} {$k < $frames} {incr k} { append measures [whole::frame_measures $k] }
 set texts {}
 foreach leg {up down} start [list [expr {$top - $rise}] $top] {
-    set photo [leg_currents [dict get $legs $leg] $start]
-    lappend texts [whole::deck "events $leg leg" $frames [whole::photocurrent $photo] {2} 2.0 \
-        [expr {$nominal_rest + $threshold_offset}] [expr {$nominal_rest - $threshold_offset}] $measures 0 $threshold_offset]
+    set first_nanoamps [expr {[interpolate $cur_rising $current_rising $start] * 1e9}]
+    set steer [whole::steer $first_nanoamps [dict get $legs $leg] $cur_rising $rising_nanoamps $first_judged $frames]
+    lappend texts [whole::deck "events $leg leg" $frames $first_nanoamps {2} 2.0 \
+        [expr {$nominal_rest + $threshold_offset}] [expr {$nominal_rest - $threshold_offset}] $measures 0 \
+        $threshold_offset 2 $steer]
 }
 lassign [whole::run_all {up down} $texts] leg_log(up) seconds_up leg_log(down) seconds_down
 set cpu [expr {$cpu + $seconds_up + $seconds_down}]
@@ -144,10 +139,10 @@ set table [format "%-6s %-6s %-8s %-10s %-10s %-6s %-6s %s\n" leg frame aim_mv d
 foreach leg {up down} {
     set pattern [whole::records $leg_log($leg) frame 5]
     set steps [dict get $legs $leg]
-    for {set k 3} {$k < $frames} {incr k} {
+    for {set k $first_judged} {$k < $frames} {incr k} {
         if {![dict exists $pattern $k]} { error "frame $k of the $leg leg missing from the log" }
         lassign [dict get $pattern $k] cur pre shifted high low
-        set aim [lindex $steps [expr {$k - 3}]]
+        set aim [lindex $steps [expr {$k - $first_judged}]]
         set difference [expr {$cur - $pre}]
         set high [logic_high $high]
         set low [logic_high $low]

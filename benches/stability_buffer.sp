@@ -1,5 +1,6 @@
 buffer loop gain and output noise in unity feedback
 .include $ROOT/cells/top/buffer.spice
+.include $ROOT/cells/top/amplifier.spice
 
 .option method=gear reltol=1e-4
 vdd vdda 0 {vdd}
@@ -20,35 +21,26 @@ vinject break out dc 0 ac 1
 vsense break feedback dc 0
 iinject 0 break dc 0 ac 0
 
-* amplifier input at gain ten, auto-zero closed
+* the amplifier in phi1 at gain ten as the load, switch gates held at the rails through 2 kohm
 xw_out out 0 cparasitic c=200f
-xcin1 x out cap_cmim w=4u l=4u
-xcin2 x out cap_cmim w=4u l=4u
-xcin3 x out cap_cmim w=4u l=4u
-xcin4 x out cap_cmim w=4u l=4u
-xcin5 x out cap_cmim w=4u l=4u
-xcin6 x out cap_cmim w=4u l=4u
-xcin7 x out cap_cmim w=4u l=4u
-xcin8 x out cap_cmim w=4u l=4u
-xcin9 x out cap_cmim w=4u l=4u
-xcin10 x out cap_cmim w=4u l=4u
-xcin11 x out cap_cmim w=4u l=4u
-xcin12 x out cap_cmim w=4u l=4u
-xcin13 x out cap_cmim w=4u l=4u
-xcin14 x out cap_cmim w=4u l=4u
-xcin15 x out cap_cmim w=4u l=4u
-xcin16 x out cap_cmim w=4u l=4u
-xcin17 x out cap_cmim w=4u l=4u
-xcin18 x out cap_cmim w=4u l=4u
-xcin19 x out cap_cmim w=4u l=4u
-xcin20 x out cap_cmim w=4u l=4u
-xcfb1 x reference cap_cmim w=4u l=4u
-xcfb2 x reference cap_cmim w=4u l=4u
-vref reference 0 1.1
-xw_x x 0 cparasitic c=50f
-xzero x vdda drive 0 sg13_hv_nmos w=0.6u l=0.45u
-rinverter drive trip 6.7k
-vtrip trip 0 0.9
+iib_amplifier bias_supply ib_amplifier 2u
+rib_amplifier bias_supply ib_amplifier 10meg
+vref reference_source 0 1.1
+rref reference_source reference 1k
+xamplifier out amplifier_out reference phi1 phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n
++ g3_out g3_out_n g3_ref g3_ref_n ib_amplifier vdda 0 amplifier
+vhigh gate_high 0 {vdd}
+rphi1 gate_high phi1 2k
+rphi2 0 phi2 2k
+rphi2_n gate_high phi2_n 2k
+rg2_out 0 g2_out 2k
+rg2_out_n gate_high g2_out_n 2k
+rg2_ref gate_high g2_ref 2k
+rg2_ref_n 0 g2_ref_n 2k
+rg3_out 0 g3_out 2k
+rg3_out_n gate_high g3_out_n 2k
+rg3_ref gate_high g3_ref 2k
+rg3_ref_n 0 g3_ref_n 2k
 
 * closed-loop copy for noise, same load
 vin_noise source_noise 0 1.5 ac 1
@@ -56,10 +48,10 @@ rsource_noise source_noise in_noise 2k noisy=0
 xw_in_noise in_noise 0 cparasitic c=100f
 xnoise in_noise out_noise ib_noise vdda 0 buffer
 xw_out_noise out_noise 0 cparasitic c=200f
-xcin_noise x_noise out_noise cap_cmim w=16u l=20u
-xcfb_noise x_noise reference cap_cmim w=4u l=8u
-xw_x_noise x_noise 0 cparasitic c=50f
-rinverter_noise x_noise trip 9k noisy=0
+iib_amplifier_noise bias_supply ib_amplifier_noise 2u
+rib_amplifier_noise bias_supply ib_amplifier_noise 10meg
+xamplifier_noise out_noise amplifier_out_noise reference phi1 phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n
++ g3_out g3_out_n g3_ref g3_ref_n ib_amplifier_noise vdda 0 amplifier
 
 .control
 * at fast the operating point of the extracted buffer at 1.5 V is found only by the

@@ -113,7 +113,9 @@ proc whole::test_wave {frames supply} {
 # one deck of the whole circuit; measurements are ngspice control lines. With a threshold offset, the
 # thresholds are placed that far either side of the shifted level at the strobe of the rest frame and the run
 # resumes; the comparators have decided the rest frame by then, and the next strobe is a frame later.
-proc whole::deck {title frames photo test_frames test_level vth_high vth_low measures {gain 0} {offset ""} {rest_frame 2}} {
+# With steering control lines (whole::steer), photo is the first photocurrent in nA, which the run then
+# sets frame by frame.
+proc whole::deck {title frames photo test_frames test_level vth_high vth_low measures {gain 0} {offset ""} {rest_frame 2} {steer ""}} {
     variable root
     variable clock_start
     variable reset_release
@@ -177,7 +179,7 @@ ibias_source vdda ibias 5u
 ribias vdda ibias 10meg
 
 * photocurrent sunk from the photodiode cathode
-iphoto iph 0 pwl($photo)
+[photo_source $photo $steer]
 
 * output loads
 xload_high evt_high 0 cparasitic c=20f
@@ -187,7 +189,7 @@ xload_low evt_low 0 cparasitic c=20f
 .save v(xdut.col_cur) v(xdut.col_pre) v(evt_high) v(evt_low) v(xdut.xcore.shifted) v(xdut.xcore.amplifier_out)
 
 .control
-[control $stop $offset $rest_frame]
+[control $stop $offset $rest_frame $steer]
 $measures
 .endc
 .end
@@ -195,9 +197,26 @@ $measures
     return $text
 }
 
-proc whole::control {stop offset rest_frame} {
+proc whole::photo_source {photo steer} {
+    variable window_start
+    variable window_end
+    variable edge
+    variable frame
+    if {$steer eq ""} { return "iphoto iph 0 pwl($photo)" }
+    if {![string is double -strict $photo] || $photo < 0} { error "first photocurrent '$photo' is not a level in nA" }
+    set start [expr {[read_start 0] + $window_start}]
+    set width [expr {$window_end - $window_start - 2 * $edge}]
+    return [format "vlevel level 0 dc %.6g\nvwindow window 0 pulse(0 1e-9 %.9e %.9e %.9e %.9e %.9e)\nbphoto iph 0 i = v(level) * v(window)" \
+        $photo $start $edge $edge $width $frame]
+}
+
+proc whole::control {stop offset rest_frame {steer ""}} {
     variable step
-    if {$offset eq ""} { return "tran $step $stop" }
+    if {$offset eq ""} {
+        if {$steer ne ""} { error "steering needs the rest frame's thresholds" }
+        return "tran $step $stop"
+    }
+    if {$steer eq ""} { set steer resume }
     set strobe [expr {[read_start $rest_frame] + 1.995e-6}]
     return [format {stop when time ge %.9e
 tran %s %.9e
@@ -212,7 +231,93 @@ alter @vth_h_source[pwl] = [ 0 0 0.5u 0 2.5u $&threshold_high ]
 alter @vth_l_source[pwl] = [ 0 0 0.5u 0 2.5u $&threshold_low ]
 echo "thresholds %d $&rest $&threshold_high $&threshold_low"
 delete all
-resume} [expr {$strobe + 0.105e-6}] $step $stop $strobe $rest_frame $offset $offset $rest_frame]
+%s} [expr {$strobe + 0.105e-6}] $step $stop $strobe $rest_frame $offset $offset $rest_frame $steer]
+}
+
+# control lines that set each frame's photocurrent from the frame read before it, so that the next
+# difference lands on its aim: the target is the level just read plus the pedestal of the store, and
+# the calibration's inverse (levels rising, currents in nA) is corrected by its error at the level just
+# read. aims holds the differences of frames first to frames - 1, in volts; the run stops after the
+# read of each frame from first - 1 on and resumes to the end.
+proc whole::steer {start aims levels currents first frames} {
+    if {[llength $levels] < 2 || [llength $levels] != [llength $currents]} {
+        error "steering needs a calibration of at least two levels with one current each"
+    }
+    foreach value [concat $levels $currents $aims $start] {
+        if {![string is double -strict $value]} { error "steering value '$value' is not a number" }
+    }
+    for {set i 1} {$i < [llength $levels]} {incr i} {
+        if {[lindex $levels $i] <= [lindex $levels [expr {$i - 1}]]} { error "calibration levels do not rise" }
+    }
+    if {[llength $aims] != $frames - $first} { error "[llength $aims] aims for frames $first to [expr {$frames - 1}]" }
+    if {$first < 2} { error "steering starts after the read of frame 1" }
+    # values in parentheses, because compose reads "a -b" as a difference
+    set text "compose calibration_level values ([join $levels ") ("])\n"
+    append text "compose calibration_current values ([join $currents ") ("])\n"
+    append text "compose aims values ([join $aims ") ("])\n"
+    append text [format {let level_now = %.9g
+let count = length(calibration_level)
+let k = %d
+while k lt %d
+  let read = %.9e + k * %.9e
+  let stop_at = read + 2.1u
+  delete all
+  stop when time ge $&stop_at
+  resume
+  let cur_time = read + 1.003u
+  let pre_time = read + 1.999u
+  let before_time = cur_time - %.9e
+  let cur_now = -99
+  let pre_now = -99
+  let cur_before = -99
+  meas tran cur_now find v(xdut.col_cur) at=$&cur_time
+  meas tran pre_now find v(xdut.col_pre) at=$&pre_time
+  meas tran cur_before find v(xdut.col_cur) at=$&before_time
+  if cur_now lt 0
+    echo "Error: no col_cur read at frame $&k"
+  end
+  if pre_now lt 0
+    echo "Error: no col_pre read at frame $&k"
+  end
+  if cur_before lt 0
+    echo "Error: no col_cur read before frame $&k"
+  end
+  let target = cur_now + (pre_now - cur_before) + aims[k + 1 - %d]
+  let point = target
+  let segment = 0
+  let index = 1
+  while index lt count - 1
+    if point gt calibration_level[index]
+      let segment = index
+    end
+    let index = index + 1
+  end
+  let slope = (calibration_current[segment + 1] - calibration_current[segment]) / (calibration_level[segment + 1] - calibration_level[segment])
+  let inverse_target = calibration_current[segment] + slope * (point - calibration_level[segment])
+  let point = cur_now
+  let segment = 0
+  let index = 1
+  while index lt count - 1
+    if point gt calibration_level[index]
+      let segment = index
+    end
+    let index = index + 1
+  end
+  let slope = (calibration_current[segment + 1] - calibration_current[segment]) / (calibration_level[segment + 1] - calibration_level[segment])
+  let inverse_now = calibration_current[segment] + slope * (point - calibration_level[segment])
+  let level_next = inverse_target + (level_now - inverse_now)
+  if level_next lt 0
+    let level_next = 0
+  end
+  alter vlevel dc = $&level_next
+  echo "photo $&k $&level_next"
+  let level_now = level_next
+  let k = k + 1
+end
+delete all
+resume} $start [expr {$first - 1}] [expr {$frames - 1}] [read_start 0] [set [namespace current]::frame] \
+        [set [namespace current]::frame] $first]
+    return $text
 }
 
 # CPU seconds of the children this process has waited for, from /proc

@@ -3,7 +3,9 @@
 * reference and pixel bias line
 xdiode ib ib vss vss sg13_hv_nmos w=2u l=2u $ 2 uA reference for the pixel loads
 xfilter ib vbn vss rppd w=0.5u l=5u $ about 3 kohm, keeps row-select kicks on vbn off the diode
-xvbn_wire vbn vss cparasitic c=150f $ 64 load gates and the line
+xvbn_wire vbn vss cparasitic c=250f $ 2.5 mm of metal2
+* the 63 idle pixel loads hold their drains at vss, so each gate adds its whole channel, about 1.8 pF in all
+xrows_load idle_load vbn vss vss sg13_hv_nmos w=3u l=2u m=63 $ idle pixel loads, the pixel's size
 
 * column current sources
 xsink source_gate ib vss vss sg13_hv_nmos w=1u l=2u $ 1 uA into the pmos diode

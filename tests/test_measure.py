@@ -1,4 +1,5 @@
 import pathlib
+import subprocess
 import sys
 from functools import partial
 
@@ -151,3 +152,60 @@ def test_child_cpu_counts_a_busy_child():
                           "exec sh -c {i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done}; "
                           "expr {[whole::child_cpu] - $before}"))
     assert 0.05 < seconds < 10
+
+
+# photocurrent steering of the events legs, run in ngspice on column levels given frame by frame
+def steer_run(tmp_path, cur, pre, aims, first):
+    frames = len(cur)
+    text = value(f"whole::steer 100 {{{' '.join(map(str, aims))}}} {{1.0 1.5 2.0}} {{500 300 0}} {first} {frames}")
+
+    def wave(levels):
+        points = "0 0"
+        for k, level in enumerate(levels):
+            start = 5e-6 + 8e-6 * k - 1e-6
+            points += f" {start:.9e} {level} {start + 7.9e-6:.9e} {level}"
+        return points
+
+    deck = f"""steering test
+.subckt dut ground
+vcur col_cur ground pwl({wave(cur)})
+vpre col_pre ground pwl({wave(pre)})
+.ends dut
+xdut 0 dut
+vlevel level 0 dc 100
+rlevel level 0 1k
+.control
+stop when time ge 1u
+tran 10n {5e-6 + 8e-6 * frames:.9e}
+{text}
+.endc
+.end
+"""
+    (tmp_path / "steer.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "steer.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert "Error" not in result.stdout + result.stderr, result.stdout
+    return [(int(line.split()[1]), float(line.split()[2])) for line in result.stdout.splitlines()
+            if line.startswith("photo ")]
+
+
+def test_steer_known_answer(tmp_path):
+    # the calibration falls 400 nA per volt below 1.5 V and 600 nA per volt above; the pedestal is -4 mV
+    cur = [1.45, 1.45, 1.45, 1.48, 1.537]
+    pre = [0.0, 1.446, 1.446, 1.446, 1.476]
+    steps = dict(steer_run(tmp_path, cur, pre, [0.034, 0.061], 3))
+    assert sorted(steps) == [2, 3]
+    # after frame 2 the target 1.48 V reads 308 nA against 320 nA at 1.45 V, which 100 nA gave
+    assert steps[2] == pytest.approx(88.0, abs=1e-3)
+    # after frame 3 the target 1.537 V lies on the upper segment, 277.8 nA, against 308 nA at 1.48 V
+    assert steps[3] == pytest.approx(57.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("arguments", [
+    "100 {0.061 0.019} {1.0 1.5 2.0} {500 300} 3 5",
+    "100 {0.061 0.019} {1.0 1.5 1.4} {500 300 0} 3 5",
+    "100 {0.061} {1.0 1.5 2.0} {500 300 0} 3 5",
+    "100 {0.061 abc} {1.0 1.5 2.0} {500 300 0} 3 5",
+    "100 {0.061 0.019 0.061} {1.0 1.5 2.0} {500 300 0} 1 4",
+])
+def test_steer_fails_on_bad_input(arguments):
+    assert fails(f"whole::steer {arguments}")

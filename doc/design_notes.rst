@@ -170,6 +170,26 @@ Events legs side by side
    run before the next clean-clone run.
 
 
+Events pattern inside the class bounds
+   The pattern aimed at 66 and 14 mV from the transfer curve alone. Its closest large D was 63.9 mV and
+   its largest small one 14.3 mV, so a trip point at 62 or 17 mV would have passed a row that asks for
+   every 60 mV difference flagged and no 20 mV one. The aims are now 61 and 19 mV, 1 mV inside each
+   bound, and each leg steers its photocurrent within the run. After the read of a frame it stops,
+   takes the pedestal of the last store (col_pre of this frame minus col_cur of the frame before), sets
+   the target of the next col_cur to the level just read plus that pedestal plus the next aim, and maps
+   the target to a current with the transfer curve, corrected by the curve's error at the level just
+   read.
+
+   Two things set the accuracy. The transfer curve first ended at 1.31 V, because the open-loop aiming
+   needed col_pre of the frame after each step and dropped the last one, and the down leg reaches
+   1.07 V, since every store lowers the level by its pedestal of about 4 mV. Extrapolated there, the
+   curve's slope was 3.5% off and a 61 mV frame landed at 59.2 mV. The staircase now runs to 600 nA in
+   50 nA steps. The pedestal measured at frame 2 follows the large step stored in frame 1 and is about
+   0.9 mV smaller than the steady one, so steering starts after frame 3, which repeats the start level
+   and is not judged. At tt every frame then landed within 0.43 mV of its aim, the closest large D at
+   60.62 mV and the largest small one at 19.43 mV, with no pixel wrong (``events`` by ``signoff sim`` on
+   the working tree of 0ab5456, 795 CPU seconds).
+
 CPU of the extracted core
    The merged netlists hold the schematic's 42 devices of the buffer and 26 of the amplifier, against
    127 and 35 in Magic's netlists, plus 227 and 201 wiring capacitors. Each bench that lists the two
@@ -319,6 +339,14 @@ Frame bench measures named after nodes
    photodiode with a slope of 0.23 at fast. Its light now folds back below 0.45 V and then 0.4 V, and
    the slope between the two reads (0.03 at fast against a follower gain of 0.82) shows the flat bottom.
 
+Column bias line without its load gates
+   The column's bias line vbn carried 150 fF for 64 load gates and the line. The 63 idle pixels' loads
+   have their drains pulled to vss, so each adds its whole channel, about 29 fF for 3 um by 2 um, and
+   1.8 pF in all. The column now repeats the load as a kit device with m of 63 on vbn, beside 250 fF for
+   2.5 mm of metal2. The pixel offset sigma went from 2.80 to 2.68 mV and its mean from 4.61 to 5.06 mV
+   (``pixel_offset`` by ``signoff sim --samples 30`` at tt), and the hold droop at fast from 1.60 to
+   1.54 mV (``hold``), both on the working tree of 0ab5456.
+
 Photodiode stopped the simulator near 0.1 V
    The same model has a step in its leakage near 0.08 V, and a photodiode drained that far stops the run.
    Every bench keeps the photodiode above 0.4 V.
@@ -415,6 +443,14 @@ Slew rate below the plan
 
 Low margin at fast and cold
    At fast and -20 C the margin was 57.5 degrees with a 14 kOhm zero resistor. 16 kOhm gives 62 degrees.
+
+Stability against a stand-in load
+   The buffer's stability deck loaded the buffer with the input array of the amplifier and a 6.7 kOhm
+   resistor to an ideal 0.9 V source in place of the inverter in auto-zero. The deck now loads it with
+   the amplifier itself in phi1 at gain ten, its switch gates held at the rails through 2 kOhm as in the
+   settling deck, and the loop is still broken at the buffer's own feedback input. The least margin is
+   64.2 degrees at fast against 64.9 with the stand-in, and 70.9 and 78.2 degrees at tt and slow
+   (``stability`` by ``signoff sim`` on the working tree of 0ab5456, extracted buffer and amplifier).
 
 Stability bench at half bias
    The first stability deck fed both buffer copies from one ib node, so each ran at 1 uA. Each copy has
@@ -519,8 +555,33 @@ Release kick on the shift follower
    at the start of phi2, settled long before the strobe.
 
 Rest level off by the auto-zero injection
-   With a half-size dummy on the auto-zero switch the rest level sat 6 mV high. A 0.36 um dummy keeps it
-   within 1.2 mV of vref at every corner.
+   With a half-size dummy on the auto-zero switch the rest level sat 6 mV high. A 0.36 um dummy kept it
+   within 1.2 mV of vref at every corner, but only with phi1 and phi1_n switching at the same instant
+   from ideal sources.
+
+Auto-zero dummy ahead of its switch
+   In the level shifter the rising output leads the falling one, so phi1_n rose about 1.6 ns before
+   phi1 fell. The dummy then took its charge from the amplifier output through the closed switch, and
+   cancelled nothing. With the phases driven through the level shifters (logic-level sources with 2 ns
+   edges through 500 ohm, the rest bench's drive since), the extracted amplifier rested 8.8, 9.4 and
+   8.9 mV below vref at tt, slow and fast, against 3 mV in the amplifier rest row.
+
+   The dummy and plate1's pMOS reset switch are now driven by a complement cell beside the amplifier,
+   an inverter at vdda whose input is phi1 itself, so the dummy turns on only after the switch has
+   opened, whatever the drive. The cell sits in the amplifier's wrapper, so every bench gets it. Its
+   width was then tuned on the same drive (extracted amplifier, rest level at the end of phi2 in the
+   fifth period):
+
+   ==========  ======  ======  ======
+   dummy       tt      slow    fast
+   ==========  ======  ======  ======
+   0.30 um     +7.0    +3.9    +10.4
+   0.36 um     +2.2    +0.5    +3.5
+   0.38 um     +0.5    -0.6    +1.2
+   ==========  ======  ======  ======
+
+   The dummy is drawn at 0.38 um. In ``signoff run signoff/amplifier_loop.toml`` on the working tree of
+   cde2894 the amplifier rest row gave 0.72, 0.21 and 1.27 mV at tt, slow and fast.
 
 Cascode bias and currents differ from the plan
    The nMOS cascode gate sits near 1.2 V, not vdda/2, because its source must stay near 0.3 V for the
@@ -541,9 +602,10 @@ Bias noise through the current sources
    path. The noise of the bias generator and of each block's own mirror reached the gate of the
    amplifier's current source (xm4), the shift follower's source and the column sources, and went on
    to x and to the comparator inputs at the full bandwidth of the bias nodes. Each of those gates is
-   now fed through 300 kOhm of rhigh and held by about 2 pF of pMOS capacitance to vdda. The filter
-   corner of about 130 kHz lies well below the frame rate, where the double sampling removes what
-   remains. This is the second recorded attempt on the noise row.
+   now fed through 300 kOhm of rhigh and held by about 2 pF of pMOS capacitance to vdda. An ac run of
+   the filter alone, with the pMOS at the follower's gate bias, puts the corner at 239 kHz at tt, 193 kHz
+   at slow and 339 kHz at fast (an earlier estimate of 130 kHz was wrong by a factor of two). This is
+   the second recorded attempt on the noise row.
 
    The bench was corrected at the same time. The column lines are now driven by the pixel and column
    in the phase runs, so their noise reaches the sampled nodes through the mux and buffer bandwidth,

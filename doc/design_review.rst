@@ -37,7 +37,7 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
        cold and 1.32 V, lie outside the three corners.
      - may stop switching
      - Long-channel pMOS loads, and gaps from an RC cell instead of gate delays.
-     - crossing runs of ``level`` and ``delay`` (not run yet, listed in signoff/pending)
+     - crossing runs of ``level`` and ``delay`` (``make crossings``, table in the design notes)
    * - 5
      - The first judged frame compares against a hold node left by the operating point, and set-reset
        latches without reset register a power-up state.
@@ -73,8 +73,8 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
      - A shuffled balanced pattern covers only 0.4 V of the column range, and stimuli aimed exactly at
        60 and 20 mV land on either side of the judging bounds.
      - the row does not measure its claim
-     - Up leg and down leg, photocurrents aimed at 66 and 14 mV from a transfer curve of the same corner,
-       and a stimulus that misses its class fails the bench.
+     - Up leg and down leg, photocurrents aimed from a transfer curve of the same corner and steered
+       frame by frame (finding 33), and a stimulus that misses its class fails the bench.
      - ``events`` prints the base-level span and the smallest and largest difference of each class
    * - 11
      - Reset closing on the edge that opens the store pulls the held level towards dark, and the store
@@ -97,7 +97,7 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
      - Gating Evt_high against Evt_low after the registers lets both be high for a moment.
      - breaks the rule of never both
      - Gating ahead of the registers.
-     - sequencer RTL; logic bench with swapped thresholds (not built yet)
+     - sequencer RTL; ``logic_bench`` with swapped thresholds, where no event may be set
    * - 15
      - Averaging the current over a period without the row selected drops about 19 uA.
      - understates the current
@@ -122,7 +122,7 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
      - A group of one or three units cannot be common-centroid in a 4x4 array.
      - cosmetic
      - Capacitors written as half units for a 4x8 array with a dummy ring.
-     - amplifier netlist; layout (not drawn yet)
+     - amplifier netlist and its drawn array
    * - R1
      - The noise limit names no gain, but the budget holds only at ten. The comparators' noise through a
        gain of two reaches the whole 400 uV at the column.

@@ -48,7 +48,7 @@ def test_bench_passes_on_sequencer(tmp_path):
 
 
 def test_bench_catches_swapped_groups(tmp_path):
-    text = run_bench(tmp_path, patched_sequencer(tmp_path, FAULTS / "sequencer_groups_swapped.patch"))
+    text = run_bench(tmp_path, patched_sequencer(tmp_path, CASES / "sequencer_groups_swapped.patch"))
     assert figure(text, "failures") > 0
     assert "g2_ref 1 in interval 3 of the read slot, 0 expected" in text
     assert "g3_out 1 in interval 4 of the read slot, 0 expected" in text

@@ -23,23 +23,21 @@ proc simulate {name {parameters ""}} {
 
 set dir [whole::prepare]
 
-# rest level and transistor trip points: the core with its level shifters through the test pins at
-# gain ten. The rest level is the shifted level at D = 0 there, because the level shifters' skewed
-# complementary edges move it against the amplifier driven from ideal sources (design notes).
-set log [simulate model_trip]
-set rest [judge::figure $log rest_v]
-set vth_high [judge::figure $log vth_high_v]
-set vth_low [judge::figure $log vth_low_v]
+# gains and rest level from the block run through the level shifters
+set levels [model::levels [simulate model_gain]]
+set rest [dict get $levels 0]
+set gains [model::gains $levels]
+foreach setting {ten five two} { set gain($setting) [dict get $gains $setting] }
+
+# thresholds fixed before the transistor runs
+lassign [model::thresholds $rest] vth_high vth_low
+
+# transistor trip points at gain ten; the core's rest level is printed, not used
+set log [simulate model_trip [list vth_high $vth_high vth_low $vth_low]]
+set rest_trip [judge::figure $log rest_v]
 set trip_high [judge::figure $log trip_high_mv]
 set trip_low [judge::figure $log trip_low_mv]
 set trip_step [judge::figure $log trip_step_mv]
-
-# gain: the amplifier with its follower and both comparators, fed by the bias block, as the rise of
-# the shifted level from D = -30 to +30 mV at each setting (the gain row's slope), 5 ns before the strobe
-set levels [model::levels [simulate model_gain]]
-set rest_blocks [dict get $levels 0]
-set gains [model::gains $levels]
-foreach setting {ten five two} { set gain($setting) [dict get $gains $setting] }
 
 # comparator offsets with the shifted level at each threshold and no mismatch, and the slower
 # decision at 1 mV overdrive
@@ -48,14 +46,11 @@ set offset_high [judge::figure $log offset_high_mv]
 set offset_low [judge::figure $log offset_low_mv]
 set decision [judge::figure $log decision_ns]
 
-# noise at the column lines: the noise bench's phi1 and phi2 runs, with the latch's decision noise
-# estimated from the density of its input pair in place of that bench's S-curve, which takes over three
-# CPU minutes and gave 70% of this estimate at tt and 48% at fast (design notes)
+# noise at the column lines, as the noise bench computes it
 set ratio [noise::capacitance_ratio]
 set samples [noise::samples $ratio]
-set latch [noise::decision_bias]
-lassign [noise::decision_density $latch] current_density input_density
-set decision_noise [noise::decision_estimate $input_density [dict get $latch integration]]
+set latch [noise::decision_noise]
+set decision_noise [dict get $latch sigma]
 foreach setting {ten five two} {
     lassign [noise::phase2 $setting] level path output
     set noise($setting) [judge::input_noise [dict get $samples $setting] $output $path $decision_noise]
@@ -81,11 +76,13 @@ puts "gain_ten = [format %.4f $gain(ten)]"
 puts "gain_five = [format %.4f $gain(five)]"
 puts "gain_two = [format %.4f $gain(two)]"
 puts "rest_v = [format %.5f $rest]"
-puts "rest_blocks_v = [format %.5f $rest_blocks]"
+puts "rest_trip_v = [format %.5f $rest_trip]"
+puts "rest_difference_mv = [format %.3f [expr {($rest_trip - $rest) * 1e3}]]"
 puts "noise_ten_uv = [format %.1f [expr {$noise(ten) * 1e6}]]"
 puts "noise_five_uv = [format %.1f [expr {$noise(five) * 1e6}]]"
 puts "noise_two_uv = [format %.1f [expr {$noise(two) * 1e6}]]"
 puts "decision_comparator_uv = [format %.1f [expr {$decision_noise * 1e6}]]"
+puts "decision_error_uv = [format %.1f [expr {[dict get $latch error] * 1e6}]]"
 puts "offset_high_mv = [format %.3f $offset_high]"
 puts "offset_low_mv = [format %.3f $offset_low]"
 puts "decision_ns = [format %.2f $decision]"

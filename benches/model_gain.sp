@@ -3,8 +3,9 @@ shifted level of the amplifier and follower at the strobe, for the model's gain 
 
 .option method=gear reltol=1e-4
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdd_logic}
+* logic supply first, then the analog one, as in the core runs
+vdda vdda 0 pwl(0 0 0.5u 0 2.5u {vdd})
+vddd vddd 0 pwl(0 0 0.2u {vdd_logic})
 xbias ibias ib_column ib_buffer ib_amplifier ib_shift vdda 0 bias
 ibias_source vdda ibias 5u
 ribias vdda ibias 10meg
@@ -14,68 +15,66 @@ xbuffer_load ib_buffer 0 cparasitic c=10f
 rbuffer_load ib_buffer 0 100k
 
 * col_cur at 1.5 V in phi1 and col_pre = col_cur - D in phi2, through 1 kohm like the buffer output;
-* D = 0 at ten in period 0, then -30 and +30 mV at ten (periods 1 and 2), five (3, 4) and two (5, 6)
-vin in_src 0 pwl(0 1.5
-+ 3010n 1.5 3012n 1.53 4030n 1.53 4032n 1.5 5010n 1.5 5012n 1.47 6030n 1.47 6032n 1.5
-+ 7010n 1.5 7012n 1.53 8030n 1.53 8032n 1.5 9010n 1.5 9012n 1.47 10030n 1.47 10032n 1.5
-+ 11010n 1.5 11012n 1.53 12030n 1.53 12032n 1.5 13010n 1.5 13012n 1.47 14030n 1.47 14032n 1.5)
+* four periods at D = 0 settle the bias filters, then the rest level at ten is read (period 0), then
+* D = -30 and +30 mV at ten (periods 1 and 2), five (3 and 4) and two (5 and 6)
+vin in_src 0 pwl(0 0 0.5u 0 2.5u 1.5
++ 14.05u 1.5 14.052u 1.53 15.03u 1.53 15.032u 1.5 16.05u 1.5 16.052u 1.47 17.03u 1.47 17.032u 1.5
++ 18.05u 1.5 18.052u 1.53 19.03u 1.53 19.032u 1.5 20.05u 1.5 20.052u 1.47 21.03u 1.47 21.032u 1.5
++ 22.05u 1.5 22.052u 1.53 23.03u 1.53 23.032u 1.5 24.05u 1.5 24.052u 1.47 25.03u 1.47 25.032u 1.5)
 rin in_src in 1k
-vref vref_src 0 1.1
+vref vref_src 0 pwl(0 0 0.5u 0 2.5u 1.1)
 rref vref_src vref 1k
 
-* phases through 2 kohm, phi1 closed in the first microsecond of each period and phi2 in the second
-vphi1 phi1_src 0 pulse({vdd} 0 1000n 2n 2n 1038n 2u)
-rphi1 phi1_src phi1 2k
-vphi2 phi2_src 0 pulse(0 {vdd} 1010n 2n 2n 1018n 2u)
-rphi2 phi2_src phi2 2k
-vphi2_n phi2_n_src 0 pulse({vdd} 0 1010n 2n 2n 1018n 2u)
-rphi2_n phi2_n_src phi2_n 2k
-
-* group 2 joins from period 3 and group 3 from period 5
-vg2_out g2_out_src 0 pulse(0 {vdd} 7010n 2n 2n 1018n 2u)
-rg2_out g2_out_src g2_out 2k
-vg2_out_n g2_out_n_src 0 pulse({vdd} 0 7010n 2n 2n 1018n 2u)
-rg2_out_n g2_out_n_src g2_out_n 2k
-vg2_ref g2_ref_src 0 pulse({vdd} 0 7000n 2n 2n 1038n 2u)
-rg2_ref g2_ref_src g2_ref 2k
-vg2_ref_n g2_ref_n_src 0 pulse(0 {vdd} 7000n 2n 2n 1038n 2u)
-rg2_ref_n g2_ref_n_src g2_ref_n 2k
-vg3_out g3_out_src 0 pulse(0 {vdd} 11010n 2n 2n 1018n 2u)
-rg3_out g3_out_src g3_out 2k
-vg3_out_n g3_out_n_src 0 pulse({vdd} 0 11010n 2n 2n 1018n 2u)
-rg3_out_n g3_out_n_src g3_out_n 2k
-vg3_ref g3_ref_src 0 pulse({vdd} 0 11000n 2n 2n 1038n 2u)
-rg3_ref g3_ref_src g3_ref 2k
-vg3_ref_n g3_ref_n_src 0 pulse(0 {vdd} 11000n 2n 2n 1038n 2u)
-rg3_ref_n g3_ref_n_src g3_ref_n 2k
+* logic-level controls, 2 ns edges through 500 ohm, timed as in the core runs
+vphi1 l_phi1s 0 pulse(0 {vdd_logic} 5.08u 2n 2n 918n 2u)
+vphi2 l_phi2s 0 pulse(0 {vdd_logic} 4.04u 2n 2n 998n 2u)
+vstrobe l_strobes 0 pulse(0 {vdd_logic} 5u 2n 2n 998n 2u)
+rphi1 l_phi1s l_phi1 500
+rphi2 l_phi2s l_phi2 500
+rstrobe l_strobes l_strobe 500
+* group 2 joins from period 3 and group 3 from period 5, reset to vref in phi1 only from then on
+vg2_out l_g2_outs 0 pulse(0 {vdd_logic} 18.04u 2n 2n 998n 2u)
+vg3_out l_g3_outs 0 pulse(0 {vdd_logic} 22.04u 2n 2n 998n 2u)
+vg2_ref l_g2_refs 0 pwl(0 {vdd_logic} 18u {vdd_logic} 18.002u 0 19.08u 0 19.082u {vdd_logic} 20u {vdd_logic}
++ 20.002u 0 21.08u 0 21.082u {vdd_logic} 22u {vdd_logic} 22.002u 0 23.08u 0 23.082u {vdd_logic} 24u {vdd_logic}
++ 24.002u 0 25.08u 0 25.082u {vdd_logic})
+vg3_ref l_g3_refs 0 pwl(0 {vdd_logic} 22u {vdd_logic} 22.002u 0 23.08u 0 23.082u {vdd_logic} 24u {vdd_logic}
++ 24.002u 0 25.08u 0 25.082u {vdd_logic})
+rg2_out l_g2_outs l_g2_out 500
+rg3_out l_g3_outs l_g3_out 500
+rg2_ref l_g2_refs l_g2_ref 500
+rg3_ref l_g3_refs l_g3_ref 500
+xup_phi1 l_phi1 phi1 phi1_n vdda vddd 0 level_up
+xup_phi2 l_phi2 phi2 phi2_n vdda vddd 0 level_up
+xup_strobe l_strobe strobe strobe_n vdda vddd 0 level_up
+xup_g2_out l_g2_out g2_out g2_out_n vdda vddd 0 level_up
+xup_g2_ref l_g2_ref g2_ref g2_ref_n vdda vddd 0 level_up
+xup_g3_out l_g3_out g3_out g3_out_n vdda vddd 0 level_up
+xup_g3_ref l_g3_ref g3_ref g3_ref_n vdda vddd 0 level_up
 
 xamplifier in amplifier_out vref phi1 phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g3_out_n g3_ref g3_ref_n
 + ib_amplifier vdda 0 amplifier
 xshift amplifier_out shifted ib_shift vdda 0 shift_follower
 xw_shifted shifted 0 cparasitic c=30f
 
-* both comparators deciding at the end of every period, thresholds 0.4 V either side of a 2.06 V rest
-vth_high high_src 0 2.46
+* both comparators deciding at every strobe, thresholds 0.4 V either side of a 2.06 V rest
+vth_high high_src 0 pwl(0 0 0.5u 0 2.5u 2.46)
 rth_high high_src vth_h 1k
-vth_low low_src 0 1.66
+vth_low low_src 0 pwl(0 0 0.5u 0 2.5u 1.66)
 rth_low low_src vth_l 1k
-vstrobe strobe_src 0 pulse(0 {vdd} 2000n 2n 2n 998n 2u)
-rstrobe strobe_src strobe 2k
-vstrobe_n strobe_n_src 0 pulse({vdd} 0 2000n 2n 2n 998n 2u)
-rstrobe_n strobe_n_src strobe_n 2k
-vrst rst_src 0 {vdd_logic}
-rrst rst_src rst_n 2k
+vrst rst_src 0 pwl(0 0 4.5u 0 4.502u {vdd_logic})
+rrst rst_src rst_n 500
 xcompare_high shifted vth_h strobe strobe_n rst_n q_high vdda vddd 0 comparator
 xcompare_low vth_l shifted strobe strobe_n rst_n q_low vdda vddd 0 comparator
 
 .control
 save v(shifted) v(amplifier_out)
-tran 10n 14.01u
+tran 10n 25.01u
 
 * both levels 5 ns before each strobe, when the comparators' sampling switches still track
 let k = 0
 while k < 7
-  let at_time = (k + 1)*2u - 5n
+  let at_time = 13u + k*2u - 5n
   let shifted_at = -1
   let amplifier_at = -1
   meas tran shifted_at find v(shifted) at=$&at_time

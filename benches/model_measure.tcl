@@ -49,6 +49,12 @@ proc model::gains {levels} {
     return $result
 }
 
+# thresholds 0.4 V either side of the rest level, as the events bench places them
+proc model::thresholds {rest} {
+    if {![string is double -strict $rest] || $rest <= 0.4} { error "rest level $rest is not a shifted level" }
+    return [list [expr {$rest + 0.4}] [expr {$rest - 0.4}]]
+}
+
 # the worse of the two trip-point differences, model against transistors, all in mV
 proc model::trip_error {model_high model_low transistor_high transistor_low} {
     foreach value [list $model_high $model_low $transistor_high $transistor_low] {

@@ -1,14 +1,15 @@
 trip points of the core at gain ten through the test pins by bisection, for the model's comparison
-* tp_pre where the input pairs of the buffer hand over, as in the offset bench; the thresholds start
-* near the typical rest level and move 0.4 V either side of the rest level found in this run
-.param level=1.4 two=0 vth_high=2.46 vth_low=1.66
+* tp_pre where the input pairs of the buffer hand over, as in the offset bench; vth_high and vth_low
+* come from the model bench's block run and are held from the start, so a core rest level away from
+* the blocks' moves both trip points
+.param level=1.4 two=0
 .include $ROOT/benches/core_fixture.inc
 .save v(q_high) v(q_low) v(xcore.shifted)
 
 .control
-* four periods at D = 0 settle the rest level to 0.03 mV at the column and the thresholds are set
-* around it; Evt_high is then bisected over seven periods and Evt_low over seven more, each decided
-* at the strobe that starts the next period
+* four periods at D = 0 settle the rest level to 0.03 mV at the column; Evt_high is then bisected
+* over seven periods and Evt_low over seven more, each decided at the strobe that starts the next
+* period
 let steps = 7
 let high_lo = 0.032
 let high_hi = 0.048
@@ -24,10 +25,6 @@ stop when time ge $&decided
 tran 5n 41.2u
 let shifted = v(xcore.shifted)
 let rest = shifted[length(shifted) - 1]
-let vth_high = rest + 0.4
-let vth_low = rest - 0.4
-alter @vth_h_source[pwl] = [ 0 0 0.5u 0 2.5u $&vth_high ]
-alter @vth_l_source[pwl] = [ 0 0 0.5u 0 2.5u $&vth_low ]
 
 let n = 1
 let difference = (high_lo + high_hi) / 2
@@ -84,8 +81,6 @@ if stuck gt 0
   echo "Error: a trip search ended at the edge of its window (Evt_high $&trip_high V, Evt_low $&trip_low V)"
 else
   echo "rest_v = $&rest"
-  echo "vth_high_v = $&vth_high"
-  echo "vth_low_v = $&vth_low"
   echo "trip_high_mv = $&trip_high_mv"
   echo "trip_low_mv = $&trip_low_mv"
   echo "trip_step_mv = $&step_mv"

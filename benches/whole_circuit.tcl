@@ -206,7 +206,7 @@ proc whole::photo_source {photo steer} {
     if {![string is double -strict $photo] || $photo < 0} { error "first photocurrent '$photo' is not a level in nA" }
     set start [expr {[read_start 0] + $window_start}]
     set width [expr {$window_end - $window_start - 2 * $edge}]
-    return [format "vlevel level 0 dc %.6g\nvwindow window 0 pulse(0 1e-9 %.9e %.9e %.9e %.9e %.9e)\nbphoto iph 0 i = v(level) * v(window)" \
+    return [format "vlevel level 0 dc %.6g\nvwindow window 0 pulse(0 1 %.9e %.9e %.9e %.9e %.9e)\nbphoto iph 0 i = 1e-9 * v(level) * v(window)" \
         $photo $start $edge $edge $width $frame]
 }
 
@@ -235,13 +235,17 @@ delete all
 }
 
 # control lines that set each frame's photocurrent from the frame read before it, so that the next
-# difference lands on its aim: the target is the level just read plus the pedestal of the store, and
-# the calibration's inverse (levels rising, currents in nA) is corrected by its error at the level just
-# read. aims holds the differences of frames first to frames - 1, in volts; the run stops after the
-# read of each frame from first - 1 on and resumes to the end.
+# difference lands on its aim. The target is the level just read plus the pedestal of the next store,
+# and the calibration's inverse (levels rising, currents in nA, a parabola through three neighbouring
+# points) is corrected by its error at the level just read. The pedestal moves with the difference
+# that the store overwrites, by about 1% of it at fast, so it is predicted from the last pedestal and
+# a slope taken from the last two frames whose differences are 20 mV apart. aims holds the
+# differences of frames first to frames - 1, in volts; the run stops after the read of each frame
+# from first - 1 on and resumes to the end.
 proc whole::steer {start aims levels currents first frames} {
-    if {[llength $levels] < 2 || [llength $levels] != [llength $currents]} {
-        error "steering needs a calibration of at least two levels with one current each"
+    variable frame
+    if {[llength $levels] < 3 || [llength $levels] != [llength $currents]} {
+        error "steering needs a calibration of at least three levels with one current each"
     }
     foreach value [concat $levels $currents $aims $start] {
         if {![string is double -strict $value]} { error "steering value '$value' is not a number" }
@@ -250,40 +254,44 @@ proc whole::steer {start aims levels currents first frames} {
         if {[lindex $levels $i] <= [lindex $levels [expr {$i - 1}]]} { error "calibration levels do not rise" }
     }
     if {[llength $aims] != $frames - $first} { error "[llength $aims] aims for frames $first to [expr {$frames - 1}]" }
-    if {$first < 2} { error "steering starts after the read of frame 1" }
+    if {$first < 3} { error "steering needs two frames read before it starts" }
+
     # values in parentheses, because compose reads "a -b" as a difference
     set text "compose calibration_level values ([join $levels ") ("])\n"
     append text "compose calibration_current values ([join $currents ") ("])\n"
     append text "compose aims values ([join $aims ") ("])\n"
-    append text [format {let level_now = %.9g
-let count = length(calibration_level)
-let k = %d
-while k lt %d
-  let read = %.9e + k * %.9e
-  let stop_at = read + 2.1u
+    append text [format "let level_now = %.9g\nlet count = length(calibration_level)\nlet pedestal_slope = 0\n" $start]
+    append text [format "let k = %d\nwhile k lt %d\n" [expr {$first - 1}] [expr {$frames - 1}]]
+    append text [format "  let read = %.9e + k * %.9e\n" [read_start 0] $frame]
+    append text {  let stop_at = read + 2.1u
   delete all
   stop when time ge $&stop_at
   resume
-  let cur_time = read + 1.003u
-  let pre_time = read + 1.999u
-  let before_time = cur_time - %.9e
-  let cur_now = -99
-  let pre_now = -99
-  let cur_before = -99
-  meas tran cur_now find v(xdut.col_cur) at=$&cur_time
-  meas tran pre_now find v(xdut.col_pre) at=$&pre_time
-  meas tran cur_before find v(xdut.col_cur) at=$&before_time
-  if cur_now lt 0
-    echo "Error: no col_cur read at frame $&k"
+}
+    # col_cur and col_pre of this frame and the two before it
+    foreach back {0 1 2} {
+        foreach {line at} {cur 1.003u pre 1.999u} {
+            set name ${line}_$back
+            append text [format "  let at_time = read + %s - %d * %.9e\n  let %s = -99\n" $at $back $frame $name]
+            append text "  meas tran $name find v(xdut.col_$line) at=\$&at_time\n"
+            append text "  if $name lt 0\n    echo \"Error: no col_$line read $back frames before frame \$&k\"\n  end\n"
+        }
+    }
+    append text {  let pedestal = pre_0 - cur_1
+  let pedestal_before = pre_1 - cur_2
+  let difference = cur_0 - pre_0
+  let difference_before = cur_1 - pre_1
+  let difference_earlier = cur_2 - pre_2
+}
+    append text [format "  if k ge %d\n" $first]
+    append text {    if abs(difference_before - difference_earlier) ge 0.02
+      let pedestal_slope = (pedestal - pedestal_before) / (difference_before - difference_earlier)
+    end
   end
-  if pre_now lt 0
-    echo "Error: no col_pre read at frame $&k"
-  end
-  if cur_before lt 0
-    echo "Error: no col_cur read before frame $&k"
-  end
-  let target = cur_now + (pre_now - cur_before) + aims[k + 1 - %d]
-  let point = target
+}
+    append text [format "  let target = cur_0 + pedestal + pedestal_slope * (difference - difference_before) + aims\[k + 1 - %d\]\n" $first]
+    foreach {point result} {target inverse_target cur_0 inverse_now} {
+        append text [format {  let point = %s
   let segment = 0
   let index = 1
   while index lt count - 1
@@ -292,20 +300,19 @@ while k lt %d
     end
     let index = index + 1
   end
-  let slope = (calibration_current[segment + 1] - calibration_current[segment]) / (calibration_level[segment + 1] - calibration_level[segment])
-  let inverse_target = calibration_current[segment] + slope * (point - calibration_level[segment])
-  let point = cur_now
-  let segment = 0
-  let index = 1
-  while index lt count - 1
-    if point gt calibration_level[index]
-      let segment = index
-    end
-    let index = index + 1
+  let base = segment
+  if base gt count - 3
+    let base = count - 3
   end
-  let slope = (calibration_current[segment + 1] - calibration_current[segment]) / (calibration_level[segment + 1] - calibration_level[segment])
-  let inverse_now = calibration_current[segment] + slope * (point - calibration_level[segment])
-  let level_next = inverse_target + (level_now - inverse_now)
+  let level_a = calibration_level[base]
+  let level_b = calibration_level[base + 1]
+  let level_c = calibration_level[base + 2]
+  let %s = calibration_current[base] * (point - level_b) * (point - level_c) / ((level_a - level_b) * (level_a - level_c))
+  let %s = %s + calibration_current[base + 1] * (point - level_a) * (point - level_c) / ((level_b - level_a) * (level_b - level_c))
+  let %s = %s + calibration_current[base + 2] * (point - level_a) * (point - level_b) / ((level_c - level_a) * (level_c - level_b))
+} $point $result $result $result $result $result]
+    }
+    append text {  let level_next = inverse_target + (level_now - inverse_now)
   if level_next lt 0
     let level_next = 0
   end
@@ -315,8 +322,7 @@ while k lt %d
   let k = k + 1
 end
 delete all
-resume} $start [expr {$first - 1}] [expr {$frames - 1}] [read_start 0] [set [namespace current]::frame] \
-        [set [namespace current]::frame] $first]
+resume}
     return $text
 }
 

@@ -64,5 +64,18 @@ xminv_n held q_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
 xmout_p q q_n vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 $ drives the register input
 xmout_n q q_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives the register input
 
-xcwq q vss cparasitic c=5f $ estimated wire
+* estimated wires inside the cell
+xcw_early_n early_n vss cparasitic c=1f $ to the next inverter
+xcw_early early vss cparasitic c=1f $ to the delay inverter and the switch nor
+xcw_late_n late_n vss cparasitic c=1f $ to the clock driver
+xcw_clock clock vss cparasitic c=3f $ across the latch to the tail and four precharge gates
+xcw_track track vss cparasitic c=3f $ to the four sampling switches
+xcw_track_n track_n vss cparasitic c=3f $ to the four sampling switches
+xcw_xp xp vss cparasitic c=2f $ latch node, as xn
+xcw_xn xn vss cparasitic c=2f $ latch node, as xp
+xcw_dp dp vss cparasitic c=1f $ pair drain, as dn
+xcw_dn dn vss cparasitic c=1f $ pair drain, as dp
+xcw_up up vss cparasitic c=1f $ to the set pull-down
+xcw_down down vss cparasitic c=1f $ to the clear pull-down
+xcwq q vss cparasitic c=5f $ to the register input
 .ends comparator

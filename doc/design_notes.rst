@@ -33,6 +33,18 @@ Transient steps too small in the whole circuit
    present, which tripled the time points of the co-simulated runs; xtrtol=7 keeps the usual value.
    The print step of 50 ns keeps the largest internal step from being set by the print step.
 
+Stop at a strobe edge of the unloaded comparators
+   With the steered events pattern the up leg at fast stopped with "timestep too small" at 135.004 us,
+   the strobe of frame 16, and it stopped at the same instant with the photocurrent source scaled
+   differently. A copy of the deck with every node saved showed the comparators' strobe inverters
+   (early_n, track, track_n and the clock) swinging 2.6 to 3.2 V within a single step of 0.2 ns. Those
+   nodes carried no wire estimate at all, only the gates of a few minimum devices, so their edges were
+   far faster than a drawn cell would give, and a step across such an edge is where the kit's MOS model
+   turns a far Newton iterate into NaN (see the entry on long steps on slewing nodes). The comparator
+   now carries estimated wires on its inner nets (1 to 3 fF, as its schematic must until it is drawn),
+   and the same up leg then ran through. This is one deck run through, not a proof that no step of this
+   kind is left.
+
 Events bench on transistors took an hour
    The first whole circuit had 391 transistors, of which the 15 level shifters and 17 kit output
    buffers were more than half. The buffers between the co-simulated logic and the level shifters were
@@ -652,15 +664,56 @@ Whole-circuit runs stopped at the photodiode
    The repeats were removed later, when the stops were traced to long steps on slewing nodes.
 
 Comparator decision noise
-   The noise estimate now holds the latch's own noise at the decision. The high comparator is run
-   behind the shift follower at the rest level. Its trip point is found by bisection, and a decision
-   at the trip point gives the bias of the latch halfway through the integration (tail on, drains of
-   the input pair falling). With every latch node held at that bias, .noise gives the density of the
-   difference of the two drain currents and the input-referred density at 1 GHz. An S-curve of 210
-   decisions at seven offsets then runs with seeded white noise currents of that density into the two
-   drains, 50 ps a sample, around every decision. The sigma of a normal fit by maximum likelihood is the
-   decision noise at the comparator input, and it is referred to the column lines through the path
-   gain of each setting.
+   The noise estimate holds the latch's own noise at the decision. The high comparator is run behind
+   the shift follower at the rest level, and its trip point is found by bisection, judged on the second
+   of two decisions 200 ns apart. A decision at the trip point gives the bias of every latch node at
+   instants 0.5 ns apart, from 1 ns before the tail turns on to 2 ns after the latch nodes have split by
+   0.5 V (6.0, 6.5 and 6.4 ns at tt, slow and fast). At each instant .noise, with the latch nodes held
+   at that bias, gives the density of the difference of the two drain currents of the input pair. An
+   S-curve then runs with seeded white noise currents that follow this density through the decision,
+   50 ps a sample, into the two drains. The sigma of a normal fit by maximum likelihood is the decision
+   noise at the comparator input, referred to the column lines through the path gain of each setting.
+
+   The S-curve has 112 decisions, 14 at each of eight levels 0.5, 1, 1.5 and 2 units either side of the
+   trip point, where the unit is 0.6 of the density estimate of the entry on the long S-curve. The
+   levels then lie at about 0.5 to 2 sigma, where a decision tells most about sigma, and the fit finds
+   its own centre. The standard error is about 15%, which moves the gain-two total by about 3 uV at
+   fast. The noise and model benches each run this method with the same seed, and both gave 167.7,
+   147.4 and 193.8 uV at tt, slow and fast, with standard errors of 24.5, 21.4 and 28.0 uV (noise and
+   model benches on cde2894 with the method in place, extracted buffer and amplifier).
+
+   The method before this one ended its noise window 3.49 ns after the strobe, while at fast the latch
+   nodes stay within 0.1 V of each other until 5.9 ns, and it took one density, that of halfway through
+   the integration (5.06 pA/rtHz at fast, where the density rises to 6.4 pA/rtHz while the nodes are
+   balanced and to 10.8 pA/rtHz as they split). Its trip point came from the first decision after the
+   operating point, which sees the input about 0.19 mV away from the later ones, and its outer levels
+   lay up to 5 sigma out, where a decision tells nothing about sigma.
+
+Memory of the S-curve decisions
+   With decisions 100 ns apart the sampling capacitors had not settled, and a decision at 0 mV saw
+   1.27 mV across them after one at +2 mV and -1.05 mV after one at -2 mV, against 0.50 mV with
+   decisions 200 ns or 2 us apart (noiseless runs at fast). The S-curve makes a decision every 200 ns.
+   In the long S-curve of the next entries, the fitted centres after a flagged and after an unflagged
+   decision lie 2.3 uV apart, a likelihood-ratio statistic of 0.01 against 3.84 at 5%.
+
+Sampled noise of the unselected feedback plates
+   At gains ten and five the phi1 sample left out the unselected feedback groups, whose plates sit on
+   vref in phi1 and stay on x. The charge on x is frozen when the auto-zero switch opens, and in phi2 the
+   unselected plates stay on vref while the selected ones move to the output, so every plate's phi1
+   noise enters the frozen charge alike, and the sample no longer depends on the gain. Taken alone the
+   unselected plates add 81.1 uV at ten and 64.8 uV at five, but their noise also reached x through
+   their capacitors and was already in the inverter-input term, which their own terms cancel. The sample
+   at fast therefore fell from 291.1 to 275.5 uV at ten and from 286.1 to 275.5 uV at five (a phi1 noise
+   run at fast with both sums side by side). The noise bench on cde2894 with both changes gave, in uV at
+   the column lines:
+
+   ============  ==========  ==========  ==========
+   gain          tt          slow        fast
+   ============  ==========  ==========  ==========
+   ten           280.6       246.3       324.8
+   five          289.3       253.4       335.1
+   two           330.1       288.1       383.0
+   ============  ==========  ==========  ==========
 
 Rest level of the phi2 noise runs
    The phi2 noise decks gave the floating amplifier input its dc path from x to the output, so the
@@ -746,28 +799,57 @@ Reset release checked against the next tap edge
 Real-number model
 -----------------
 
-Model rest level 9.5 mV above the core's
+Model rest level from the block runs
    The first model bench took the rest level from the amplifier and shift follower driven from ideal
-   phase sources with 2 ns edges through 2 kOhm, as the gain and amplifier rest benches drive them.
-   At tt that gave 2.0599 V at the comparator inputs, while the core with its level shifters settles to
-   2.0505 V at D = 0 through the test pins (2.0508 V at the fifth strobe), so the model's trip points
-   sat 0.85 mV off the transistors' at gain ten. In the core, phi1_n rises 1.6 ns before phi1 falls, both with edges under 1 ns. The
-   auto-zero dummy was tuned with simultaneous slower edges, and it cancels less of the switch charge
-   with these. On the same block deck, 0.5 ns edges through 500 ohm alone moved the rest level by
-   -5.5 mV, and with phi1_n 1.6 ns ahead by -15.6 mV. The model bench now takes the rest level from the
-   core at D = 0 after four periods and places the thresholds 0.4 V either side of it, as the events
-   bench does. It still prints the level of the blocks as rest_blocks_v. The circuit is unchanged, and
-   the amplifier rest row, which drives the amplifier from ideal sources, does not see this offset.
+   phase sources, which gave 2.0599 V at tt while the core with its level shifters settled to 2.0505 V,
+   because phi1_n rose 1.6 ns before phi1 fell (see the entry on the auto-zero dummy). The bench then
+   took the rest level from the core's own trip run and placed the thresholds around it, so the rest
+   level cancelled in the model row, which tested only the gain and the comparator offsets.
 
-Decision noise without the S-curve
-   The model's noise repeats the noise bench's phi1 and phi2 runs, but its S-curve of 210 latch
-   decisions takes over three CPU minutes at tt, more than the whole model bench may spend. The model
-   bench instead takes the latch's decision noise as the input-referred density of the pair halfway
-   through the integration over a noise bandwidth of 1/(2 T). That is 309 uV at tt and 345 uV at fast
-   against 216 and 164 uV from the S-curve, so the model's noise is an upper estimate. At gain two it
-   lies 5% above the noise row's figure at tt (355.5 against 337.3 uV) and 8% above it at fast
-   (409.7 against 379.4 uV), and it is within 1% at gain ten. The noise row itself is judged on the
-   noise bench.
+   The model's block run now drives the amplifier, follower and comparators through the level shifters
+   from logic-level sources (2 ns edges through 500 ohm, supplies ramped from zero), reads the rest
+   level at D = 0 5 ns before the fifth strobe, and then the gains from D = -30 and +30 mV at each
+   setting. That rest level is the model's REST_V. The thresholds are placed 0.4 V either side of it
+   before the transistor trip run starts, so a core that rests away from the blocks moves both
+   transistor trip points against the model's and the row sees it. The trip run prints its own rest
+   level for comparison.
+
+   ========================================  ==========  ==========  ==========
+   model bench                               tt          slow        fast
+   ========================================  ==========  ==========  ==========
+   REST_V from the block runs (V)            2.0604      2.1386      1.9725
+   rest level of the trip run (V)            2.0603      2.1385      1.9719
+   transistor trip points (mV)               +/-40.438   40.562,     +/-40.438
+                                                         -40.438
+   trip_error_mv (at most 4)                 0.016       0.072       0.028
+   ========================================  ==========  ==========  ==========
+
+   These are the model bench's figures on cde2894 with the new block run in place.
+
+Decision noise checked by a long S-curve
+   The noise bench's S-curve of 210 decisions gave 164.2 uV at fast and the model bench's density
+   estimate 345.1 uV (both at cde2894), and with 345 uV the gain-two total at fast would have been
+   409.7 uV. The density estimate takes the input-referred density of the pair halfway through the
+   integration over a noise bandwidth of 1/(2 T), with T the 0.16 ns in which the drains fall from
+   0.05 to 0.7 V below vdda, while the pair integrates until the latch nodes split, several
+   nanoseconds later.
+
+   The method of the comparator entry was run once outside CI at fast with 896 decisions, 112 at each
+   of eight levels 75, 150, 225 and 300 uV either side of the trip point (seed 20270101). A probit fit
+   with levels from 0.5 to 2 sigma leaves sigma a standard error of about 1/sqrt(0.43 N), 5% for 896
+   decisions. Decisions flagged, from -300 to +300 uV: 10, 17, 27, 48, 71, 83, 99 and 101 of 112. The
+   fit gives 219.3 uV with a 95% profile-likelihood interval of 198.5 to 247.3 uV, in 1216 CPU
+   seconds. The interval holds neither the old S-curve's 164.2 uV nor the density estimate's 340.6 uV,
+   so both benches now use the S-curve of the comparator entry, whose 193.8 uV at fast lies 0.8 of its
+   standard error below the check. A density estimate corrected by a factor was not chosen, because the
+   factor (0.65 from the check at fast, 0.55 and 0.54 from the benches at tt and slow) moves with the
+   corner. With the check's figure the gain-two total at fast would be 386.6 uV, and 390.9 uV at the
+   top of its interval.
+
+   The model bench repeats the noise bench's runs, so its noise at each setting equals the noise bench's
+   total. The S-curve of 112 centred decisions costs less than the 210 of before, and the noise bench
+   took 166.8 to 168.1 CPU seconds a corner; the model bench took 287.5 to 307.3, about 2.8 CPU minutes
+   a corner more than before for the S-curve and its longer block run.
 
 Comparisons in ngspice's let
    The comparator deck's check of the decisions 1 mV either side of the trip point first used

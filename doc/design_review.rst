@@ -202,6 +202,23 @@ flow, the planted faults and the CI time added the cases 20 to 24.
      - blocks the logic bench
      - From rst_n falling to the first read slot after release, reset states are checked instead.
      - ``logic_bench`` with resets inside the read, store and reset slots at two tap settings
+
+Circuit as built, in real operation
+-----------------------------------
+
+A reading of the circuit as built (cells, benches, layout scripts, RTL, flow and the logs of a
+clean-clone run) added the cases 25 to 40. Findings 36 to 39 concern the drawn layout and are not yet
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 25
      - The first read after rst_n is released compares the photodiode with a hold node that no store has
        written since (at power-up whatever the supply ramp left, after a reset an old frame), and its
@@ -232,3 +249,72 @@ flow, the planted faults and the CI time added the cases 20 to 24.
      - The photodiode resets to a quiet reference pin (vrst) and the hold capacitor is a MIM capacitor to
        vss, so neither frame follows vdda.
      - ``supply_step`` row (startup run, 50 mV sag and recovery through 1 ohm, D shift printed)
+   * - 30
+     - The comparator's decision noise came from two methods with the same bias, 164 uV at fast from
+       the noise bench's S-curve and 345 uV from the model bench's density estimate, and with the latter
+       the gain-two total at fast passes 400 uV.
+     - the noise row may be met by a method the project contradicts
+     - One S-curve method in both benches, each running it with the same seed, checked once outside CI
+       by 896 decisions at fast (219 uV, 95% interval 199 to 247 uV).
+     - ``noise`` and ``model`` print the same decision noise at each corner; the check in the design notes
+   * - 31
+     - Driven through the level shifters the amplifier rests 7 to 10 mV below its level with ideal
+       drive, because phi1_n rises before phi1 falls and the auto-zero dummy takes its charge through the
+       closed switch; the amplifier rest row met 3 mV only with ideal simultaneous edges.
+     - a met row that does not measure the circuit as driven
+     - The dummy and plate1's pMOS reset switch are driven by a complement of phi1 beside the amplifier,
+       so the dummy follows the switch whatever the drive, and the dummy was tuned on that drive.
+     - ``amplifier_rest`` through the level shifters at every corner
+   * - 32
+     - The buffer's stability deck loads the buffer with an ideal source through 6.7 kOhm in place of
+       the amplifier's inverter.
+     - a locked row measured against a stand-in
+     - The amplifier in phi1 at gain ten is the load, gates held through 2 kOhm.
+     - ``stability_buffer``
+   * - 33
+     - The events pattern aims at 66 and 14 mV, so trip points at 62 or 17 mV would pass.
+     - the row cannot fail in the band that defines it
+     - Aims of 61 and 19 mV, each frame's photocurrent steered in the run from the levels just read.
+     - ``events``, which prints the closest D of each class and fails on a frame outside its class
+   * - 34
+     - The model took its rest level and thresholds from the transistor trip run it is compared with,
+       so the rest level cancelled in the model row.
+     - the model row cannot see a rest-level error
+     - The rest level comes from the block runs through the level shifters, and the trip run gets its
+       thresholds, 0.4 V either side of that level, before it starts.
+     - ``model``, which prints both rest levels
+   * - 35
+     - At gains ten and five the sampled noise left out the unselected feedback plates, which sit on
+       vref in phi1 and stay on x.
+     - understates the per-gain noise
+     - Every plate on x in each gain's sample.
+     - ``noise``
+   * - 36
+     - In the drawn amplifier the bridges of the x plane cross the trunks of plate2, plate3 and in, so
+       the feedback side carries 3% at ten and the gain errors at five and two are 2.4% and 1.5%.
+     - loses gain accuracy
+     - Trunks that start at their first unit, only the input trunk under x.
+     - not built yet
+   * - 37
+     - A slip in the amplifier's placement pattern that keeps every group's count passes DRC, LVS and
+       the gain row.
+     - the common-centroid array is unguarded
+     - A test of the placement pattern with the slip as a planted case.
+     - not built yet
+   * - 38
+     - The buffer's input pairs alternate two-finger units, and its two tail sources stand 20 um apart.
+     - systematic offset under a gradient
+     - Common-centroid pairs of single fingers and interleaved sources.
+     - not built yet
+   * - 39
+     - The buffer's layout script places its risers by a search loop.
+     - not the readable floorplan of the plan
+     - A fixed table of riser positions per net.
+     - not built yet
+   * - 40
+     - The pixel's store switch was under the kit's 0.30 um, the column's bias line carried 150 fF for
+       64 load gates of about 1.8 pF, and the bias filter's corner was given as 130 kHz.
+     - sizes a PCell cannot draw and loads the benches did not carry
+     - Store switch at 0.30 um, the 63 idle load gates repeated on the bias line, the filter corner from
+       an ac run (190 to 340 kHz over the corners).
+     - ``pixel_offset``, ``hold`` and ``events``

@@ -188,24 +188,42 @@ tran 10n {5e-6 + 8e-6 * frames:.9e}
             if line.startswith("photo ")]
 
 
+def parabola(level):
+    # the calibration of the steering tests, 500, 300 and 0 nA at 1.0, 1.5 and 2.0 V
+    return (500 * (level - 1.5) * (level - 2.0) / 0.5 + 300 * (level - 1.0) * (level - 2.0) / -0.25
+            + 0 * (level - 1.0) * (level - 1.5) / 0.5)
+
+
 def test_steer_known_answer(tmp_path):
-    # the calibration falls 400 nA per volt below 1.5 V and 600 nA per volt above; the pedestal is -4 mV
-    cur = [1.45, 1.45, 1.45, 1.48, 1.537]
-    pre = [0.0, 1.446, 1.446, 1.446, 1.476]
-    steps = dict(steer_run(tmp_path, cur, pre, [0.034, 0.061], 3))
-    assert sorted(steps) == [2, 3]
-    # after frame 2 the target 1.48 V reads 308 nA against 320 nA at 1.45 V, which 100 nA gave
-    assert steps[2] == pytest.approx(88.0, abs=1e-3)
-    # after frame 3 the target 1.537 V lies on the upper segment, 277.8 nA, against 308 nA at 1.48 V
-    assert steps[3] == pytest.approx(57.8, abs=1e-3)
+    # frame by frame: col_cur, and col_pre = col_cur of the frame before plus the pedestal, which is
+    # -4 mV after a difference of 4 mV and -4.3 mV after one of 38 mV
+    cur = [1.45, 1.45, 1.45, 1.45, 1.484, 1.545, 1.6]
+    pre = [0.0, 1.446, 1.446, 1.446, 1.446, 1.4797, 1.5]
+    steps = dict(steer_run(tmp_path, cur, pre, [0.034, 0.061, 0.019, 0.061], 3))
+    assert sorted(steps) == [2, 3, 4, 5]
+    # after frame 2 the target is 1.45 - 0.004 + 0.034 V, where the parabola reads 309.92 nA against
+    # 324.5 nA at 1.45 V, which 100 nA gave
+    assert steps[2] == pytest.approx(85.42, abs=1e-3)
+    # after frames 3 and 4 the differences before them are equal, so the pedestal has no slope yet
+    second = steps[2] + parabola(1.45 - 0.004 + 0.061) - parabola(1.45)
+    assert steps[3] == pytest.approx(second, abs=1e-3)
+    third = second + parabola(1.484 - 0.004 + 0.019) - parabola(1.484)
+    assert steps[4] == pytest.approx(third, abs=1e-3)
+    # after frame 5 the pedestal fell 0.3 mV for 34 mV more difference, and the next store overwrites
+    # 27.3 mV more than the last one did
+    slope = -0.0003 / 0.034
+    fourth = third + parabola(1.545 - 0.0043 + slope * (0.0653 - 0.038) + 0.061) - parabola(1.545)
+    assert steps[5] == pytest.approx(fourth, abs=1e-3)
+    assert abs(fourth - (third + parabola(1.545 - 0.0043 + 0.061) - parabola(1.545))) > 0.1
 
 
 @pytest.mark.parametrize("arguments", [
     "100 {0.061 0.019} {1.0 1.5 2.0} {500 300} 3 5",
+    "100 {0.061 0.019} {1.0 1.5} {500 300} 3 5",
     "100 {0.061 0.019} {1.0 1.5 1.4} {500 300 0} 3 5",
     "100 {0.061} {1.0 1.5 2.0} {500 300 0} 3 5",
     "100 {0.061 abc} {1.0 1.5 2.0} {500 300 0} 3 5",
-    "100 {0.061 0.019 0.061} {1.0 1.5 2.0} {500 300 0} 1 4",
+    "100 {0.061 0.019 0.061} {1.0 1.5 2.0} {500 300 0} 2 5",
 ])
 def test_steer_fails_on_bad_input(arguments):
     assert fails(f"whole::steer {arguments}")

@@ -330,8 +330,10 @@ core (run on the tree committed as 193e07d), and agree with the tables below to 
 ngspice has no periodic noise analysis, so the noise is an estimate from .noise plus sampled kT/C. It
 sums the noise frozen on C_in as phi1 opens, the noise across each comparator's sampling capacitors in
 phi2 with the amplifier at its 1.1 V rest level, and the latch's own decision noise from an S-curve of
-210 decisions with seeded noise currents sized from .noise. The figures come from the noise bench on
-the extracted core and are referred to the column lines, in uV rms:
+112 decisions around the trip point, with seeded noise currents that follow the density given by .noise
+through the decision. A check of 896 decisions at fast gave 219 uV at the comparator input (95% interval
+199 to 247 uV). The figures come from the noise bench on the extracted core and are referred to the
+column lines, in uV rms:
 
 =============================  ========  ========  ========
 component                      tt        slow      fast
@@ -355,12 +357,13 @@ model/event_generator.sv models the path from the column lines to the registered
 V_s = V_rest + G_k (D + n), with n a seeded normal draw of the input-referred noise, Evt_high when
 V_s - vth_h exceeds the high comparator's offset and Evt_low when vth_l - V_s exceeds the low one's,
 gated against each other and registered like the sequencer's events. Its parameters come from the
-model bench at each corner in the same run. The rest level is the shifted level of the core with its
-level shifters at D = 0 through the test pins, the gains are the slope between D = -30 and +30 mV on
-the amplifier and follower, the offsets come from bisections of each comparator behind the follower
-at its own threshold, without mismatch, and the noise repeats the noise bench's phase runs with the
-latch's decision noise taken from its input density. That makes the model's noise an upper estimate,
-5% above the noise row at tt and 8% above it at fast for gain two.
+model bench at each corner in the same run. The rest level and the gains come from the amplifier,
+follower and comparators driven through the level shifters, the rest level at D = 0 and the gains as
+the slope between D = -30 and +30 mV. The offsets come from bisections of each comparator behind the
+follower at its own threshold, without mismatch, and the noise repeats the noise bench's runs, its
+decision noise included, so NOISE_V equals the noise row's figure. The transistor trip points that the
+model is compared with come from the core through the test pins, with the thresholds placed 0.4 V
+either side of the block runs' rest level before that run starts.
 
 ==========================================  =====================  =====================  =====================
 parameter                                   tt                     slow                   fast

@@ -186,21 +186,25 @@ Events pattern inside the class bounds
    The pattern aimed at 66 and 14 mV from the transfer curve alone. Its closest large D was 63.9 mV and
    its largest small one 14.3 mV, so a trip point at 62 or 17 mV would have passed a row that asks for
    every 60 mV difference flagged and no 20 mV one. The aims are now 61 and 19 mV, 1 mV inside each
-   bound, and each leg steers its photocurrent within the run. After the read of a frame it stops,
-   takes the pedestal of the last store (col_pre of this frame minus col_cur of the frame before), sets
-   the target of the next col_cur to the level just read plus that pedestal plus the next aim, and maps
-   the target to a current with the transfer curve, corrected by the curve's error at the level just
-   read.
+   bound, and each leg steers its photocurrent within the run. After the read of a frame it stops, sets
+   the target of the next col_cur to the level just read plus the pedestal of the next store plus the
+   next aim, and maps the target to a current through the transfer curve, corrected by the curve's
+   error at the level just read.
 
-   Two things set the accuracy. The transfer curve first ended at 1.31 V, because the open-loop aiming
-   needed col_pre of the frame after each step and dropped the last one, and the down leg reaches
+   Three things set the accuracy. The transfer curve first ended at 1.31 V, because the open-loop aiming
+   needed col_pre of the frame after each step and dropped the last one, while the down leg reaches
    1.07 V, since every store lowers the level by its pedestal of about 4 mV. Extrapolated there, the
    curve's slope was 3.5% off and a 61 mV frame landed at 59.2 mV. The staircase now runs to 600 nA in
-   50 nA steps. The pedestal measured at frame 2 follows the large step stored in frame 1 and is about
-   0.9 mV smaller than the steady one, so steering starts after frame 3, which repeats the start level
-   and is not judged. At tt every frame then landed within 0.43 mV of its aim, the closest large D at
-   60.62 mV and the largest small one at 19.43 mV, with no pixel wrong (``events`` by ``signoff sim`` on
-   the working tree of 0ab5456, 795 CPU seconds).
+   50 nA steps, and the inverse is a parabola through three neighbouring points, because a straight
+   segment of 150 mV missed a 60 mV step by up to 0.7 mV at fast. The pedestal also follows the
+   difference that the store overwrites, by about -1% of it at fast (-6.19 mV after 19 mV and -6.58 mV
+   after 61 mV), so it is predicted from the last pedestal and the slope between the last two frames
+   whose differences lie 20 mV apart. The pedestal measured at frame 2 follows the large step stored in
+   frame 1, so steering starts after frame 3, which repeats the start level and is not judged.
+
+   Every frame then landed within 0.11, 0.21 and 0.39 mV of its aim at tt, slow and fast, with no pixel
+   wrong (``events`` by ``signoff sim`` at 7b7d2ae). With a straight inverse and no pedestal slope the
+   frames at fast had landed up to 0.86 mV off.
 
 CPU of the extracted core
    The merged netlists hold the schematic's 42 devices of the buffer and 26 of the amplifier, against

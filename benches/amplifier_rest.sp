@@ -45,9 +45,9 @@ xamplifier in out vref phi1 phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g
 
 * next stages as the load, comparators held in reset
 xfollow out shifted ib_follower vdda 0 shift_follower
-vth_high high_src 0 2.45
+vth_high high_src 0 2.28
 rth_high high_src th_high 1k
-vth_low low_src 0 1.65
+vth_low low_src 0 1.48
 rth_low low_src th_low 1k
 vrst rst_src 0 {vdd_logic}
 rrst rst_src rst_n 2k

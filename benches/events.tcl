@@ -14,7 +14,7 @@ set small 0.019
 set large_bound $judge::large_bound
 set threshold_offset 0.4
 # thresholds until each leg has its own rest level at frame 2
-set nominal_rest 2.06
+set nominal_rest 1.88
 set top_margin 0.02
 set seed 20261221
 

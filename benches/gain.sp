@@ -53,9 +53,9 @@ xamplifier in out vref phi1 phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_n g3_out g
 
 * shift follower and both comparators as the load
 xfollow out shifted ib_follower vdda_follower 0 shift_follower
-vth_high high_src 0 2.45
+vth_high high_src 0 2.28
 rth_high high_src high 1k
-vth_low low_src 0 1.65
+vth_low low_src 0 1.48
 rth_low low_src low 1k
 vstrobe strobe_src 0 pulse(0 {vdd} 2000n 2n 2n 998n 2u)
 rstrobe strobe_src strobe 2k

@@ -57,10 +57,10 @@ xamplifier in amplifier_out vref phi1 phi2 phi2_n g2_out g2_out_n g2_ref g2_ref_
 xshift amplifier_out shifted ib_shift vdda 0 shift_follower
 xw_shifted shifted 0 cparasitic c=30f
 
-* both comparators deciding at every strobe, thresholds 0.4 V either side of a 2.06 V rest
-vth_high high_src 0 pwl(0 0 0.5u 0 2.5u 2.46)
+* both comparators deciding at every strobe, thresholds 0.4 V either side of a 1.88 V rest
+vth_high high_src 0 pwl(0 0 0.5u 0 2.5u 2.28)
 rth_high high_src vth_h 1k
-vth_low low_src 0 pwl(0 0 0.5u 0 2.5u 1.66)
+vth_low low_src 0 pwl(0 0 0.5u 0 2.5u 1.48)
 rth_low low_src vth_l 1k
 vrst rst_src 0 pwl(0 0 4.5u 0 4.502u {vdd_logic})
 rrst rst_src rst_n 500

@@ -6,14 +6,14 @@ module model_probability;
   parameter real GAIN_TEN = 10.0;
   parameter real GAIN_FIVE = 5.0;
   parameter real GAIN_TWO = 2.0;
-  parameter real REST_V = 2.06;
+  parameter real REST_V = 1.88;
   parameter real NOISE_V = 0.0;
   parameter real OFFSET_HIGH_V = 0.0;
   parameter real OFFSET_LOW_V = 0.0;
   parameter real DECISION_NS = 5.0;
   parameter integer SEED = 1;
-  parameter real VTH_HIGH_V = 2.46;
-  parameter real VTH_LOW_V = 1.66;
+  parameter real VTH_HIGH_V = 2.28;
+  parameter real VTH_LOW_V = 1.48;
   // feedback groups of the setting: 0 0 is ten, 1 0 five, 1 1 two
   parameter bit G2_OUT = 1'b0;
   parameter bit G3_OUT = 1'b0;

@@ -6,12 +6,12 @@ module model_trip;
   parameter real GAIN_TEN = 10.0;
   parameter real GAIN_FIVE = 5.0;
   parameter real GAIN_TWO = 2.0;
-  parameter real REST_V = 2.06;
+  parameter real REST_V = 1.88;
   parameter real OFFSET_HIGH_V = 0.0;
   parameter real OFFSET_LOW_V = 0.0;
   parameter real DECISION_NS = 5.0;
-  parameter real VTH_HIGH_V = 2.46;
-  parameter real VTH_LOW_V = 1.66;
+  parameter real VTH_HIGH_V = 2.28;
+  parameter real VTH_LOW_V = 1.48;
   // search windows, volts, as the transistor search
   parameter real HIGH_LO_V = 0.032;
   parameter real HIGH_HI_V = 0.048;

@@ -1,8 +1,10 @@
 trip points at gain ten and two through the test pins by bisection, one decision per pixel period
 * tp_pre where the input pairs of the buffer hand over
 .param level=1.4 two=0
-* thresholds 0.4 V either side of the rest level found by this bench at typical without mismatch (2.0639 V)
-.param vth_high=2.4639 vth_low=1.6639
+* thresholds 0.4 V either side of the rest level found by this bench at typical without mismatch in
+* its gain-two period (rest_two_v, 1.88116 V), because rest_v (1.92826 V) is read in the first period
+* after power-up while the amplifier output still rises
+.param vth_high=2.28116 vth_low=1.48116
 .include $ROOT/benches/core_fixture.inc
 .save v(q_high) v(q_low) v(xcore.shifted) v(vddd)
 

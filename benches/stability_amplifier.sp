@@ -7,8 +7,8 @@ vref vref_src 0 1.1
 vstrobe strobe 0 0
 vstrobe_n strobe_n 0 {vdd}
 vrst rst_n 0 {vdd_logic}
-vth_high high 0 2.45
-vth_low low 0 1.65
+vth_high high 0 2.28
+vth_low low 0 1.48
 
 * amplify phase, phi1 open and phi2 closed
 vphi1 phi1 0 0

@@ -45,7 +45,7 @@ vth_h_source vth_h_drive 0 pwl(0 0 0.5u 0 2.5u {vth_high})
 rvth_h vth_h_drive vth_h 1k
 vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u {vth_low})
 rvth_l vth_l_drive vth_l 1k
-.param vth_high=2.4639 vth_low=1.6639
+.param vth_high=2.28116 vth_low=1.48116
 ibias_source vdda ibias 5u
 ribias vdda ibias 10meg
 

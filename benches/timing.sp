@@ -38,9 +38,9 @@ vref_source vref_drive 0 pwl(0 0 0.5u 0 2.5u 1.1)
 rvref vref_drive vref 1k
 vrst_source vrst_drive 0 pwl(0 0 0.5u 0 2.5u 2.9)
 rvrst vrst_drive vrst 1k
-vth_h_source vth_h_drive 0 pwl(0 0 0.5u 0 2.5u 2.45)
+vth_h_source vth_h_drive 0 pwl(0 0 0.5u 0 2.5u 2.28)
 rvth_h vth_h_drive vth_h 1k
-vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u 1.65)
+vth_l_source vth_l_drive 0 pwl(0 0 0.5u 0 2.5u 1.48)
 rvth_l vth_l_drive vth_l 1k
 ibias_source vdda ibias 5u
 ribias vdda ibias 10meg

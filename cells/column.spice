@@ -16,14 +16,14 @@ xsource_previous col_pre source_filtered vdda vdda sg13_hv_pmos w=12u l=2u ng=3 
 * source gate filter
 * the reference noise would otherwise reach both lines at eight times its current
 xrfilter source_gate source_filtered vss rhigh w=0.5u l=110u $ 300 kohm, 220 squares
-xcfilter vdda source_filtered vdda vdda sg13_hv_pmos w=24u l=20u ng=2 $ about 2 pF in inversion
+xcfilter vdda source_filtered vdda vdda sg13_hv_pmos w=48u l=10u ng=6 $ about 1.9 pF in inversion, fingers and length at the kit's 10 um
 
 * idle rows
 * the 63 idle follower inputs have their gates at vss, the worst case for the line
 * capacitance, because every idle channel is then inverted.
-xrows_current idle_current_drain vss col_cur col_cur sg13_hv_pmos w=12u l=0.75u m=63 $ idle inputs on col_cur, the pixel's size
+xrows_current idle_current_drain vss col_cur col_cur sg13_hv_pmos w=12u l=0.75u ng=2 m=63 $ idle inputs on col_cur, the pixel's size
 xrows_current_access idle_current_drain vss vss vss sg13_hv_nmos w=0.5u l=0.45u m=63 $ idle access switches, open
-xrows_previous idle_previous_drain vss col_pre col_pre sg13_hv_pmos w=12u l=0.75u m=63 $ idle inputs on col_pre, the pixel's size
+xrows_previous idle_previous_drain vss col_pre col_pre sg13_hv_pmos w=12u l=0.75u ng=2 m=63 $ idle inputs on col_pre, the pixel's size
 xrows_previous_access idle_previous_drain vss vss vss sg13_hv_nmos w=0.5u l=0.45u m=63 $ idle access switches, open
 
 * wire and well loads

@@ -24,9 +24,9 @@ xhold hold vss cap_cmim w=13.4u l=13.4u $ 270 fF, linear over the held range, se
 * column follower inputs with row access
 * the 63 idle rows repeat these inputs on each line, which only the column source pulls up.
 * larger gates would leave a dark level stored after a bright one unsettled when store opens.
-xcurrent_in current_drain follow col_cur col_cur sg13_hv_pmos w=12u l=0.75u $ 9 um2 for the still-scene offset, w/l of 16 for weak inversion at 8 uA
+xcurrent_in current_drain follow col_cur col_cur sg13_hv_pmos w=12u l=0.75u ng=2 $ 9 um2 for the still-scene offset, w/l of 16 for weak inversion at 8 uA
 xcurrent_access current_drain sel vss vss sg13_hv_nmos w=0.5u l=0.45u $ drain near ground at 8 uA
-xprevious_in previous_drain hold col_pre col_pre sg13_hv_pmos w=12u l=0.75u $ matched to the current-frame input
+xprevious_in previous_drain hold col_pre col_pre sg13_hv_pmos w=12u l=0.75u ng=2 $ matched to the current-frame input
 xprevious_access previous_drain sel vss vss sg13_hv_nmos w=0.5u l=0.45u $ matched to the current-frame access
 
 .ends pixel

@@ -497,32 +497,119 @@ No operating point for the extracted buffer
    range deck of the buffer's own configuration does on Magic's netlist as written.
 
 Offset at gain two
-   At gain two the trip points have a sigma of 4.01 mV (Evt_high) and 3.22 mV (Evt_low) over 30 samples
-   at typical, against the 3 mV of the project rows, while gain ten gives 0.66 and 0.70 mV. The offset
-   bench holds tp_pre at 1.4 V, where the input pairs hand over, so at gain two the frames reach the
-   buffer about 200 mV apart and pass it on different mixes of the pMOS and nMOS pairs, and the double
-   sampling keeps the change of the buffer's offset between the two levels. A dc sweep of the schematic
-   buffer alone in unity gain over the same 30 seeds gave a sigma of 2.09 mV for that change from 1.4
-   to 1.6 V and 0.31 mV from 1.4 to 1.2 V, against 0.8 mV in the offset budget. Sweeps with the
-   mismatch of one group of devices made negligible pointed at the input pairs and the nMOS mirror of
-   the folded stage, whose current goes from about 4 to 14 uA across the handover.
+   At gain two the trip points had a sigma of 3.62 mV (Evt_high) and 2.90 mV (Evt_low) over 30 samples
+   at typical, against the 3 mV of the project rows, while gain ten gave 0.87 and 0.63 mV (clean-clone
+   runs of 038285c and 882ac4d). The offset bench holds tp_pre at 1.4 V, where the input pairs hand over,
+   so at gain two the frames reach the buffer about 200 mV apart and pass it on different mixes of the
+   pMOS and nMOS pairs, and the double sampling keeps the change of the buffer's offset between the two
+   levels. A dc sweep of the schematic buffer alone in unity gain over the same 30 seeds gave a sigma of
+   2.09 mV for that change from 1.4 to 1.6 V and 0.31 mV from 1.4 to 1.2 V. Sweeps with the mismatch of
+   one group of devices made negligible pointed at the input pairs and the nMOS mirror of the folded
+   stage, whose current goes from about 4 to 14 uA across the handover.
 
-   Three buffers were tried. Pairs and mirror of four times the area brought the change to 0.98 mV but
-   left 49 degrees of margin at fast. Both pairs at twice the length with a larger mirror gave 1.28 mV
-   and 3.59 mV at gain two, but the operating point of the phi1 noise deck then failed at typical. The
-   nMOS pair alone at twice the length (40 um by 2 um), a 6 um by 2.4 um mirror and 0.54 pF Miller
-   capacitors gave 1.46 mV in the sweep and 3.79 and 3.21 mV at gain two (``offset`` by ``signoff sim
-   --samples 30``, schematic, on the two-deck bench), at the cost of settling (330 ns at slow, from
-   297 ns), margin (63.9 degrees at fast extracted, from 64.9) and noise (394.6 uV at fast). None of
-   them meets the rows, so the buffer keeps its size.
+   Three buffers were tried first. Pairs and mirror of four times the area brought the change to
+   0.98 mV but left 49 degrees of margin at fast. Both pairs at twice the length with a larger mirror
+   gave 1.28 mV and 3.59 mV at gain two, but the operating point of the phi1 noise deck then failed at
+   typical. The nMOS pair alone at twice the length (40 um by 2 um), a 6 um by 2.4 um mirror and
+   0.54 pF Miller capacitors gave 1.46 mV in the sweep and 3.79 and 3.21 mV at gain two (``offset`` by
+   ``signoff sim --samples 30``, schematic, on the two-deck bench), at the cost of settling, margin and
+   noise. The buffer kept its size, because over the samples both trip points followed the rest level
+   at the comparator inputs, with a sigma of 4.9 mV at both gains (correlation 0.98 between them), which
+   gain two divides by only about 1.97 on its way back to the column lines.
 
-   The rest of the offset does not come from the buffer. Over the samples both trip points follow the
-   rest level at the comparator inputs, which has a sigma of 5.9 mV and is set after the buffer by the
-   amplifier's reset level, the shift follower and the comparators' own offsets. At gain two the path
-   divides it by only about 1.8 on its way back to the column lines, so it alone puts 3.20 and 3.01 mV
-   there, and a perfect buffer would leave both rows at or above 3 mV. The offset budget divides these
-   terms by ten and holds only at gain ten. Meeting the rows needs a smaller output-referred offset of
-   the amplifier, shift follower and comparators, or trimmed thresholds, which the rows do not allow.
+   That rest level is set by the shift follower. Its shift is the source-gate voltage of xmf at the
+   current that xms copies from the bias cell, so a copy error moves the shift by Id/gm of xmf times the
+   relative error, and the first cut ran xmf at 12 um by 2 um with an Id/gm of 167 mV. Each group's
+   share was found on an operating-point deck of the bias cell and the follower alone, input at 1.1 V
+   through 1 kOhm, over 300 seeds at typical, with the mismatch of every other device switched off
+   through the kit's mm_ok instance parameter (sigma of the shift in mV):
+
+   ======================  =========  ===========  ===========
+   devices                 first cut  xmf 96 x 1   xmf 48 x 2
+   ======================  =========  ===========  ===========
+   xmb0, xmb1              3.69       0.66         1.04
+   xref, xsink             3.10       0.54         0.86
+   xmb2, xms               1.96       0.37         0.58
+   xmaster, xout_shift     1.34       0.24         0.38
+   xmf                     0.98       0.54         0.49
+   all devices             5.25       1.08         1.55
+   ======================  =========  ===========  ===========
+
+   Every pair of the chain now has four times its first area at the same w/l, which keeps gm/Id and
+   halves the copy error, and xmf runs in moderate inversion. The bias cell's other outputs have the
+   master's size, so their currents follow it (2.105 uA against 2.089 uA before, from the longer
+   reference pair). Two followers were run through the offset bench (``signoff sim --samples 30`` at tt,
+   schematic follower, bias and comparators, extracted buffer and amplifier, on the tree of a5ab684
+   with the new cells). Sigmas in mV at the column lines, the rest level in mV at the comparator inputs:
+
+   =================  =========  =========  =========  =========  ==========  =======
+   xmf                high, ten  low, ten   high, two  low, two   rest, two   samples
+   =================  =========  =========  =========  =========  ==========  =======
+   12 um by 2 um      0.87       0.63       3.62       2.90       4.9         30
+   96 um by 1 um      0.470      0.317      2.738      1.113      0.999       27
+   48 um by 2 um      0.435      0.355      2.536      1.339      1.573       28
+   =================  =========  =========  =========  =========  ==========  =======
+
+   The missing samples stopped at 9 us (see the entry on stops at the first search strobe), and run
+   through with a 5 ns longest step they complete the sets to 2.617 and 1.110 mV, and 2.539 and
+   1.296 mV. What remains of Evt_high at gain two is mostly the buffer's handover, which does not follow
+   the rest level (correlation -0.03 over the samples). The design keeps xmf at 48 um by 2 um (Id/gm
+   94 mV, shift 0.79 V at tt), because the 96 um by 1 um follower puts the comparator inputs too low for
+   their decision time (next entry). These are the first and second attempts on the follower chain,
+   and the first meets both rows.
+
+Comparator inputs lowered by the follower
+   A follower in moderate inversion shifts less, so the rest level at the comparator inputs moved from
+   2.06 V to 1.88 V at typical, and the bottom of the amplifier's range reaches the comparators at
+   1.18 V at fast instead of about 1.36 V, where they decide more slowly. Decision times from the
+   decision bench (1 mV overdrive, worst of its three input levels, single runs), in ns:
+
+   ==================  ======  ======  ============
+   xmf                 slow    fast    fast_hot_low
+   ==================  ======  ======  ============
+   12 um by 2 um       5.3             7.53
+   96 um by 1 um       7.11    11.45   10.90
+   48 um by 2 um       6.26    9.32    9.12
+   ==================  ======  ======  ============
+
+   The decision row was judged at slow only, on the belief that the decision is slowest there, but it is
+   slowest hot at the bottom of the range, so the row now holds at every corner. With the comparator's
+   wire estimates the 48 um follower gives 6.57 ns at slow and 9.64 ns at fast (``decision`` by
+   ``signoff sim`` at 7b7d2ae with the follower merged). At slow, with the amplifier at the top of its
+   range (1.7 V), xms keeps 0.42 V across it against a saturation voltage of 0.15 V, where the first cut
+   lost saturation above 1.7 V. The wider gate loads the amplifier output, and the amplifier's margin
+   at fast fell from 81.0 to 72.4 degrees (``stability``).
+
+Offset thresholds from the gain-two rest level
+   The offset bench prints two rest levels. The gain-ten one is read at 6.995 us, in the first period
+   after power-up, while the amplifier output still rises (35 mV over the last 0.7 us of that period).
+   The gain-two one is read after the gain-ten searches and agrees with the rest level implied by the
+   trip points at both gains. The thresholds now follow the gain-two rest level of the nominal run at
+   typical, 1.88116 V, and the decks that held the old rest level use 2.28 V and 1.48 V.
+
+Stops at the first search strobe
+   Five offset samples stopped with "timestep too small" at exactly 9 us, the strobe of the first
+   bisection step at gain ten (samples 9, 12 and 19 with the 96 um follower, 23 and 25 with the 48 um
+   one). Every step after the last accepted point, from 0.2 ns down to 2.5e-20 s, gave NaN at every node.
+   The nominal deck cut after 9.5 us stopped at 7 of 25 threshold levels with the 96 um follower and at
+   none of 11 with the first cut, and with the first cut and vref lowered to 0.8 V, which puts the
+   comparator inputs where the new follower puts them, at 4 of 10. So the stop follows the comparators'
+   input level. Impact ionization switched off in a diagnostic copy of the kit's models, in the
+   comparators' pair and tail, latch, strobe chain or the level shifters alone, removed it. This is the
+   stop of the entry on the strobe edge of the unloaded comparators: those runs had no wire estimate
+   inside the comparator. With the estimates in place all 30 samples of the 48 um follower ran through
+   at the bench's 20 ns longest step, and gave 0.31 and 0.33 mV at gain ten and 2.40 and 1.29 mV at gain
+   two (``offset`` by ``signoff sim --samples 30`` at tt on the tree that became the next commit after
+   d3b9d6b).
+
+Devices over the kit's largest size
+   The kit's PCell table gives 10 um as the largest w and l of an HV device. The follower's filter
+   (24 um by 20 um in two fingers) was over it and is now 48 um by 10 um in six fingers, and the column's
+   filter the same. The pixel's column follower inputs and their idle copies on the lines, 12 um in one
+   finger, now have two fingers of 6 um; the pixel offset sigma is 2.70 mV and its mean 4.02 mV
+   (``pixel_offset`` by ``signoff sim --samples 30`` at tt on the same tree). In the drawn cells the
+   amplifier's filter (24 um by 20 um), the buffer's input pairs and switch (12 um fingers) and its
+   cascode diode (24 um long) are still over it, and come within it when those cells are redrawn.
 
 Amplifier and comparators
 -------------------------

@@ -249,7 +249,15 @@ built.
      - The photodiode resets to a quiet reference pin (vrst) and the hold capacitor is a MIM capacitor to
        vss, so neither frame follows vdda.
      - ``supply_step`` row (startup run, 50 mV sag and recovery through 1 ohm, D shift printed)
-   * - 30
+   * - 29
+     - At gain two the trip points follow the rest level at the comparator inputs (sigma 4.9 mV), which
+       the shift follower's bias chain sets through its Id/gm of 167 mV; the three recorded attempts had
+       resized the buffer.
+     - blocks the release (3.62 mV against 3 mV)
+     - The follower's bias pairs and the bias cell's at four times the area, the follower at 48 um by
+       2 um in moderate inversion; contributions found one group at a time.
+     - ``offset_high_two`` and ``offset_low_two`` (2.40 and 1.29 mV in a run of the samples while
+       designing); the attempts in the design notes
      - The comparator's decision noise came from two methods with the same bias, 164 uV at fast from
        the noise bench's S-curve and 345 uV from the model bench's density estimate, and with the latter
        the gain-two total at fast passes 400 uV.

@@ -4,7 +4,7 @@ module event_generator_model #(
     parameter real GAIN_TEN = 10.0,      // closed-loop gain of each setting
     parameter real GAIN_FIVE = 5.0,
     parameter real GAIN_TWO = 2.0,
-    parameter real REST_V = 2.06,        // shifted level at the strobe for D = 0, volts
+    parameter real REST_V = 1.88,        // shifted level at the strobe for D = 0, volts
     parameter real NOISE_V = 0.0,        // input-referred rms noise at the column lines, volts
     parameter real OFFSET_HIGH_V = 0.0,  // Evt_high comparator trips when V_s - vth_h > OFFSET_HIGH_V
     parameter real OFFSET_LOW_V = 0.0,   // Evt_low comparator trips when vth_l - V_s > OFFSET_LOW_V

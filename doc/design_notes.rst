@@ -599,15 +599,14 @@ Stops at the first search strobe
    stop of the entry on the strobe edge of the unloaded comparators: those runs had no wire estimate
    inside the comparator. With the estimates in place all 30 samples of the 48 um follower ran through
    at the bench's 20 ns longest step, and gave 0.31 and 0.33 mV at gain ten and 2.40 and 1.29 mV at gain
-   two (``offset`` by ``signoff sim --samples 30`` at tt on the tree that became the next commit after
-   d3b9d6b).
+   two (``offset`` by ``signoff sim --samples 30`` at tt on the cells of a5f2eec).
 
 Devices over the kit's largest size
    The kit's PCell table gives 10 um as the largest w and l of an HV device. The follower's filter
    (24 um by 20 um in two fingers) was over it and is now 48 um by 10 um in six fingers, and the column's
    filter the same. The pixel's column follower inputs and their idle copies on the lines, 12 um in one
    finger, now have two fingers of 6 um; the pixel offset sigma is 2.70 mV and its mean 4.02 mV
-   (``pixel_offset`` by ``signoff sim --samples 30`` at tt on the same tree). In the drawn cells the
+   (``pixel_offset`` by ``signoff sim --samples 30`` at tt at a5f2eec). In the drawn cells the
    amplifier's filter (24 um by 20 um), the buffer's input pairs and switch (12 um fingers) and its
    cascode diode (24 um long) are still over it, and come within it when those cells are redrawn.
 

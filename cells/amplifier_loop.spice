@@ -12,7 +12,7 @@ xmb6 casn casn vss vss sg13_hv_nmos w=0.5u l=4u ng=1 $ low w/l, casn near 1.2 v 
 * source gate filter
 * The noise of the bias chain modulates xm4 and is frozen on C_in at the end of phi1, so
 * the source gate is filtered, the filter alone with its corner near 240 kHz at typical.
-xrfilter bias_p bias_f vss rhigh w=0.5u l=110u $ 300 kohm, 220 squares
+xrfilter bias_p bias_f vss rhigh w=0.5u l=110u $ 220 squares, 357 kohm at typical
 xcfilter vdda bias_f vdda vdda sg13_hv_pmos w=24u l=20u ng=2 $ about 2 pF in inversion, kT/C under 50 uV
 
 * cascoded inverter

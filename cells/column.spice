@@ -15,7 +15,7 @@ xsource_previous col_pre source_filtered vdda vdda sg13_hv_pmos w=12u l=2u ng=3 
 
 * source gate filter
 * the reference noise would otherwise reach both lines at eight times its current
-xrfilter source_gate source_filtered vss rhigh w=0.5u l=110u $ 300 kohm, 220 squares
+xrfilter source_gate source_filtered vss rhigh w=0.5u l=110u $ 220 squares, 357 kohm at typical
 xcfilter vdda source_filtered vdda vdda sg13_hv_pmos w=48u l=10u ng=6 $ about 1.9 pF in inversion, fingers and length at the kit's 10 um
 
 * idle rows

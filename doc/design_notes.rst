@@ -704,7 +704,7 @@ Bias noise through the current sources
    path. The noise of the bias generator and of each block's own mirror reached the gate of the
    amplifier's current source (xm4), the shift follower's source and the column sources, and went on
    to x and to the comparator inputs at the full bandwidth of the bias nodes. Each of those gates is
-   now fed through 300 kOhm of rhigh and held by about 2 pF of pMOS capacitance to vdda. An ac run of
+   now fed through 220 squares of rhigh (357 kOhm at tt) and held by about 2 pF of pMOS capacitance to vdda. An ac run of
    the filter alone, with the pMOS at the follower's gate bias, puts the corner at 239 kHz at tt, 193 kHz
    at slow and 339 kHz at fast (an earlier estimate of 130 kHz was wrong by a factor of two). This is
    the second recorded attempt on the noise row.

@@ -22,7 +22,7 @@ let low_ceiling = low_hi
 let decided = 12.995u
 alter vdifference dc = 0
 stop when time ge $&decided
-tran 5n 41.2u
+tran 20n 41.2u
 let shifted = v(xcore.shifted)
 let rest = shifted[length(shifted) - 1]
 

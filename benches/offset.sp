@@ -9,11 +9,10 @@ trip points at gain ten and two through the test pins by bisection, one decision
 .save v(q_high) v(q_low) v(xcore.shifted) v(vddd)
 
 .control
-* each gain opens with a period at D = 0 for the rest level, then bisects Evt_high over six periods
-* and Evt_low over six more, each decided at the strobe that starts the next period; the windows
-* hold eight sigma of the offset
-let steps = 6
-let last = 57.2u
+* each gain opens with a period at D = 0 for the rest level, then bisects Evt_high and then Evt_low,
+* five periods each at gain ten and six at gain two, each decided at the strobe that starts the next
+* period; the windows hold at least eight sigma of the offset and steps of about 0.3 and 0.6 mV
+let last = 53.2u
 let pass = 0
 let decided = 6.995u
 alter vdifference dc = 0
@@ -23,11 +22,13 @@ while pass lt 2
   let shifted = v(xcore.shifted)
   let rest = shifted[length(shifted) - 1]
   if pass eq 0
-    let high_lo = 0.032
-    let high_hi = 0.050
-    let low_lo = -0.050
-    let low_hi = -0.032
+    let steps = 5
+    let high_lo = 0.0365
+    let high_hi = 0.0455
+    let low_lo = -0.0455
+    let low_hi = -0.0365
   else
+    let steps = 6
     let high_lo = 0.188
     let high_hi = 0.224
     let low_lo = -0.224

@@ -27,7 +27,7 @@ xm1 fold x vss vss sg13_hv_nmos w=6u l=2u ng=2 $ trip point near 0.9 v at 12 uA
 * The dummy is 0.6 of the switch width rather than half, because more than half of the
 * switch charge lands on x. The rest level then stays within 1.2 mV of vref.
 xmaz x phi1 drive vss sg13_hv_nmos w=0.6u l=0.45u ng=1 $ short, settles the 0.8 pF input node in 20 ns
-xmazd x phi1_n x vss sg13_hv_nmos w=0.38u l=0.45u ng=1 $ tuned on the rest level
+xmazd x phi1_n x vss sg13_hv_nmos w=0.34u l=0.45u ng=1 $ tuned on the rest level
 
 * capacitors of half units, top plates on x
 xcin1 x in cap_cmim w=4u l=4u $ half unit, 25 fF

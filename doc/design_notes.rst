@@ -682,8 +682,11 @@ Auto-zero dummy ahead of its switch
    0.38 um     +0.5    -0.6    +1.2
    ==========  ======  ======  ======
 
-   The dummy is drawn at 0.38 um. In ``signoff run signoff/amplifier_loop.toml`` on the working tree of
-   cde2894 the amplifier rest row gave 0.72, 0.21 and 1.27 mV at tt, slow and fast.
+   The dummy was drawn at 0.38 um, and ``signoff run signoff/amplifier_loop.toml`` on the working tree of
+   cde2894 gave 0.72, 0.21 and 1.27 mV at tt, slow and fast. The larger shift follower then loaded the
+   amplifier output and moved the level to -3.22, -1.97 and -4.74 mV (clean-clone run of c8d2f3a), and
+   0.41 um made it worse, so the dummy is now 0.34 um, which gave 0.02, 0.23 and 0.18 mV in the same
+   configuration's run on the working tree after c8d2f3a.
 
 Cascode bias and currents differ from the plan
    The nMOS cascode gate sits near 1.2 V, not vdda/2, because its source must stay near 0.3 V for the

@@ -212,7 +212,7 @@ bottom = y
 y = mos("n", right - 3.06, y, 6, 1, 2, "fold", "drive", "casn")
 y = mos("n", right - 5.06, y, 6, 2, 2, "vss", "fold", "x")
 y = mos("n", right - 1.13, y, 0.6, 0.45, 1, "drive", "x", "phi1")
-y = mos("n", right - 1.13, y, 0.38, 0.45, 1, "x", "x", "phi1_n")
+y = mos("n", right - 1.13, y, 0.34, 0.45, 1, "x", "x", "phi1_n")
 box("ThickGateOx", right - 5.9, bottom - 1.25, right + 0.3, y - 1.4)
 y += 3.0
 well = y

@@ -17,7 +17,9 @@ let pass = 0
 let decided = 6.995u
 alter vdifference dc = 0
 stop when time ge $&decided
-tran 20n $&last
+* the longest step is 5 ns, as in the whole-circuit decks: at 20 ns some samples stopped with every
+* node NaN at the strobe of the first search step (design notes)
+tran 5n $&last
 while pass lt 2
   let shifted = v(xcore.shifted)
   let rest = shifted[length(shifted) - 1]

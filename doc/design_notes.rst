@@ -599,7 +599,13 @@ Stops at the first search strobe
    stop of the entry on the strobe edge of the unloaded comparators: those runs had no wire estimate
    inside the comparator. With the estimates in place all 30 samples of the 48 um follower ran through
    at the bench's 20 ns longest step, and gave 0.31 and 0.33 mV at gain ten and 2.40 and 1.29 mV at gain
-   two (``offset`` by ``signoff sim --samples 30`` at tt on the cells of a5f2eec).
+   two (``offset`` by ``signoff sim --samples 30`` at tt on the cells of a5f2eec). With the auto-zero
+   dummy at 0.34 um, samples 16 and 19 of the clean-clone run of 3cf4bf7 stopped in the same way at
+   9 us, so the estimates do not remove it. The stop comes after the last accepted point at every step
+   size, which points at the state that the long steps before the strobe leave, and reruns of every
+   stopped sample at a 5 ns longest step went through. The offset deck now holds its longest step
+   to 5 ns, as the whole-circuit decks do, at about 20% more CPU a sample. Which device turns the
+   solution into NaN was not found.
 
 Devices over the kit's largest size
    The kit's PCell table gives 10 um as the largest w and l of an HV device. The follower's filter

@@ -115,7 +115,7 @@ off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 | folder | content |
 |---|---|
 | cells/ | one SPICE subcircuit for each leaf block |
-| cells/top/ | the wrappers that close the buffer and amplifier loops, the core (mux to comparators) and the whole circuit, included by the benches |
+| cells/top/ | the wrappers that close the buffer and amplifier loops (the amplifier's with the complement of phi1 that drives its auto-zero dummy), the core (mux to comparators) and the whole circuit, included by the benches |
 | layout/ | KLayout scripts that draw buffer_core and amplifier_loop from the kit's PCells |
 | rtl/ | the sequencer |
 | model/ | the real-number model of the path from the column lines to the registered events |

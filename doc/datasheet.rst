@@ -144,7 +144,7 @@ end of each reset slot.
 The kit's junction model gives the photodiode a fixed dark current of about 0.35 nA at 27 C and 1.1 nA
 at 85 C, so the dark level falls with the exposure. At an exposure of 32 rows (260 us) and 85 C a dark
 pixel drops by 0.382 V and leaves 1.377 V of column range at the read of an 8.2 ms frame, against the
-1.30 V that the events pattern uses (frame bench at fast in the clean-clone run of 882ac4d, schematic). 32 rows is the longest exposure
+1.30 V that the events pattern uses (frame bench at fast in the clean-clone run of 6b2b712, schematic). 32 rows is the longest exposure
 given for 85 C; at 27 C the drop is 0.138 V.
 
 The stored level is taken 2 us after the col_cur sample, at the end of the store slot's first half.
@@ -157,7 +157,7 @@ vdda. A vdda sag between a store and the next read moves D by at most 0.51 mV fo
 just after the exposure starts (the deck of make supply, pixel and column at slow, run on the tree
 committed as 193e07d, schematic). In the whole circuit a
 50 mV sag and its recovery through 1 Ohm set no event at gain ten and moved D at the column lines by
-up to 3.23 mV for each 100 mV at fast (startup run, extracted core).
+up to 3.33 mV for each 100 mV at fast (startup run, extracted core).
 
 An event of a pixel whose read slot starts at a rising clock edge is registered at the falling edge 1.5
 periods later and cleared at the next falling edge.
@@ -181,11 +181,11 @@ change inside a window joins a column line to a test pin for a moment.
 Results
 -------
 
-Every figure below comes from the clean-clone run of 882ac4d (``.ci/run`` in a fresh clone with an empty HOME, which
+Every figure below comes from the clean-clone run of 6b2b712 (``.ci/run`` in a fresh clone with an empty HOME, which
 runs ``signoff run`` on each configuration) unless the row names another run. "Extracted core" means
 that the buffer and the amplifier are simulated from Magic's extraction of their layout, with the
-fingers of each device merged again, and every other block from its schematic with estimated wire
-loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, passives wcs) and fast
+fingers of each device merged again, and every other block (the shift follower, comparators and the
+amplifier's phi1 complement among them) from its schematic with estimated wire loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, passives wcs) and fast
 (ff, 3.6 V, 1.32 V, 85 C, passives bcs), and the worst corner is given first.
 
 .. list-table::
@@ -198,31 +198,31 @@ loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, pass
      - source
    * - events_typ, events
      - every +/-60 mV pixel flagged and no +/-20 mV one, gain ten, 64 pixels
-     - 0 wrong at tt, slow and fast; smallest large D 60.93 mV, largest small D 14.86 mV (fast and tt)
+     - 0 wrong at tt, slow and fast; aims of 61 and 19 mV, smallest large D 60.72 mV (slow), largest small D 19.41 mV (fast)
      - extracted core
    * - gain
      - within 6% of C_in/C_fb at ten
-     - 0.85%, 0.79% and 0.79% at fast, tt and slow
+     - 0.84%, 0.79% and 0.79% at fast, tt and slow
      - extracted core
    * - gain_five, gain_two (project rows)
      - within 6% through the gain pins, at tt
-     - 2.39% and 1.48%
+     - 2.38% and 1.48%
      - extracted core
    * - noise
      - at most 400 uV rms, an estimate
-     - 379.4, 337.3 and 298.4 uV at fast, tt and slow (gain two, the worst)
+     - 379.9, 324.8 and 281.8 uV at fast, tt and slow (gain two, the worst)
      - extracted core
    * - noise_stretch
      - at most 200 uV rms at tt, stretch
-     - 337.3 uV, not met
+     - 324.8 uV, not met
      - extracted core
    * - offset_high, offset_low
      - sigma at most 3 mV over 30 samples, gain ten
-     - 0.87 and 0.63 mV
+     - 0.38 and 0.30 mV
      - extracted core
    * - offset_high_two, offset_low_two (project rows)
      - sigma at most 3 mV over 30 samples, gain two
-     - 3.62 mV (Evt_high), not met, and 2.90 mV (Evt_low)
+     - 2.50 mV (Evt_high) and 1.21 mV (Evt_low)
      - extracted core
    * - settling
      - 1 mV within 400 ns into the amplifier, slow
@@ -230,23 +230,23 @@ loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, pass
      - extracted core
    * - testpin
      - test-pin and pixel-path trip points within 5 mV, tt and slow
-     - 0.16 mV at tt, 0.14 mV at slow
+     - 0.17 mV at tt, 0.14 mV at slow
      - extracted core
    * - current
      - at most 170 uA over a pixel period at tt
-     - 108.8 uA, averaged over the read slot of the first strobed frame
+     - 109.5 uA, averaged over the read slot of the first strobed frame
      - extracted core
    * - stability_buffer, stability_amplifier
      - phase margin at least 60 degrees
-     - 64.9 and 81.0 degrees at fast
+     - 64.2 and 72.4 degrees at fast, the buffer loaded by the amplifier in phi1
      - extracted buffer, extracted amplifier
    * - model
      - model trip points within 4 mV of the transistors'
-     - 0.158, 0.088 and 0.018 mV at fast, slow and tt
+     - 0.129, 0.037 and 0.030 mV at slow, fast and tt
      - model against the extracted core
    * - guard, edge_gaps, power_up (project rows)
      - at least 30 ns, at least 10 ns, no event after power-up
-     - 38.2 and 30.7 ns at fast, no event at any corner
+     - 40.2 and 30.7 ns at fast, no event at any corner
      - extracted core
    * - power_up_pixel, reset_order (project rows)
      - no event after power-up and after rst_n inside the store slot, each released mid-slot, pixel path
@@ -255,7 +255,7 @@ loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, pass
      - extracted core
    * - supply_step (project row)
      - no event at gain ten for a 50 mV vdda sag through 1 ohm just after an exposure starts, and its recovery
-     - no event at any corner; D moved by 3.23 mV per 100 mV at fast (2.83 at tt, 2.31 at slow)
+     - no event at any corner; D moved by 3.33 mV per 100 mV at fast (2.91 at tt, 2.47 at slow)
      - extracted core
    * - frame_range (project row)
      - at least 1.30 V of column range above a dark pixel at the read of an 8.2 ms frame, exposure of 32 rows
@@ -263,19 +263,19 @@ loads. Corners are tt (3.3 V, 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -20 C, pass
      - schematic
    * - hold_droop (project row)
      - at most 10 mV over 8.2 ms at fast
-     - 1.60 mV
+     - 1.52 mV
      - schematic
    * - pixel_offset (project row)
      - sigma of still-scene D at most 3 mV over 30 samples
-     - 2.80 mV, mean 4.61 mV
+     - 2.70 mV, mean 4.02 mV
      - schematic
    * - decision_time, delay_step (project rows)
-     - at most 10 ns at slow, at least 30 ns
-     - 5.3 ns, 34.8 ns at fast
+     - at most 10 ns, at least 30 ns
+     - 9.64 ns and 34.8 ns at fast
      - schematic
    * - buffer_range, amplifier_rest (project rows)
      - at most 2 mV over 0.3 to 2.85 V, rest within 3 mV of vref
-     - 0.45 mV and 1.55 mV at fast
+     - 0.45 mV at fast; 0.23 mV at slow, through the level shifters
      - extracted buffer, extracted amplifier
    * - logic_reset, logic_bench
      - no unknown output after reset, no failure of the self-checking testbench
@@ -290,10 +290,10 @@ Both drawn cells are DRC clean in the kit's KLayout deck and match their schemat
 run. The gain at five and two is lower than at ten on the extracted amplifier, because the extraction
 holds 3.7 fF from plate2 and 6.1 fF from plate3 to node x, which add to C_fb.
 
-The trip-point offset at gain two follows the rest level at the comparator inputs (amplifier reset
-level, shift follower and comparators), which gain two divides by only about 1.8. With Evt_high at
-3.62 mV it is the one row not met. A designer who needs gain two with a tight offset should trim the
-thresholds on the rest level measured through the test pins.
+At gain two the path divides the rest level at the comparator inputs by only about 1.97 on its way
+back to the column lines, so the shift follower and its bias copies are sized for matching (moderate
+inversion, bias pairs at four times their first area). What remains of Evt_high at gain two is mostly
+the buffer's input-pair handover.
 
 Transfer and thresholds
 -----------------------
@@ -312,10 +312,10 @@ the events bench on the extracted core:
 ==================================  ========  ========  ========
 figure                              tt        slow      fast
 ==================================  ========  ========  ========
-rest level (V)                      2.0534    2.1289    1.9588
-span of col_cur in the pattern (V)  1.342     1.305     1.406
-smallest large D (mV)               62.89     63.44     60.93
-largest small D (mV)                14.86     14.43     14.65
+rest level (V)                      1.8828    1.9780    1.7729
+span of col_cur in the pattern (V)  1.341     1.309     1.422
+smallest large D (mV)               60.89     60.72     60.94
+largest small D (mV)                19.05     19.07     19.41
 ==================================  ========  ========  ========
 
 Gain and noise
@@ -325,7 +325,8 @@ Gain and noise
    :width: 80%
 
 The gain and noise curves are drawn by ``make figures`` from the gain and noise benches on the extracted
-core (run on the tree committed as 193e07d), and agree with the tables below to the last digit.
+core, run on the tree committed as 193e07d, before the present shift follower and decision-noise
+method, so they do not show the figures of the tables below.
 
 ngspice has no periodic noise analysis, so the noise is an estimate from .noise plus sampled kT/C. It
 sums the noise frozen on C_in as phi1 opens, the noise across each comparator's sampling capacitors in
@@ -338,12 +339,13 @@ column lines, in uV rms:
 =============================  ========  ========  ========
 component                      tt        slow      fast
 =============================  ========  ========  ========
-total at gain ten              293.1     258.2     337.9
-total at gain five             298.5     262.7     343.2
-total at gain two              337.3     298.4     379.4
-sampled on C_in, gain two      237.3     208.3     275.5
-phi2, gain two                 213.0     184.4     247.1
-decision, gain two             109.8     108.0     83.6
+total at gain ten              274.7     241.2     317.2
+total at gain five             283.9     248.4     328.8
+total at gain two              324.8     281.8     379.9
+sampled on C_in, every gain    230.4     203.1     267.0
+phi2, gain two                 209.3     177.6     242.0
+decision, gain two             92.7      81.3      120.4
+decision at the comparator     182.4     160.0     236.6
 =============================  ========  ========  ========
 
 The photodiode's own noise is calculated, not bound, and referred through the follower: reset noise
@@ -368,13 +370,13 @@ either side of the block runs' rest level before that run starts.
 ==========================================  =====================  =====================  =====================
 parameter                                   tt                     slow                   fast
 ==========================================  =====================  =====================  =====================
-G_k at ten, five and two                    9.892, 4.867, 1.965    9.885, 4.872, 1.965    9.893, 4.859, 1.963
-REST_V (V)                                  2.0508                 2.1303                 1.9617
-NOISE_V at ten, five and two (uV rms)       294.0, 301.9, 355.5    258.8, 265.3, 311.8    339.3, 348.8, 409.7
-OFFSET_HIGH_V, OFFSET_LOW_V (mV)            0.094, -0.156          0.094, -0.031          0.219, -0.281
-DECISION_NS                                 5.20                   4.24                   6.37
-transistor trip points (mV)                 40.438, -40.438        40.562, -40.438        40.438, -40.562
-model trip points (mV)                      40.445, -40.420        40.474, -40.462        40.455, -40.404
+G_k at ten, five and two                    9.897, 4.869, 1.966    9.890, 4.876, 1.967    9.897, 4.861, 1.964
+REST_V (V)                                  1.8854                 1.9797                 1.7762
+NOISE_V at ten, five and two (uV rms)       274.7, 283.9, 324.8    241.2, 248.4, 281.8    317.2, 328.8, 379.9
+OFFSET_HIGH_V, OFFSET_LOW_V (mV)            0.094, -0.094          0.094, -0.031          0.156, -0.156
+DECISION_NS                                 6.21                   5.07                   7.67
+transistor trip points (mV)                 40.438, -40.438        40.562, -40.312        40.438, -40.438
+model trip points (mV)                      40.426, -40.407        40.454, -40.441        40.432, -40.401
 ==========================================  =====================  =====================  =====================
 
 .. image:: figures/event_probability.png
@@ -382,8 +384,8 @@ model trip points (mV)                      40.445, -40.420        40.474, -40.4
 
 The event-probability curves give the share of frames that the model flags against the magnitude of D at each
 setting and corner, Evt_high for D > 0 and Evt_low for D < 0, with 2000 seeded frames a point. They
-are model figures, drawn by ``make probability`` from the model bench's parameters (run on the tree
-committed as 038285c).
+are model figures, drawn by ``make probability`` from the model bench's parameters, run on the tree
+committed as 038285c, before the present shift follower and noise method.
 
 Sequencer implementation
 ------------------------

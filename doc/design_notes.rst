@@ -236,6 +236,20 @@ CPU of the extracted core
    sharing the cores and cannot be set against the 18.2 CPU minutes here.
 
 
+CPU over the budget again
+   The clean-clone run of c8d2f3a took 149.8 CPU minutes and that of 3cf4bf7 151.3, against 150. The
+   model bench grew from about 2.2 to 5.3 CPU minutes a corner with its decision-noise S-curve (136 CPU
+   seconds of it a corner, as in the noise bench) and its block run through the level shifters, while
+   the noise bench fell from about 4.2 to 3.1. Two cuts were made: the offset bench searches the
+   gain-ten trip points in five steps over a 9 mV window (about 14 sigma either side, with the same
+   0.28 mV step), and the model's transistor trip run uses the core decks' 20 ns longest step. A 5 ns
+   longest step in place of 1 ns in the S-curve saved only 6% of it, because its 50 ps noise samples set
+   the step. The offset decks then went to a 5 ns step (the entry on stops at the first search strobe),
+   which costs more than the cuts saved, and the clean-clone run of 6b2b712 took 181.1 CPU minutes, about 15 minutes of it on a host shared
+   with another sign-off run, and its offset bench alone 67.4 CPU minutes against 50.8 in the run of
+   3cf4bf7. The item
+   stays on the pending list.
+
 Startup run four times slower at slow
    The startup run took 156 CPU seconds at tt and fast and 547 at slow in the clean-clone run of
    193e07d, while the events legs cost the same per simulated microsecond as it at tt. Over its first

@@ -114,3 +114,19 @@ proc judge::scurve {offsets flagged counts} {
     }
     return [list $sigma $centre]
 }
+
+# events set over the judged frames of a still scene, and the D of largest size among them; frame
+# records hold col_cur, col_pre, the shifted level and both event outputs
+proc judge::still {pattern frames half} {
+    if {[llength $frames] == 0} { error "no frames to judge" }
+    set count 0
+    set largest 0.0
+    foreach k $frames {
+        if {![dict exists $pattern $k]} { error "frame $k missing from the log" }
+        lassign [dict get $pattern $k] cur pre shifted high low
+        incr count [expr {($high > $half) + ($low > $half)}]
+        set difference [expr {$cur - $pre}]
+        if {abs($difference) > abs($largest)} { set largest $difference }
+    }
+    return [list $count $largest]
+}

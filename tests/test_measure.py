@@ -227,3 +227,27 @@ def test_steer_known_answer(tmp_path):
 ])
 def test_steer_fails_on_bad_input(arguments):
     assert fails(f"whole::steer {arguments}")
+
+
+# still-scene events: records of col_cur, col_pre, shifted, evt_high and evt_low
+def test_still_counts_events_and_largest_difference():
+    log = ("frame 3 2.191 2.030 3.29 1.2 0.0\\nframe 4 2.191 2.031 3.29 0.0 1.2\\n"
+           "frame 5 2.100 2.104 1.88 0.0 0.0\\n")
+    count, largest = value(f'judge::still [whole::records "{log}" frame 5] {{3 4 5}} 0.6').split()
+    assert int(count) == 2
+    assert float(largest) == pytest.approx(0.161)
+
+
+def test_still_picks_the_largest_difference_in_both_orders():
+    first = "frame 3 2.100 2.104 1.88 0.0 0.0\\nframe 4 2.100 2.110 1.88 0.0 0.0\\n"
+    second = "frame 3 2.100 2.110 1.88 0.0 0.0\\nframe 4 2.100 2.104 1.88 0.0 0.0\\n"
+    for log in (first, second):
+        count, largest = value(f'judge::still [whole::records "{log}" frame 5] {{3 4}} 0.6').split()
+        assert int(count) == 0
+        assert float(largest) == pytest.approx(-0.010)
+
+
+@pytest.mark.parametrize("frames", ["{3 4}", "{}"])
+def test_still_fails_on_a_missing_frame(frames):
+    log = "frame 3 2.100 2.104 1.88 0.0 0.0\\n"
+    assert fails(f'judge::still [whole::records "{log}" frame 5] {frames} 0.6')

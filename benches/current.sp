@@ -41,8 +41,8 @@ rvth_l vth_l_drive vth_l 1k
 ibias_source vdda ibias 5u
 ribias vdda ibias 10meg
 
-* a mid-range scene, integrated in the integrate slot only
-iphoto iph 0 pulse(0 200n 11.05u 20n 20n 1.88u 8u)
+* a mid-range scene under steady light
+iphoto iph 0 130n
 xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 

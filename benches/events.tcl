@@ -8,9 +8,10 @@ set judged 64
 if {[lindex $argv 0] eq "--judged"} { set judged [lindex $argv 1] }
 if {$judged % 4 != 0 || $judged < 4} { error "--judged takes a multiple of four" }
 
-# pattern aims, volts at the column lines, 1 mV inside the bounds of each class
-set large 0.061
-set small 0.019
+# pattern aims, volts at the column lines, 2 mV inside the bounds of each class. Under steady light a
+# frame lands up to 1.8 mV from its aim at fast, against 0.4 mV with light in the integrate slot only.
+set large 0.062
+set small 0.018
 set large_bound $judge::large_bound
 set threshold_offset 0.4
 # thresholds until each leg has its own rest level at frame 2
@@ -18,10 +19,10 @@ set nominal_rest 1.88
 set top_margin 0.02
 set seed 20261221
 
-# calibration: photocurrent staircase, about 3.2 mV at the column for each nA, down past the lowest
-# level of the down leg, which the pedestal of every store lowers by about 0.13 V more than its aims
-set transfer_steps 13
-set transfer_max 600e-9
+# calibration: photocurrent staircase, about 5 mV at the column for each nA, down past the lowest
+# level of the down leg
+set transfer_steps 19
+set transfer_max 400e-9
 
 proc shuffle {items seed} {
     set state $seed
@@ -71,7 +72,7 @@ lassign [whole::run calibration $text] calibration_log seconds
 set cpu [expr {$cpu + $seconds}]
 set calibration [whole::records $calibration_log frame 2]
 
-# transfer curve: frame k reads photo(k-1) on col_cur
+# transfer curve: frame k reads photo(k-1) as its current level
 set currents {}; set cur_levels {}
 for {set j 0} {$j < $transfer_steps} {incr j} {
     set k [expr {$j + 3}]
@@ -108,11 +109,11 @@ foreach current $current_rising { lappend rising_nanoamps [expr {$current * 1e9}
 set rise 0.0
 foreach step [dict get $legs up] { set rise [expr {$rise + $step}] }
 
-# both legs side by side: frame 1 primes the hold node unstrobed, frame 2 gives the rest level through
-# the test pins while its store repeats the level of frame 1, frame 3 repeats it once more, and the
-# judged frames follow. From the read of frame 3 on, the run steers each next frame's photocurrent from
-# the levels it has just read. Steering waits for frame 3 because the pedestal measured at frame 2
-# follows the large step stored in frame 1 and is about 0.9 mV off.
+# both legs side by side: frame 1 primes bank a unstrobed, frame 2 gives the rest level through the test
+# pins while bank b takes the level of frame 1, frame 3 repeats it once more, and the judged frames
+# follow. From the read of frame 3 on, the run steers each next frame's photocurrent from the levels it
+# has just read. Steering waits for frame 3, so the first carry it uses is not that of bank a's step from
+# its power-up level.
 set first_judged 4
 set frames [expr {$judged / 2 + $first_judged}]
 set measures ""
@@ -135,7 +136,7 @@ set smallest_large 1.0
 set largest_small 0.0
 set base_min 10.0
 set base_max -10.0
-set table [format "%-6s %-6s %-8s %-10s %-10s %-6s %-6s %s\n" leg frame aim_mv d_mv col_cur_v high low verdict]
+set table [format "%-6s %-6s %-8s %-10s %-10s %-6s %-6s %s\n" leg frame aim_mv d_mv current_v high low verdict]
 foreach leg {up down} {
     set pattern [whole::records $leg_log($leg) frame 5]
     set steps [dict get $legs $leg]

@@ -116,7 +116,7 @@ proc judge::scurve {offsets flagged counts} {
 }
 
 # events set over the judged frames of a still scene, and the D of largest size among them; frame
-# records hold col_cur, col_pre, the shifted level and both event outputs
+# records hold the current and previous levels, the shifted level and both event outputs
 proc judge::still {pattern frames half} {
     if {[llength $frames] == 0} { error "no frames to judge" }
     set count 0

@@ -18,7 +18,7 @@ module logic_bench;
     $finish;
   end
 
-  // the pattern takes 0.25 ms, so a run still going at 2 ms has hung
+  // the pattern takes 0.4 ms, so a run still going at 2 ms has hung
   initial begin
     #2_000_000;
     $display("logic failure at %0.3f us: the pattern did not finish", $realtime / 1000.0);
@@ -56,7 +56,7 @@ module logic_run #(
   localparam real MARGIN_MV = 0.5;
 
   localparam logic [1:0] READ = 2'd0;
-  localparam logic [1:0] STORE = 2'd1;
+  localparam logic [1:0] DECIDE = 2'd1;
   localparam logic [1:0] RESET = 2'd2;
   localparam logic [1:0] INTEGRATE = 2'd3;
 
@@ -64,24 +64,25 @@ module logic_run #(
   localparam logic [1:0] HIGH = 2'd1;
   localparam logic [1:0] LOW = 2'd2;
 
-  localparam int COUNT = 17;
+  localparam int COUNT = 18;
   localparam int PHI1 = 0;
   localparam int PHI2 = 1;
   localparam int G2_OUT = 2;
   localparam int G2_REF = 3;
   localparam int G3_OUT = 4;
   localparam int G3_REF = 5;
-  localparam int EN_CUR = 6;
-  localparam int EN_PRE = 7;
+  localparam int EN_A = 6;
+  localparam int EN_B = 7;
   localparam int EN_TCUR = 8;
   localparam int EN_TPRE = 9;
   localparam int STROBE = 10;
   localparam int PD_RESET = 11;
-  localparam int PD_STORE = 12;
-  localparam int COMP = 13;
-  localparam int SEL = 14;
-  localparam int EVT_HIGH = 15;
-  localparam int EVT_LOW = 16;
+  localparam int STORE_A = 12;
+  localparam int STORE_B = 13;
+  localparam int COMP = 14;
+  localparam int SEL = 15;
+  localparam int EVT_HIGH = 16;
+  localparam int EVT_LOW = 17;
 
   logic clk_d1 = 1'b0;
   logic clk_d2 = 1'b0;
@@ -118,10 +119,10 @@ module logic_run #(
       .clk(clk), .clk_d1(clk_d1), .clk_d2(clk_d2), .rst_n(rst_n), .gain(gain), .test(test),
       .frame_start(frame_start), .exposure(exposure), .cmp_high(cmp_high), .cmp_low(cmp_low),
       .phi1(outputs[PHI1]), .phi2(outputs[PHI2]), .g2_out(outputs[G2_OUT]), .g2_ref(outputs[G2_REF]),
-      .g3_out(outputs[G3_OUT]), .g3_ref(outputs[G3_REF]), .en_cur(outputs[EN_CUR]), .en_pre(outputs[EN_PRE]),
+      .g3_out(outputs[G3_OUT]), .g3_ref(outputs[G3_REF]), .en_a(outputs[EN_A]), .en_b(outputs[EN_B]),
       .en_tcur(outputs[EN_TCUR]), .en_tpre(outputs[EN_TPRE]), .strobe(outputs[STROBE]),
-      .reset(outputs[PD_RESET]), .store(outputs[PD_STORE]), .comp(outputs[COMP]), .sel(outputs[SEL]),
-      .evt_high(outputs[EVT_HIGH]), .evt_low(outputs[EVT_LOW]));
+      .reset(outputs[PD_RESET]), .store_a(outputs[STORE_A]), .store_b(outputs[STORE_B]), .comp(outputs[COMP]),
+      .sel(outputs[SEL]), .evt_high(outputs[EVT_HIGH]), .evt_low(outputs[EVT_LOW]));
 
   event_generator_model #(
       .GAIN_TEN(GAIN_TEN), .GAIN_FIVE(GAIN_FIVE), .GAIN_TWO(GAIN_TWO), .REST_V(REST_V), .NOISE_V(0.0),
@@ -139,13 +140,14 @@ module logic_run #(
       G2_REF: return "g2_ref";
       G3_OUT: return "g3_out";
       G3_REF: return "g3_ref";
-      EN_CUR: return "en_cur";
-      EN_PRE: return "en_pre";
+      EN_A: return "en_a";
+      EN_B: return "en_b";
       EN_TCUR: return "en_tcur";
       EN_TPRE: return "en_tpre";
       STROBE: return "strobe";
       PD_RESET: return "reset";
-      PD_STORE: return "store";
+      STORE_A: return "store_a";
+      STORE_B: return "store_b";
       COMP: return "comp";
       SEL: return "sel";
       EVT_HIGH: return "evt_high";
@@ -156,7 +158,7 @@ module logic_run #(
   function automatic string slot_name(input logic [1:0] value);
     case (value)
       READ: return "read";
-      STORE: return "store";
+      DECIDE: return "decide";
       RESET: return "reset";
       default: return "integrate";
     endcase
@@ -172,8 +174,10 @@ module logic_run #(
     if (good !== 1'b1) fail(what);
   endtask
 
-  // frame slot and reset window as the bench sees them; the release reaches the slots at the
-  // second fall of the late tap, and the reset slot repeats while no frame is started
+  // Frame slot, hold bank and reset window as the bench sees them. The release reaches the slots at
+  // the second fall of the late tap, the reset slot repeats while no frame is started, and the bank
+  // turns as each decide slot ends. The bank clears at rising edges within the reset, its copy follows
+  // at falling edges, and the column lines join the mux at the first rising edge after the release.
   logic [1:0] slot = RESET;
   logic [1:0] release_sync = 2'b00;
   logic run;
@@ -181,6 +185,10 @@ module logic_run #(
   logic pd_armed = 1'b0;
   logic primed = 1'b0;
   logic strobed = 1'b0;
+  logic bank = 1'b0;
+  logic bank_pre = 1'b0;
+  logic lines_on = 1'b0;
+  logic held_reset = 1'b0;
   logic [7:0] remaining = 8'd0;
   logic [5:0] exposure_used = 6'd0;
   logic armed = 1'b0;
@@ -189,6 +197,7 @@ module logic_run #(
   realtime clk_rose_at = -1.0;
   realtime clk_fell_at = -1.0;
   realtime reset_opened_at = -1.0;
+  int opened = -1;
 
   always @(negedge clk_d2 or negedge rst_n)
     if (!rst_n) release_sync <= 2'b00;
@@ -202,7 +211,7 @@ module logic_run #(
       remaining <= 8'd0;
       primed <= 1'b0;
     end else begin
-      if (slot == STORE) primed <= 1'b1;
+      if (slot == DECIDE) primed <= 1'b1;
       if (slot == RESET) begin
         remaining <= {exposure, 2'b00};
         exposure_used <= exposure;
@@ -220,6 +229,21 @@ module logic_run #(
       idle <= (slot == RESET) && !frame_start;
       strobed <= (slot == READ) && primed;
     end
+
+  always @(posedge clk)
+    if (!run) bank <= 1'b0;
+    else if (slot == DECIDE) bank <= ~bank;
+
+  always @(negedge clk) bank_pre <= bank;
+
+  always @(posedge clk or negedge run)
+    if (!run) lines_on <= 1'b0;
+    else lines_on <= 1'b1;
+
+  // a taken frame holds the photodiode in reset from the read slot's early-tap fall on
+  always @(negedge clk_d1 or negedge run)
+    if (!run) held_reset <= 1'b0;
+    else held_reset <= (slot == READ) || (slot == DECIDE);
 
   always @(posedge clk) pd_armed <= ~run;
 
@@ -266,12 +290,14 @@ module logic_run #(
     end
   end
 
-  function automatic int col_cur();
-    return test ? EN_TCUR : EN_CUR;
+  // The current-frame window takes the bank's line, and the previous-frame window the other line of the
+  // bank copied at the last fall of clk, which lags the bank in the first interval of each reset slot.
+  function automatic int cur_enable();
+    return test ? EN_TCUR : bank ? EN_B : EN_A;
   endfunction
 
-  function automatic int col_pre();
-    return test ? EN_TPRE : EN_PRE;
+  function automatic int pre_enable();
+    return test ? EN_TPRE : bank_pre ? EN_A : EN_B;
   endfunction
 
   // when other moves at t, index must have been at value for at least gap ns
@@ -289,13 +315,22 @@ module logic_run #(
     if (outputs[STROBE] === 1'b1) held(index, move, STROBE, 1'b1, GUARD, t);
   endtask
 
-  // exposure from the photodiode reset opening to the col_cur sample as phi1 opens
-  task automatic exposure_check(input realtime t);
+  // exposure from the photodiode reset opening to the store opening
+  task automatic exposure_check(input int index, input realtime t);
     real wanted;
-    wanted = 4000.0 + 8000.0 * exposure_used - FALL1;
+    wanted = 3000.0 + RISE1 - FALL1 + 8000.0 * exposure_used;
     check(reset_opened_at >= 0.0 && t - reset_opened_at > wanted - 0.001 && t - reset_opened_at < wanted + 0.001,
-          $sformatf("exposure of %0.3f ns at the col_cur sample, %0.3f ns expected for %0d rows", t - reset_opened_at,
-                    wanted, exposure_used));
+          $sformatf("exposure of %0.3f ns as %0s fell, %0.3f ns expected for %0d rows", t - reset_opened_at,
+                    name(index), wanted, exposure_used));
+  endtask
+
+  // banks in turn, bank A first after each release
+  task automatic bank_check(input int index);
+    if (opened < 0)
+      check(index == STORE_A, $sformatf("%0s fell first after the release, store_a expected", name(index)));
+    else
+      check(index != opened, $sformatf("%0s fell in two reads in a row, the banks alternate", name(index)));
+    opened = index;
   endtask
 
   task automatic judge_edge(input int index, input realtime t);
@@ -307,11 +342,16 @@ module logic_run #(
     check(value !== 1'bx && value !== 1'bz, $sformatf("%0s went unknown", name(index)));
     if (index == PD_RESET && !value) reset_opened_at = t;
 
-    // inside the reset window the photodiode reset still closes only after store and compensation
+    // inside the reset window the photodiode reset still closes only after both stores and compensation,
+    // and the mux still breaks before it makes
     if (in_reset && index == PD_RESET && value) begin
-      held(index, move, PD_STORE, 1'b0, GAP, t);
+      held(index, move, STORE_A, 1'b0, GAP, t);
+      held(index, move, STORE_B, 1'b0, GAP, t);
       held(index, move, COMP, 1'b0, GAP, t);
     end
+    if (in_reset && index >= EN_A && index <= EN_TPRE && value)
+      for (int other = EN_A; other <= EN_TPRE; other++)
+        if (other != index) held(index, move, other, 1'b0, GAP, t);
 
     // orders, outside the reset window
     if (!in_reset) begin
@@ -320,10 +360,7 @@ module logic_run #(
           if (value) begin
             held(index, move, PHI2, 1'b0, GAP, t);
             guarded(index, move, t);
-          end else begin
-            held(index, move, col_cur(), 1'b1, GAP, t);
-            if (slot == READ) exposure_check(t);
-          end
+          end else held(index, move, cur_enable(), 1'b1, GAP, t);
         PHI2:
           if (value) held(index, move, PHI1, 1'b0, GAP, t);
           else if (strobed) held(index, move, STROBE, 1'b1, GUARD, t);
@@ -335,34 +372,50 @@ module logic_run #(
             held(index, move, index - 1, 1'b0, GAP, t);
             guarded(index, move, t);
           end
-        EN_CUR, EN_PRE, EN_TCUR, EN_TPRE: begin
+        EN_A, EN_B, EN_TCUR, EN_TPRE: begin
           if (value)
-            for (int other = EN_CUR; other <= EN_TPRE; other++)
+            for (int other = EN_A; other <= EN_TPRE; other++)
               if (other != index) held(index, move, other, 1'b0, GAP, t);
           if (outputs[PHI1] === 1'b0) held(index, move, PHI1, 1'b0, GAP, t);
           guarded(index, move, t);
         end
         STROBE:
           if (value) begin
-            check(clk_rose_at == t && slot == STORE,
+            check(clk_rose_at == t && slot == DECIDE,
                   $sformatf("strobe rose in the %0s slot, %0.3f ns after the rising clock edge", slot_name(slot),
                             t - clk_rose_at));
             held(index, move, PHI2, 1'b1, GAP, t);
             held(index, move, PHI1, 1'b0, GAP, t);
-            held(index, move, col_pre(), 1'b1, GAP, t);
+            held(index, move, pre_enable(), 1'b1, GAP, t);
           end else
             check(clk_fell_at == t, $sformatf("strobe fell %0.3f ns after the falling clock edge", t - clk_fell_at));
-        PD_STORE:
-          if (value) held(index, move, PHI2, 1'b0, GAP, t);
+        STORE_A, STORE_B:
+          if (value) begin
+            held(index, move, SEL, 1'b1, 0.0, t);
+            held(index, move, PHI2, 1'b0, GAP, t);
+            held(index, move, STROBE, 1'b0, GAP, t);
+          end else begin
+            exposure_check(index, t);
+            bank_check(index);
+          end
         COMP:
-          if (!value) held(index, move, PD_STORE, 1'b0, GAP, t);
+          if (value) held(index, move, SEL, 1'b1, 0.0, t);
+          else begin
+            held(index, move, STORE_A, 1'b0, GAP, t);
+            held(index, move, STORE_B, 1'b0, GAP, t);
+          end
         SEL:
           if (!value) begin
-            held(index, move, PD_STORE, 1'b0, GAP, t);
+            held(index, move, STORE_A, 1'b0, GAP, t);
+            held(index, move, STORE_B, 1'b0, GAP, t);
             held(index, move, COMP, 1'b0, GAP, t);
           end
         PD_RESET:
-          if (value) held(index, move, SEL, 1'b0, GAP, t);
+          if (value) begin
+            held(index, move, STORE_A, 1'b0, GAP, t);
+            held(index, move, STORE_B, 1'b0, GAP, t);
+            held(index, move, COMP, 1'b0, GAP, t);
+          end
         default:
           check(clk_fell_at == t, $sformatf("%0s %0s %0.3f ns after the falling clock edge", name(index), move,
                                            t - clk_fell_at));
@@ -390,15 +443,17 @@ module logic_run #(
     apart(G2_OUT, G2_REF);
     apart(G3_OUT, G3_REF);
     apart(EVT_HIGH, EVT_LOW);
-    check($countones(outputs[EN_TPRE:EN_CUR]) <= 1 && ^outputs[EN_TPRE:EN_CUR] !== 1'bx,
-          $sformatf("mux enables at %b (en_tpre, en_tcur, en_pre, en_cur), one at most", outputs[EN_TPRE:EN_CUR]));
+    apart(STORE_A, STORE_B);
+    check($countones(outputs[EN_TPRE:EN_A]) <= 1 && ^outputs[EN_TPRE:EN_A] !== 1'bx,
+          $sformatf("mux enables at %b (en_tpre, en_tcur, en_b, en_a), one at most", outputs[EN_TPRE:EN_A]));
   endtask
 
-  // states of the README's timing table, sampled in the middle of each interval
+  // states of the slot tables of the datasheet's Operation section, sampled in the middle of each interval
   function automatic logic [COUNT-1:0] expected(input int interval, input logic [1:0] shown);
     logic [COUNT-1:0] value;
-    logic group2, group3;
+    logic group2, group3, store;
     value = '0;
+    store = 1'b0;
     group2 = (gain == 2'b01) || (gain == 2'b10);
     group3 = (gain == 2'b10);
 
@@ -412,24 +467,29 @@ module logic_run #(
           value[PHI1] = interval <= 2;
           value[PHI2] = interval >= 4;
           value[SEL] = 1'b1;
+          store = interval == 0;
+          value[COMP] = interval <= 1;
+          value[PD_RESET] = interval >= 4;
         end
-        STORE: begin
+        DECIDE: begin
           value[PHI1] = interval >= 2;
           value[PHI2] = interval == 0;
           value[STROBE] = strobed && interval <= 2;
-          value[PD_STORE] = interval == 2;
-          value[COMP] = interval == 2 || interval == 3;
           value[SEL] = interval <= 4;
+          value[PD_RESET] = 1'b1;
         end
         RESET: begin
           value[PHI1] = 1'b1;
-          value[PD_RESET] = interval == 2 || interval == 3 || idle;
+          value[PD_RESET] = (interval <= 1 && held_reset) || interval == 2 || interval == 3 || idle;
         end
         default: begin
           value[PHI1] = 1'b1;
           value[SEL] = (interval == 5) ? remaining == 8'd0 : fresh;
+          store = interval == 5 && remaining == 8'd0;
+          value[COMP] = store;
         end
       endcase
+      value[bank ? STORE_B : STORE_A] = store;
       value[EVT_HIGH] = shown == HIGH;
       value[EVT_LOW] = shown == LOW;
     end
@@ -439,9 +499,9 @@ module logic_run #(
     value[G3_OUT] = value[PHI2] & group3;
     value[G3_REF] = value[PHI1] | ~group3;
 
-    // the mux follows the taps in every slot, reset or not
-    if (interval == 0 || interval == 5) value[col_pre()] = 1'b1;
-    if (interval == 2 || interval == 3) value[col_cur()] = 1'b1;
+    // the mux follows the taps in every slot, the column lines only while lines_on
+    if ((interval == 0 || interval == 5) && (test || lines_on)) value[pre_enable()] = 1'b1;
+    if ((interval == 2 || interval == 3) && (test || lines_on)) value[cur_enable()] = 1'b1;
     return value;
   endfunction
 
@@ -453,7 +513,7 @@ module logic_run #(
     logic [COUNT-1:0] wanted;
     wanted = expected(0, shown);
     for (int i = 0; i < COUNT; i++)
-      if (i < EN_CUR || i > EN_TPRE)
+      if (i < EN_A || i > EN_TPRE)
         check(outputs[i] === wanted[i], $sformatf("%0s %b %0s, %b expected", name(i), outputs[i], when, wanted[i]));
   endtask
 
@@ -495,7 +555,7 @@ module logic_run #(
 
   always @(posedge clk) begin
     #0.002;
-    if (armed && !in_reset && slot == STORE && strobed) begin : decide
+    if (armed && !in_reset && slot == DECIDE && strobed) begin : decide
       real trip_high, trip_low, d_mv;
       logic high, low;
       logic [1:0] decided;
@@ -539,6 +599,7 @@ module logic_run #(
   always @(negedge rst_n) begin
     armed = 1'b1;
     in_reset = 1'b1;
+    opened = -1;
     waiting = 1'b0;
     shown = NONE;
     #0.001 compare_states("as rst_n fell");
@@ -583,8 +644,8 @@ module logic_run #(
     #500 rst_n = 1'b0;
     #5000 rst_n = 1'b1;
 
-    // the first read after a release compares with a hold node no store has written, so it is never
-    // strobed; its D would give an event
+    // the first read after a release compares with a bank that no store has written since, so it is
+    // never strobed; its D would give an event
     frame(2'b00, 1'b0, 60.0, 1'b0, NONE);
 
     // gain ten, both signs on either side of each trip point
@@ -610,7 +671,7 @@ module logic_run #(
     frame(2'b10, 1'b1, 220.0, 1'b0, HIGH);
     frame(2'b10, 1'b1, 200.0, 1'b0, NONE);
     frame(2'b10, 1'b1, -215.0, 1'b0, LOW);
-    reset_inside(STORE, 600.0, 4399.0 + FALL2);
+    reset_inside(DECIDE, 600.0, 4399.0 + FALL2);
     frame(2'b10, 1'b1, 220.0, 1'b0, NONE);
     frame(2'b10, 1'b1, -200.0, 1'b0, NONE);
 
@@ -645,9 +706,15 @@ module logic_run #(
     exposure = 6'd0;
     frame(2'b00, 1'b0, 0.0, 1'b0, NONE);
 
+    // reset in the last integrate slot while a store, compensation and row select are closed, released
+    // in the current-frame window. The read after it is not strobed.
+    reset_inside(INTEGRATE, 1700.0, 2500.0);
+    frame(2'b00, 1'b0, 60.0, 1'b0, NONE);
+    frame(2'b00, 1'b0, 0.0, 1'b0, NONE);
+
     // let the last event clear
     repeat (8) @(posedge clk);
-    check(frames == 32, $sformatf("%0d frames decided, 32 expected", frames));
+    check(frames == 33, $sformatf("%0d frames decided, 33 expected", frames));
     check(high_events == 7 && low_events == 7,
           $sformatf("%0d high and %0d low events, 7 and 7 expected", high_events, low_events));
     $display("%0s: %0d frames, %0d high and %0d low events, %0d checks, %0d failures", LABEL, frames, high_events,

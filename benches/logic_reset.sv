@@ -10,7 +10,7 @@ module logic_reset;
   logic test = 1'b0;
   logic cmp_high = 1'b0;
   logic cmp_low = 1'b0;
-  wire [16:0] outputs;
+  wire [17:0] outputs;
   integer unknowns = 0;
   integer samples = 0;
 
@@ -18,10 +18,10 @@ module logic_reset;
       .clk(clk), .clk_d1(clk_d1), .clk_d2(clk_d2), .rst_n(rst_n), .gain(gain), .test(test),
       .frame_start(1'b1), .exposure(6'd0), .cmp_high(cmp_high), .cmp_low(cmp_low),
       .phi1(outputs[0]), .phi2(outputs[1]), .g2_out(outputs[2]), .g2_ref(outputs[3]),
-      .g3_out(outputs[4]), .g3_ref(outputs[5]), .en_cur(outputs[6]), .en_pre(outputs[7]),
+      .g3_out(outputs[4]), .g3_ref(outputs[5]), .en_a(outputs[6]), .en_b(outputs[7]),
       .en_tcur(outputs[8]), .en_tpre(outputs[9]), .strobe(outputs[10]), .reset(outputs[11]),
-      .store(outputs[12]), .comp(outputs[13]), .sel(outputs[14]), .evt_high(outputs[15]),
-      .evt_low(outputs[16]));
+      .store_a(outputs[12]), .store_b(outputs[13]), .comp(outputs[14]), .sel(outputs[15]),
+      .evt_high(outputs[16]), .evt_low(outputs[17]));
 
   // 500 kHz clock and its taps at 40 and 80 ns
   always #1000 clk = ~clk;

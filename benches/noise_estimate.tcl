@@ -63,14 +63,15 @@ $measures
     return $text
 }
 
-# pixel, column and core in one phase; the photodiode and hold node are held by noiseless sources,
+# pixel, column and core in one phase; the photodiode and both hold nodes are held by noiseless sources,
 # and a series source at the core's previous-frame input measures the path gain
 proc noise::core_body {controls} {
     return "
-xpixel iph col_cur col_pre 0 high 0 high 0 high high 0 vbn vdda vdda 0 pixel
+xpixel iph col_cur col_pre 0 high 0 high 0 high 0 high high 0 vbn vdda vdda 0 pixel
 xcolumn col_cur col_pre vbn ib_column vdda 0 column
 vphoto iph 0 2.4
-vhold xpixel.hold 0 1.4
+vhold_a xpixel.hold_a 0 1.4
+vhold_b xpixel.hold_b 0 1.4
 vac_pre core_pre col_pre dc 0 ac 1
 xcore col_cur core_pre tp tp vref vth vth $controls
 + 0 high rst_n q_high q_low ib_buffer ib_amplifier ib_shift vdda vddd 0 core

@@ -1,7 +1,7 @@
 still-scene D after a 50 mV vdda sag at each instant between store and read
 
 .param frame=8u
-.param i_still=225n
+.param i_still=150n
 .param sag=50m
 .param t_sag=1
 .csparam sag={sag}
@@ -17,48 +17,52 @@ iib vdda ib 2u
 rib vdda ib 10meg
 
 * pixel controls at the sequencer's times, 2 ns edges through 2 kohm
-vreset reset_drive 0 pulse(0 {vdd} 4.079u 2n 2n 0.958u {frame})
-vreset_n reset_n_drive 0 pulse({vdd} 0 4.079u 2n 2n 0.958u {frame})
-vstore store_drive 0 pulse(0 {vdd} 2.079u 2n 2n 0.918u {frame})
-vstore_n store_n_drive 0 pulse({vdd} 0 2.079u 2n 2n 0.918u {frame})
-vcomp comp_drive 0 pulse(0 {vdd} 2.079u 2n 2n 0.958u {frame})
-vcomp_n comp_n_drive 0 pulse({vdd} 0 2.079u 2n 2n 0.958u {frame})
+* every switch starts closed, so the operating point has no floating node. reads follow every
+* 8 us, on bank b at 0 and 16 us and on bank a at 8 and 24 us.
+vreset reset_drive 0 pulse({vdd} 0 5.039u 2n 2n 3.998u {frame})
+vreset_n reset_n_drive 0 pulse(0 {vdd} 5.039u 2n 2n 3.998u {frame})
+vstore_a store_a_drive 0 pwl(0 {vdd} 39n {vdd} 41n 0 7.079u 0 7.081u {vdd} 8.039u {vdd} 8.041u 0 23.079u 0) r=7.079u
+vstore_a_n store_a_n_drive 0 pwl(0 0 39n 0 41n {vdd} 7.079u {vdd} 7.081u 0 8.039u 0 8.041u {vdd} 23.079u {vdd}) r=7.079u
+vstore_b store_b_drive 0 pwl(0 {vdd} 39n {vdd} 41n 0 15.079u 0 15.081u {vdd} 16.039u {vdd} 16.041u 0 31.079u 0) r=15.079u
+vstore_b_n store_b_n_drive 0 pwl(0 0 39n 0 41n {vdd} 15.079u {vdd} 15.081u 0 16.039u 0 16.041u {vdd} 31.079u {vdd}) r=15.079u
+vcomp comp_drive 0 pulse({vdd} 0 79n 2n 2n 6.998u {frame})
+vcomp_n comp_n_drive 0 pulse(0 {vdd} 79n 2n 2n 6.998u {frame})
 vsel sel_drive 0 pulse({vdd} 0 3.079u 2n 2n 3.998u {frame})
 vsel_n sel_n_drive 0 pulse(0 {vdd} 3.079u 2n 2n 3.998u {frame})
 rreset reset_drive reset 2k
 rreset_n reset_n_drive reset_n 2k
-rstore store_drive store 2k
-rstore_n store_n_drive store_n 2k
+rstore_a store_a_drive store_a 2k
+rstore_a_n store_a_n_drive store_a_n 2k
+rstore_b store_b_drive store_b 2k
+rstore_b_n store_b_n_drive store_b_n 2k
 rcomp comp_drive comp 2k
 rcomp_n comp_n_drive comp_n 2k
 rsel sel_drive sel 2k
 rsel_n sel_n_drive sel_n 2k
 
-* the same photocurrent in every integrate slot, mid-range at the column
-iphoto iph 0 pulse(0 {i_still} 6u 20n 20n 1.96u {frame})
+* steady light, mid-range at the column
+iphoto iph 0 {i_still}
 
-xpixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vrst vdda 0 pixel
-xcolumn col_cur col_pre vbn ib vdda 0 column
+xpixel iph col_a col_b reset reset_n store_a store_a_n store_b store_b_n comp comp_n sel sel_n vbn vrst vdda 0 pixel
+xcolumn col_a col_b vbn ib vdda 0 column
 
-.option method=gear reltol=1e-4
+* reltol 1e-6, because at 1e-4 the step error moved D by up to 0.2 mV, as much as a sag does
+.option method=gear reltol=1e-6
 
-* start the photodiode at its reset level and the open hold node at a mid level, because a
-* failed operating point turns into a transient one that leaves a leak on the hold node
-.ic v(iph)=2.9 v(xpixel.hold)=2 v(xpixel.middle)=2
-
-.save v(col_cur) v(col_pre)
+.save v(col_a) v(col_b)
 
 .control
 set noaskquit
 
-* the read at 24 us compares the frame stored at 19 us. the sag falls after the store, in the
-* reset, just after the exposure starts at 21.04 us, in mid exposure and just before the read.
+* the read at 24 us on bank a compares the frame taken on bank b at 16.04 us. the sag falls
+* after that store, in the reset, just after the exposure starts at 21.04 us, in mid exposure
+* and just before phi1 opens.
 let instants = vector(6)
 let instants[0] = 1
-let instants[1] = 19.2u
+let instants[1] = 16.24u
 let instants[2] = 20.5u
 let instants[3] = 21.2u
-let instants[4] = 23u
+let instants[4] = 22.5u
 let instants[5] = 24.8u
 let d = vector(6)
 let shift = vector(6)
@@ -71,8 +75,8 @@ while k < 6
   tran 10n 26.05u
   let cur = -99
   let pre = -99
-  meas tran cur find v(col_cur) at=25.003u
-  meas tran pre find v(col_pre) at=25.999u
+  meas tran cur find v(col_a) at=25.003u
+  meas tran pre find v(col_b) at=25.999u
   if cur < -98 or pre < -98
     echo "error: column lines not sampled with the sag at $&t_sag"
     let fail = 1

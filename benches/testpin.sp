@@ -49,15 +49,15 @@ rvth_l vth_l_drive vth_l 1k
 ibias_source vdda ibias 5u
 ribias vdda ibias 10meg
 
-* photocurrent of 1 nA per volt of level, in the integrate slot of every frame only
-vlevel level 0 dc 420
-vwindow window 0 pulse(0 1 11.05u 20n 20n 1.88u 8u)
-bphoto iph 0 i = 1e-9 * v(level) * v(window)
+* steady photocurrent of 1 nA per volt of level, altered by the search between frames
+vlevel level 0 dc 263
+bphoto iph 0 i = 1e-9 * v(level)
 xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
 .include $ROOT/benches/integration.inc
-.save v(xdut.col_cur) v(xdut.col_pre) v(xdut.q_high) v(xdut.q_low) v(xdut.xcore.shifted)
+.save v(xdut.col_a) v(xdut.col_b) v(xdut.store_a) v(xdut.store_b) v(xdut.q_high) v(xdut.q_low)
++ v(xdut.xcore.shifted)
 
 .control
 * rest level at D = 0 after a priming frame, at the strobe of frame 1 as the events bench takes it
@@ -139,10 +139,10 @@ let high_floor = high_lo
 let high_ceiling = high_hi
 let low_floor = low_lo
 let low_ceiling = low_hi
-let current = 420
-let previous_current = 420
-let slope = -3.2e-3
-let pedestal = 0
+let current = 263
+let previous_current = 263
+let slope = -5e-3
+let carry = 0
 let no_high = 0
 let yes_high = 1
 let no_low = 0
@@ -151,10 +151,28 @@ let cur_last = 0
 let aim = 0
 while k lt 4 * steps + 2
   let read = stop_at - 2.1u
+  let taken_from = read - 0.9u
   let cur_time = read + 1.003u
   let pre_time = read + 1.999u
-  meas tran cur_now find v(xdut.col_cur) at=$&cur_time
-  meas tran pre_now find v(xdut.col_pre) at=$&pre_time
+  let taken_a = -1
+  let taken_b = -1
+  let a_cur = -1
+  let b_cur = -1
+  let a_pre = -1
+  let b_pre = -1
+  meas tran taken_a max v(xdut.store_a) from=$&taken_from to=$&read
+  meas tran taken_b max v(xdut.store_b) from=$&taken_from to=$&read
+  meas tran a_cur find v(xdut.col_a) at=$&cur_time
+  meas tran b_cur find v(xdut.col_b) at=$&cur_time
+  meas tran a_pre find v(xdut.col_a) at=$&pre_time
+  meas tran b_pre find v(xdut.col_b) at=$&pre_time
+  let bank_a = taken_a gt 1.5
+  let bank_b = taken_b gt 1.5
+  if a_cur lt 0 or b_cur lt 0 or a_pre lt 0 or b_pre lt 0 or bank_a + bank_b ne 1
+    echo "Error: no bank or no line level read in the frame from $&read"
+  end
+  let cur_now = bank_a * a_cur + bank_b * b_cur
+  let pre_now = bank_a * b_pre + bank_b * a_pre
   let measured = cur_now - pre_now
   let q_high = v(xdut.q_high)
   let q_low = v(xdut.q_low)
@@ -188,7 +206,7 @@ while k lt 4 * steps + 2
     end
   end
   if k gt 2 * steps
-    let pedestal = pre_now - cur_last
+    let carry = pre_now - cur_last
     let step = current - previous_current
     if abs(step) gt 2
       let slope = (cur_now - cur_last) / step
@@ -204,7 +222,7 @@ while k lt 4 * steps + 2
     else
       let aim = (low_lo + low_hi) / 2
     end
-    let target = cur_now + pedestal + aim
+    let target = cur_now + carry + aim
     let previous_current = current
     let current = previous_current + (target - cur_now) / slope
     alter vlevel dc = $&current

@@ -49,7 +49,7 @@ xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
 .include $ROOT/benches/integration.inc
-.save v(xdut.phi1) v(xdut.phi2) v(xdut.en_tcur) v(xdut.en_tpre) v(xdut.strobe) v(xdut.store) v(xdut.comp)
+.save v(xdut.phi1) v(xdut.phi2) v(xdut.en_tcur) v(xdut.en_tpre) v(xdut.strobe) v(xdut.store_b) v(xdut.comp)
 + v(xdut.sel) v(xdut.reset) v(evt_high) v(evt_low) v(vdda) v(vddd)
 
 .control
@@ -65,17 +65,18 @@ meas tran phi2_open when v(xdut.phi2)=half fall=1 td=22.5u
 meas tran pre_open when v(xdut.en_tpre)=half fall=1 td=22.5u
 meas tran cur_close when v(xdut.en_tcur)=half rise=1 td=22.5u
 meas tran phi1_close when v(xdut.phi1)=half rise=1 td=22.5u
-meas tran store_close when v(xdut.store)=half rise=1 td=22.5u
 * falling edge at 22 us, in the read slot, the only one in which the amplifier phases move
 meas tran phi1_open when v(xdut.phi1)=half fall=1 td=21.5u
 meas tran phi2_close when v(xdut.phi2)=half rise=1 td=21.5u
 meas tran cur_open when v(xdut.en_tcur)=half fall=1 td=21.5u
 meas tran pre_close when v(xdut.en_tpre)=half rise=1 td=21.5u
+* frame 2 is taken on bank b, whose store opens 40 ns after the rising edge at 21 us
+meas tran store_open when v(xdut.store_b)=half fall=1 td=20.5u
+meas tran comp_open when v(xdut.comp)=half fall=1 td=20.5u
+* the photodiode reset closes 40 ns after the falling edge at 22 us, once the frame is taken
+meas tran reset_close when v(xdut.reset)=half rise=1 td=21.5u
 * falling edge at 24 us
-meas tran store_open when v(xdut.store)=half fall=1 td=23.5u
-meas tran comp_open when v(xdut.comp)=half fall=1 td=23.5u
 meas tran sel_open when v(xdut.sel)=half fall=1 td=23.5u
-meas tran reset_close when v(xdut.reset)=half rise=1 td=24.5u
 meas tran high_peak max v(evt_high) from=4.6u to=30u
 meas tran low_peak max v(evt_low) from=4.6u to=30u
 
@@ -87,8 +88,8 @@ let gap_mux_break_rising = (cur_close - pre_open) * 1e9
 let gap_mux_break_falling = (pre_close - cur_open) * 1e9
 let gap_store_comp = (comp_open - store_open) * 1e9
 let gap_comp_sel = (sel_open - comp_open) * 1e9
-let gap_sel_reset = (reset_close - sel_open) * 1e9
-let gap_phi2_store = (store_close - phi2_open) * 1e9
+let gap_comp_reset = (reset_close - comp_open) * 1e9
+let gap_store_phi1 = (phi1_open - store_open) * 1e9
 let gaps = vector(9)
 let gaps[0] = gap_phases_rising
 let gaps[1] = gap_phases_falling
@@ -97,8 +98,8 @@ let gaps[3] = gap_mux_break_rising
 let gaps[4] = gap_mux_break_falling
 let gaps[5] = gap_store_comp
 let gaps[6] = gap_comp_sel
-let gaps[7] = gap_sel_reset
-let gaps[8] = gap_phi2_store
+let gaps[7] = gap_comp_reset
+let gaps[8] = gap_store_phi1
 let shortest = vecmin(gaps)
 let false_events = (high_peak gt logic_half) + (low_peak gt logic_half)
 echo "guard_ns = $&guard"
@@ -110,8 +111,8 @@ echo "gap_mux_break_rising_ns = $&gap_mux_break_rising"
 echo "gap_mux_break_falling_ns = $&gap_mux_break_falling"
 echo "gap_store_comp_ns = $&gap_store_comp"
 echo "gap_comp_sel_ns = $&gap_comp_sel"
-echo "gap_sel_reset_ns = $&gap_sel_reset"
-echo "gap_phi2_store_ns = $&gap_phi2_store"
+echo "gap_comp_reset_ns = $&gap_comp_reset"
+echo "gap_store_phi1_ns = $&gap_store_phi1"
 echo "false_events = $&false_events"
 .endc
 .end

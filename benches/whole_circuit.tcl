@@ -10,9 +10,8 @@ namespace eval whole {
     variable reset_release 7.3e-6
     # frame k reads from first_read + k frames; frame 0 falls inside the reset
     variable first_read 5e-6
-    # integrate window inside a frame, with 20 ns edges
-    variable window_start 6.05e-6
-    variable window_end 7.95e-6
+    # light changes at the start of the reset slot, 4 us after a read starts, with 20 ns edges
+    variable light_change 4e-6
     variable edge 20e-9
     # longest step of the whole-circuit decks; their options are in benches/integration.inc
     variable step 5n
@@ -81,19 +80,17 @@ proc whole::netlist {} {
     return [inline $root/cells/top/event_generator.spice]
 }
 
-# piecewise-linear photocurrent: one level per frame, integrate slot only
+# piecewise-linear photocurrent: level k shines from the reset slot after read k to the one after read
+# k + 1, so it is on through the exposure, store and read of frame k + 1 and changes only between frames
 proc whole::photocurrent {levels} {
-    variable window_start
-    variable window_end
+    variable light_change
     variable edge
-    set points "0 0"
-    set index 0
-    foreach level $levels {
-        set start [expr {[read_start $index] + $window_start}]
-        set end [expr {[read_start $index] + $window_end}]
-        append points [format " %.9e 0 %.9e %.6e %.9e %.6e %.9e 0" \
-            $start [expr {$start + $edge}] $level [expr {$end - $edge}] $level $end]
-        incr index
+    if {[llength $levels] == 0} { error "no photocurrent levels" }
+    set points [format "0 %.6e" [lindex $levels 0]]
+    for {set index 1} {$index < [llength $levels]} {incr index} {
+        set change [expr {[read_start $index] + $light_change}]
+        append points [format " %.9e %.6e %.9e %.6e" \
+            $change [lindex $levels [expr {$index - 1}]] [expr {$change + $edge}] [lindex $levels $index]]
     }
     return $points
 }
@@ -186,7 +183,8 @@ xload_high evt_high 0 cparasitic c=20f
 xload_low evt_low 0 cparasitic c=20f
 
 [inline $root/benches/integration.inc]
-.save v(xdut.col_cur) v(xdut.col_pre) v(evt_high) v(evt_low) v(xdut.xcore.shifted) v(xdut.xcore.amplifier_out)
+.save v(xdut.col_a) v(xdut.col_b) v(xdut.store_a) v(xdut.store_b) v(evt_high) v(evt_low) v(xdut.xcore.shifted)
++ v(xdut.xcore.amplifier_out)
 
 .control
 [control $stop $offset $rest_frame $steer]
@@ -197,17 +195,11 @@ $measures
     return $text
 }
 
+# steered light is one level in nA, which the run alters between frames
 proc whole::photo_source {photo steer} {
-    variable window_start
-    variable window_end
-    variable edge
-    variable frame
     if {$steer eq ""} { return "iphoto iph 0 pwl($photo)" }
     if {![string is double -strict $photo] || $photo < 0} { error "first photocurrent '$photo' is not a level in nA" }
-    set start [expr {[read_start 0] + $window_start}]
-    set width [expr {$window_end - $window_start - 2 * $edge}]
-    return [format "vlevel level 0 dc %.6g\nvwindow window 0 pulse(0 1 %.9e %.9e %.9e %.9e %.9e)\nbphoto iph 0 i = 1e-9 * v(level) * v(window)" \
-        $photo $start $edge $edge $width $frame]
+    return [format "vlevel level 0 dc %.6g\nbphoto iph 0 i = 1e-9 * v(level)" $photo]
 }
 
 proc whole::control {stop offset rest_frame {steer ""}} {
@@ -235,13 +227,13 @@ delete all
 }
 
 # control lines that set each frame's photocurrent from the frame read before it, so that the next
-# difference lands on its aim. The target is the level just read plus the pedestal of the next store,
-# and the calibration's inverse (levels rising, currents in nA, a parabola through three neighbouring
-# points) is corrected by its error at the level just read. The pedestal moves with the difference
-# that the store overwrites, by about 1% of it at fast, so it is predicted from the last pedestal and
-# a slope taken from the last two frames whose differences are 20 mV apart. aims holds the
-# differences of frames first to frames - 1, in volts; the run stops after the read of each frame
-# from first - 1 on and resumes to the end.
+# difference lands on its aim. The target is the level just read plus the carry, the step between a
+# bank read as the current frame and read again as the previous one a frame later, and the
+# calibration's inverse (levels rising, currents in nA, a parabola through three neighbouring points)
+# is corrected by its error at the level just read. The carry is predicted from the last one and a
+# slope against the difference taken from the last two frames whose differences are 20 mV apart. aims
+# holds the differences of frames first to frames - 1, in volts; the run stops after the read of each
+# frame from first - 1 on and resumes to the end.
 proc whole::steer {start aims levels currents first frames} {
     variable frame
     if {[llength $levels] < 3 || [llength $levels] != [llength $currents]} {
@@ -260,7 +252,7 @@ proc whole::steer {start aims levels currents first frames} {
     set text "compose calibration_level values ([join $levels ") ("])\n"
     append text "compose calibration_current values ([join $currents ") ("])\n"
     append text "compose aims values ([join $aims ") ("])\n"
-    append text [format "let level_now = %.9g\nlet count = length(calibration_level)\nlet pedestal_slope = 0\n" $start]
+    append text [format "let level_now = %.9g\nlet count = length(calibration_level)\nlet carry_slope = 0\n" $start]
     append text [format "let k = %d\nwhile k lt %d\n" [expr {$first - 1}] [expr {$frames - 1}]]
     append text [format "  let read = %.9e + k * %.9e\n" [read_start 0] $frame]
     append text {  let stop_at = read + 2.1u
@@ -268,28 +260,24 @@ proc whole::steer {start aims levels currents first frames} {
   stop when time ge $&stop_at
   resume
 }
-    # col_cur and col_pre of this frame and the two before it
+    # current and previous lines of this frame and the two before it
     foreach back {0 1 2} {
-        foreach {line at} {cur 1.003u pre 1.999u} {
-            set name ${line}_$back
-            append text [format "  let at_time = read + %s - %d * %.9e\n  let %s = -99\n" $at $back $frame $name]
-            append text "  meas tran $name find v(xdut.col_$line) at=\$&at_time\n"
-            append text "  if $name lt 0\n    echo \"Error: no col_$line read $back frames before frame \$&k\"\n  end\n"
-        }
+        append text [line_read [format "read - %d * %.9e" $back $frame] xdut. cur_$back pre_$back \
+            "$back frames before frame \$&k" "  "]
     }
-    append text {  let pedestal = pre_0 - cur_1
-  let pedestal_before = pre_1 - cur_2
+    append text {  let carry = pre_0 - cur_1
+  let carry_before = pre_1 - cur_2
   let difference = cur_0 - pre_0
   let difference_before = cur_1 - pre_1
   let difference_earlier = cur_2 - pre_2
 }
     append text [format "  if k ge %d\n" $first]
     append text {    if abs(difference_before - difference_earlier) ge 0.02
-      let pedestal_slope = (pedestal - pedestal_before) / (difference_before - difference_earlier)
+      let carry_slope = (carry - carry_before) / (difference_before - difference_earlier)
     end
   end
 }
-    append text [format "  let target = cur_0 + pedestal + pedestal_slope * (difference - difference_before) + aims\[k + 1 - %d\]\n" $first]
+    append text [format "  let target = cur_0 + carry + carry_slope * (difference - difference_before) + aims\[k + 1 - %d\]\n" $first]
     foreach {point result} {target inverse_target cur_0 inverse_now} {
         append text [format {  let point = %s
   let segment = 0
@@ -392,12 +380,30 @@ proc whole::records {log tag count} {
     return $result
 }
 
-# measure lines for frame index: col_cur as phi1 opens, col_pre at the strobe, events while registered
+# control lines that read the frame whose read slot starts at the time expression read: the bank
+# whose store pulsed in the 0.9 us before it took the frame, its line as phi1 opens is the current
+# level and the other line at the strobe the previous one. Errors echo "Error:", which fails the run.
+proc whole::line_read {read prefix cur pre what {indent ""}} {
+    set half [expr {[env SIGNOFF_VDD] / 2.0}]
+    set text "let at_read = $read\nlet at_from = at_read - 0.9u\nlet at_cur = at_read + 1.003u\nlet at_pre = at_read + 1.999u\n"
+    foreach name {taken_a taken_b a_cur b_cur a_pre b_pre} { append text "let $name = -99\n" }
+    append text "meas tran taken_a max v(${prefix}store_a) from=\$&at_from to=\$&at_read\n"
+    append text "meas tran taken_b max v(${prefix}store_b) from=\$&at_from to=\$&at_read\n"
+    foreach {name line at} {a_cur a at_cur b_cur b at_cur a_pre a at_pre b_pre b at_pre} {
+        append text "meas tran $name find v(${prefix}col_$line) at=\$&$at\n"
+    }
+    append text "let bank_a = taken_a gt $half\nlet bank_b = taken_b gt $half\n"
+    append text "if bank_a + bank_b ne 1 or a_cur lt 0 or b_cur lt 0 or a_pre lt 0 or b_pre lt 0\n"
+    append text "  echo \"Error: no bank or no line level read $what\"\nend\n"
+    append text "let $cur = bank_a * a_cur + bank_b * b_cur\nlet $pre = bank_a * b_pre + bank_b * a_pre\n"
+    set result ""
+    foreach line [split [string trimright $text "\n"] "\n"] { append result "$indent$line\n" }
+    return $result
+}
+
+# measure lines for frame index: the current line as phi1 opens, the previous line at the strobe
 proc whole::column_measures {index prefix} {
-    set read [read_start $index]
-    set lines [format "meas tran cur_%d find v(%scol_cur) at=%.9e\n" $index $prefix [expr {$read + 1.003e-6}]]
-    append lines [format "meas tran pre_%d find v(%scol_pre) at=%.9e\n" $index $prefix [expr {$read + 1.999e-6}]]
-    return $lines
+    return [line_read [format %.9e [read_start $index]] $prefix cur_$index pre_$index "for frame $index"]
 }
 
 proc whole::frame_measures {index} {
@@ -433,7 +439,7 @@ proc whole::control_pair {name windows stop} {
 
 # photodiode reset windows for taps 40 and 80 ns after clk. Within rst_n the reset closes once a
 # period until the sequencer's release, at the second fall of the late tap after rst_n rises, and
-# then in the reset slot of every frame read.
+# then from the middle of every read slot to the middle of the reset slot after it.
 proc whole::reset_windows {frames release_at} {
     variable period
     variable clock_start
@@ -449,7 +455,7 @@ proc whole::reset_windows {frames release_at} {
     }
     for {set k 1} {$k < $frames} {incr k} {
         set read [read_start $k]
-        lappend windows [list [expr {$read + 2 * $period + $late}] [expr {$read + 2.5 * $period + $early}]]
+        lappend windows [list [expr {$read + 0.5 * $period + $early}] [expr {$read + 2.5 * $period + $early}]]
     }
     return $windows
 }
@@ -465,32 +471,44 @@ proc whole::pixel_deck {title frames photo measures} {
     set early 40e-9
     set late 80e-9
 
-    # row select stays closed from power-up through the store of frame 1, the first frame read
+    # row select stays closed from power-up through the decision of frame 1, the first frame read.
+    # Frame k is taken on bank a when k is odd: its store and comp close with row select in the second
+    # half of the integrate slot before the read and open 40 and 80 ns into the read slot.
     set reset [reset_windows $frames $reset_release]
-    set store {}; set comp {}
+    set store(a) {}; set store(b) {}; set comp {}
     set sel [list [list 1e-9 [expr {[read_start 1] + 1.5 * $period + $late}]]]
     for {set k 1} {$k < $frames} {incr k} {
         set read [read_start $k]
-        lappend store [list [expr {$read + $period + $late}] [expr {$read + 1.5 * $period}]]
-        lappend comp [list [expr {$read + $period + $late}] [expr {$read + 1.5 * $period + $early}]]
-        lappend sel [list [expr {$read + 3.5 * $period + $late}] [expr {$read + 5.5 * $period + $late}]]
+        set bank [expr {$k % 2 ? "a" : "b"}]
+        lappend store($bank) [list [expr {$read - 0.5 * $period + $late}] [expr {$read + $early}]]
+        lappend comp [list [expr {$read - 0.5 * $period + $late}] [expr {$read + $late}]]
+        if {$k > 1} {
+            lappend sel [list [expr {$read - 0.5 * $period + $late}] [expr {$read + 1.5 * $period + $late}]]
+        }
     }
 
-    # mux: col_cur while both taps are high, col_pre while both are low
-    set cur {}; set pre {}
+    # mux: the bank's line while both taps are high, the other line while both are low; the bank
+    # turns as each reset slot after a read starts
+    set line(a) {}; set line(b) {}
     for {set edge $clock_start} {$edge < $stop} {set edge [expr {$edge + $period}]} {
-        lappend cur [list [expr {$edge + $late}] [expr {$edge + 0.5 * $period + $early}]]
-        lappend pre [list [expr {$edge + 0.5 * $period + $late}] [expr {$edge + $period + $early}]]
+        set turns 0
+        for {set k 1} {$k < $frames} {incr k} {
+            if {[read_start $k] + 2 * $period <= $edge + 1e-9} { incr turns }
+        }
+        set bank [expr {$turns % 2 ? "b" : "a"}]
+        set other [expr {$turns % 2 ? "a" : "b"}]
+        lappend line($bank) [list [expr {$edge + $late}] [expr {$edge + 0.5 * $period + $early}]]
+        lappend line($other) [list [expr {$edge + 0.5 * $period + $late}] [expr {$edge + $period + $early}]]
     }
 
     set text "$title\n"
     append text ".include [env SIGNOFF_HEADER]\n"
     append text ".include [env SIGNOFF_NETLIST]\n"
     append text "
-xpixel iph col_cur col_pre reset reset_n store store_n comp comp_n sel sel_n vbn vrst vdda 0 pixel
-xcolumn col_cur col_pre vbn ib_column vdda 0 column
+xpixel iph col_a col_b reset reset_n store_a store_a_n store_b store_b_n comp comp_n sel sel_n vbn vrst vdda 0 pixel
+xcolumn col_a col_b vbn ib_column vdda 0 column
 xbias ibias ib_column ib_buffer ib_amplifier ib_shift vdda 0 bias
-xmux col_cur col_pre tp_cur tp_pre buffer_in en_cur en_cur_n en_pre en_pre_n en_test en_test_n en_test en_test_n vdda 0 mux
+xmux col_a col_b tp_cur tp_pre buffer_in en_a en_a_n en_b en_b_n en_test en_test_n en_test en_test_n vdda 0 mux
 
 * the buffer input pair as 100 fF, and 100 kohm on the other bias outputs
 xbuffer_in buffer_in 0 cparasitic c=100f
@@ -509,11 +527,12 @@ rtp_pre tp_source tp_pre 10k
 ren_test 0 en_test 2k
 ren_test_n vdda en_test_n 2k
 
-[control_pair reset $reset $stop][control_pair store $store $stop][control_pair comp $comp $stop][control_pair sel $sel $stop][control_pair en_cur $cur $stop][control_pair en_pre $pre $stop]
+[control_pair reset $reset $stop][control_pair store_a $store(a) $stop][control_pair store_b $store(b) $stop][control_pair comp $comp $stop]
+[control_pair sel $sel $stop][control_pair en_a $line(a) $stop][control_pair en_b $line(b) $stop]
 iphoto iph 0 pwl($photo)
 
 .option method=gear reltol=1e-4
-.save v(col_cur) v(col_pre)
+.save v(col_a) v(col_b) v(store_a) v(store_b)
 
 .control
 tran 10n $stop

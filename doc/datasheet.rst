@@ -2,19 +2,21 @@ hopspan-events datasheet
 ========================
 
 hopspan-events is the temporal-difference event generator of one column of a 64x64 motion-trigger
-imager in IHP SG13G2. Each pixel holds its previous frame on an in-pixel capacitor. In its read slot
-both frames pass through two column pMOS followers and one class-AB buffer into a switched-capacitor
-amplifier, which samples the present frame against a reset to vref and then amplifies the difference
-D = V(col_cur) - V(col_pre) by C_in/C_fb. Correlated double sampling removes the amplifier's own offset.
+imager in IHP SG13G2. Each pixel takes its frames on two hold capacitors in turn, so one holds the
+present frame and the other the previous one. In its read slot both frames pass through the pixel's two
+column pMOS followers, one a bank, and one class-AB buffer into a switched-capacitor amplifier, which
+samples the present frame against a reset to vref and then amplifies the difference D (the present
+frame's line minus the previous frame's line) by C_in/C_fb. Correlated double sampling removes the
+amplifier's own offset.
 A pMOS follower lifts the amplified level into the range of two clocked comparators. Evt_high is set
 when the level is above V_th,H and Evt_low when it is below V_th,L, never both, registered at 1.2 V and
 held for one clock.
 
 .. code-block:: text
 
-    iph -> pixel --col_pre--> mux --> buffer --> C_in --> amplifier --> shift follower --> comparator H --+
-           (3T, S/H) --col_cur-->  ^                  (C_fb, phi1/phi2)                  --> comparator L --+
-                      tp_pre, tp_cur (test)                                                               |
+    iph -> pixel --col_a--> mux --> buffer --> C_in --> amplifier --> shift follower --> comparator H -------+
+        (3T, 2 x S/H) --col_b-->  ^                (C_fb, phi1/phi2)                  --> comparator L ------+
+                      tp_pre, tp_cur (test)                                                                  |
     clk -> delay cell -> sequencer (1.2 V) --> level shifters (3.3 V) --> switches       evt_high, evt_low <-+
 
 The analog blocks use the kit's 3.3 V devices (sg13_hv) and the sequencer its 1.2 V standard cells. The
@@ -37,7 +39,7 @@ rst_n              input      1.2 V    asynchronous reset, active low, see below
 gain1, gain0       input      1.2 V    C_in/C_fb: 00 and 11 give ten, 01 five, 10 two
 test               input      1.2 V    high selects tp_cur and tp_pre in place of the column lines
 frame_start        input      1.2 V    starts the next frame, see below; held high, frames follow back to back
-exposure5..0       input      1.2 V    rows of 8 us added to the shortest exposure of 3.96 us
+exposure5..0       input      1.2 V    rows of 8 us added to the shortest exposure of 3.0 us
 tp_pre, tp_cur     input      3.3 V    analog test pins
 vth_h, vth_l       input      3.3 V    comparator thresholds
 ibias              input      3.3 V    5 uA reference current sunk by the block
@@ -61,7 +63,7 @@ ibias         5 uA
 vref          1.1 V
 vrst          2.9 V                 at most vdda, from a source independent of vdda
 vth_h, vth_l  rest level +/- 0.4 V  the shifted rest level of each part, read through the test pins
-column level  1.0 to 2.50 V         col_cur with at least 90% of the follower gain at tt
+column level  1.0 to 2.50 V         a line with at least 90% of the follower gain at tt
 ============  ====================  ===============================================================
 
 The thresholds are set from the shifted rest level, which a test station reads through the test pins
@@ -86,7 +88,7 @@ same pattern in every period:
    * - rising edge of clk to that of clk_d1
      - open
      - closed
-     - col_pre
+     - previous bank's line
      - high
    * - clk_d1 rising to clk_d2 rising
      - open
@@ -96,12 +98,12 @@ same pattern in every period:
    * - clk_d2 rising to clk falling
      - closed
      - open
-     - col_cur
+     - present bank's line
      - high
    * - clk falling to clk_d1 falling
      - open
      - open
-     - col_cur
+     - present bank's line
      - low
    * - clk_d1 falling to clk_d2 falling
      - open
@@ -111,14 +113,16 @@ same pattern in every period:
    * - clk_d2 falling to the next rising edge
      - open
      - closed
-     - col_pre
+     - previous bank's line
      - low
 
 
 The comparators decide on the strobe's rising edge, 40 ns before phi2 opens. From the rise of clk_d2
 after the strobe to the fall of clk in the next read slot, phi1 stays closed and phi2 open, so the
 amplifier rests in reset while the column lines are idle. Its output then never rails, and its filtered
-bias gates are not kicked. A frame takes four periods, or slots, at the shortest exposure:
+bias gates are not kicked. The present bank is bank a in the first frame read after a release and
+alternates from frame to frame, and the mux takes its line in the first window of each period and the
+other bank's line in the second. A frame takes four periods, or slots, at the shortest exposure:
 
 .. list-table::
    :header-rows: 1
@@ -126,18 +130,20 @@ bias gates are not kicked. A frame takes four periods, or slots, at the shortest
    * - slot
      - pixel switches
    * - read
-     - row select closed, the amplifier samples col_cur and then col_pre, the strobe follows at the next edge
-   * - store
-     - store and compensation close as clk_d2 rises; store opens as clk falls, compensation as clk_d1 falls, row select as clk_d2 falls
+     - the present bank's store opens as clk_d1 rises and compensation as clk_d2 rises; the amplifier samples the present bank's line as phi1 opens and then the previous bank's line, the strobe follows at the next edge; reset closes as clk_d1 falls
+   * - decide
+     - the comparators decide at the rising edge; row select opens as clk_d2 falls
    * - reset
-     - reset closes as clk_d2 rises and opens as clk_d1 falls; while frame_start is low at the fall of clk the slot repeats and the reset stays closed
+     - reset opens as clk_d1 falls; while frame_start is low at the fall of clk the slot repeats and the reset stays closed
    * - integrate
-     - the photocurrent integrates for 1 + 4 x exposure slots; row select closes as clk_d2 falls in the last one
+     - the photocurrent integrates for 1 + 4 x exposure slots; in the last one row select, compensation and the present bank's store close as clk_d2 falls
 
-The exposure runs from the reset opening to the col_cur sample as phi1 opens, 3.96 us + 8 us x
+The exposure runs from the reset opening to the present bank's store opening, 3.0 us + 8 us x
 exposure at typical taps, and every frame has the same exposure. A real frame is started by a pulse
 of frame_start once per frame (for example every 8.2 ms), which must cover a falling edge of clk in a
-reset slot. Between frames the photodiode stays in reset and the hold node keeps the stored frame.
+reset slot. From the middle of the read slot to the start of the next exposure, and between frames,
+the photodiode stays in reset, so a bright pixel never drains to ground, and the banks keep their
+frames.
 frame_start and exposure change 100 to 500 ns after a rising edge of clk, and exposure is read at the
 end of each reset slot.
 
@@ -147,17 +153,19 @@ pixel drops by 0.382 V and leaves 1.377 V of column range at the read of an 8.2 
 1.30 V that the events pattern uses (frame bench at fast in the clean-clone run of 6b2b712, schematic). 32 rows is the longest exposure
 given for 85 C; at 27 C the drop is 0.138 V.
 
-The stored level is taken 2 us after the col_cur sample, at the end of the store slot's first half.
-Under steady light the photodiode keeps integrating in between, so a still scene gives
-D = -(2 us / exposure) x (column signal). The benches drive the photocurrent in the integrate slot
-only, which stands for an exposure long against those 2 us.
+A frame is read from the same hold capacitor that keeps it for the next read, so a still scene under
+steady light reads only the mismatch of the two banks and their droop over a frame. At the shortest
+exposure and tt a lit pixel (50 nA, about 0.24 V of column signal) reads D = +0.62 mV and a dark one
++0.57 mV, with no event in three strobed reads (still_scene row, ``signoff sim`` at tt on the tree that
+brought the hold banks, extracted core). The benches drive light that stays
+on through the store and the read and changes only between frames.
 
-The photodiode resets to vrst and the hold capacitor is referred to vss, so neither frame follows
-vdda. A vdda sag between a store and the next read moves D by at most 0.51 mV for each 100 mV, worst
+The photodiode resets to vrst and both hold capacitors are referred to vss, so no frame follows
+vdda. A vdda sag between a store and the next read moves D by at most 0.49 mV for each 100 mV, worst
 just after the exposure starts (the deck of make supply, pixel and column at slow, run on the tree
-committed as 193e07d, schematic). In the whole circuit a
-50 mV sag and its recovery through 1 Ohm set no event at gain ten and moved D at the column lines by
-up to 3.33 mV for each 100 mV at fast (startup run, extracted core).
+that brought the hold banks, schematic). In the whole circuit a 50 mV sag and its recovery through 1 Ohm
+set no event at gain ten and moved D at the column lines by up to 3.08 mV for each 100 mV at tt
+(startup run by ``signoff sim`` on the same tree, extracted core).
 
 An event of a pixel whose read slot starts at a rising clock edge is registered at the falling edge 1.5
 periods later and cleared at the next falling edge.
@@ -166,11 +174,13 @@ Reset
 -----
 
 rst_n is asynchronous and may fall and rise at any time. As it falls every switch returns to its reset
-state at once, store and compensation open, and the photodiode reset closes at the next rise of clk_d2
-after a rising clk edge and then once a period, while phi1 and row select stay closed. The release
+state at once, store and compensation open, and the photodiode reset (opened, where the read slot had
+closed it) closes at the next rise of clk_d2 after a rising clk edge and then once a period, while phi1 and row select stay closed. The column
+lines leave the mux as rst_n falls and return at the first rising edge of clk after the release,
+and the first frame after a release is taken on bank a. The release
 passes a two-stage synchroniser on the fall of clk_d2 and reaches the slots at the second fall of
 clk_d2 after rst_n rises. The sequencer then ends a reset slot, runs the exposure, and reads the pixel
-without a strobe, because the hold node holds no frame stored since the release. That frame's store
+without a strobe, because the previous-frame bank holds no frame taken since the release. That frame
 primes the block, and the read of the next frame is the first one strobed, so no event can appear
 before the second read after a release. rst_n must stay low for at least two clock periods for the
 photodiode to be reset.

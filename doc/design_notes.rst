@@ -45,6 +45,23 @@ Stop at a strobe edge of the unloaded comparators
    and the same up leg then ran through. This is one deck run through, not a proof that no step of this
    kind is left.
 
+Held levels jittered with trapezoidal steps
+   Under steady light a bank's hold node still tracks a moving follower output when its store opens.
+   With trapezoidal steps (xmu 0.45) the held level of a repeated frame changed by up to 0.9 mV from
+   frame to frame at 290 nA, and with light that changed every frame by up to 1.3 mV even at xmu 0.2,
+   so the steered events legs missed their aims by up to 1.8 mV. Gear integration at the same reltol of
+   1e-3 holds repeated frames to 0.05 mV and costs about a quarter more CPU time (plain ngspice runs of
+   eight-frame whole-circuit decks at tt built by the bench's own procedures, on the tree of this
+   change). The whole-circuit decks now integrate with gear.
+
+Events aims under steady light
+   With the light on through the store and the read, the steered frames of the events legs landed up to
+   1.8 mV from their aims at fast and 1.3 mV at tt, where frames with the light in the integrate slot only
+   had stayed within 0.4 mV. Repeated frames at a constant or alternating light land within 0.4 mV at
+   fast, so the scatter comes with the changing light and the steering, and its cause was not found.
+   Frames aimed at 61 and 19 mV missed their class at tt and fast, so the pattern now aims at 62 and
+   18 mV, and the bench prints the closest D of each class as before.
+
 Events bench on transistors took an hour
    The first whole circuit had 391 transistors, of which the 15 level shifters and 17 kit output
    buffers were more than half. The buffers between the co-simulated logic and the level shifters were
@@ -269,16 +286,17 @@ Pixel
 Photodiode drift during the hold
    In the kit's model the dantenna junction leaks a fixed 0.45 nA at typical (1.35 nA at fast) whatever
    its area, so a small photodiode kept discharging between the col_cur sample and the store, and a
-   still scene read as +12 mV of D at typical. The photodiode is 30 um x 30 um (about 520 fF), which
-   leaves 1.9 to 2.3 mV of still-scene offset at typical and up to 6.7 mV at fast. The events bench takes
-   this offset into its aim, because it measures both column lines on its own transfer curve.
+   still scene read as +12 mV of D at typical. The photodiode was made 30 um x 30 um (about 520 fF),
+   which left 1.9 to 2.3 mV of still-scene offset at typical and up to 6.7 mV at fast. With the two hold
+   banks (entry below) a frame is read from the capacitor that keeps it, so this drift no longer reaches D.
 
 Photodiode drained before the read of a real frame
    The photodiode reset ran in the slot after the store, so in a real frame of 8.2 ms the photodiode
    integrated the kit junction's fixed reverse current for the whole frame, and at fast that uses up
    its range within about 0.6 ms. The sequencer now sets the exposure. Between frames the reset slot
    repeats with the photodiode reset closed, a frame is started by frame_start, and the reset opens
-   3.96 us + 8 us x exposure before the col_cur sample, so the leak acts over the exposure alone. The
+   3.0 us + 8 us x exposure before the frame is taken (3.96 us before the col_cur sample until the hold
+   banks), so the leak acts over the exposure alone. The
    frame bench runs a pixel over two real frames. Its row holds the column range left above a dark
    pixel at the read to at least 1.30 V, the 1.28 V that the events pattern uses below a 20 mV top
    margin. At fast the range left falls with the exposure (schematic, plain ngspice runs of the frame
@@ -310,18 +328,36 @@ Photodiode drained before the read of a real frame
    1.10 nA over an exposure of 32 rows and 35 pA over a full 8.2 ms exposure. A junction with the
    area terms alone would allow exposures up to the frame at every temperature.
 
-Still scene read with an offset under steady light
-   The stored level is taken 2 us after the col_cur sample, at the end of the store slot's first half,
-   so under steady light the photodiode integrates for 2 us more into the stored frame than into the
-   read one, and a still scene reads D = -(2 us / T_exp) of the column signal. At the compressed
-   exposure of 3.96 us that is half the signal, which is why every bench drives the photocurrent in the
-   integrate slot only. At an exposure of 32 rows the frame bench reads a still D of 11.89 mV at fast
-   for 0.571 V of signal (9.65 mV at tt, 8.47 mV at slow), of which about 4.9 mV is the light between
-   the two samples and the rest the junction leak over those 2 us and the store pedestal, which a dark
-   pixel shows alone (7.03 mV at fast). A longer exposure shrinks the light term, and the junction
-   bounds it when hot. The 2 us are set by the slot structure. Storing at the col_cur sample would need
-   a second hold capacitor or the opposite mux order, and neither is built, so the datasheet gives
-   this offset.
+Still scene flagged under steady light
+   The stored frame was taken when store opened, at the end of the store slot's first half, 2 us after
+   phi1 had sampled col_cur, and the photodiode kept integrating in between. A still scene therefore
+   read D = +(2 us / T_exp) of the column signal, positive for a lit pixel (col_pre below col_cur),
+   about 150 mV at 50 nA whatever the exposure. The benches drove the light in the integrate slot only,
+   which hid it. The still_scene row, the whole circuit at tt with a steady 50 nA at the shortest
+   exposure, read D = +161 mV and set Evt_high at all three strobed reads, while a dark pixel read
+   +3.6 mV (``still`` by ``signoff sim`` on the tree committed as 8ca9846, extracted core).
+
+   With one hold capacitor the frame cannot be stored at the col_cur sample, because col_pre must still
+   show the previous frame in phi2. The opposite mux order (col_pre in phi1, col_cur in phi2, store at
+   the strobe) inverts the amplifier's sign, so Evt_high, which flags the level above V_th,H, would flag
+   a negative D. A column capacitor that copies col_pre before the store shares its charge with the
+   buffer's input pairs (about 100 fF) and loses about 5% of D on 2 pF. The pixel now has two hold
+   banks that take the frames in turn. The current bank's store closes with row select in the second
+   half of the last integrate slot and opens 40 ns into the read slot, and phi1 samples that bank's
+   line a phase later. The same capacitor then keeps the frame as the previous one of the next read,
+   while the mux takes the other bank's line in phi2. Both frames pass the same switches, so the
+   pedestal cancels and a still scene reads the banks' mismatch. The exposure now ends as the store
+   opens, 3.0 us + 8 us x exposure after the reset opens. The mend was the first attempt.
+
+Photodiode drained to ground after the read
+   Under steady light the photodiode kept integrating from the store until its reset closed in the reset
+   slot, 4 us later, so a pixel at the bottom of the column range fell through 0 V. At fast the up leg of
+   the events bench stopped there with "timestep too small" at the photodiode junction, the model's step
+   near 0.08 V, and in silicon the junction would inject into its neighbours. The photodiode reset now
+   closes in the middle of the read slot, 920 ns after compensation opens, and stays closed until the
+   next exposure starts, so the photodiode integrates only during its exposure and the first microsecond
+   after the store. No line reads the photodiode any more, so the reset no longer waits for row select
+   to open, only for the store and compensation switches.
 
 Frames referenced to different supplies
    The hold capacitor was a pMOS gate capacitor on vdda and the photodiode reset to vdda and then
@@ -351,6 +387,14 @@ Frames referenced to different supplies
    startup run samples col_cur and col_pre 1 us apart on a supply that carries the whole circuit's
    current, and which part of the difference that explains was not measured. A reset level of 2.9 V leaves the dark column level at
    slow 0.444 V below vdda (transfer bench at slow, 2.556 V), with the column range reaching 1.070 V.
+
+   With the two hold banks, steady light and the photodiode held in reset after the read, the same deck
+   gives, at tt, slow and fast, -0.27, -0.35 and -0.18 mV just after the store, -0.27, -0.34 and
+   -0.17 mV during the reset, -0.41, -0.50 and -0.31 mV just after the exposure starts, -0.39, -0.47
+   and -0.30 mV mid exposure, and +0.30, +0.26 and +0.39 mV just before the read, when both frames
+   already sit on their capacitors (``make supply`` on the tree of this change). That deck now runs at
+   a reltol of 1e-6, because at 1e-4 its step error moved D by up to 0.2 mV, the size of the shifts it
+   measures.
 
 Store switch below the kit's narrowest
    The store switch was 0.15 um wide, under the 0.30 um that the kit's PCell draws for an HV nMOS. At
@@ -386,6 +430,15 @@ Large pedestal on the held level
    sat 6 to 11 mV low. The switches were swapped: store, a minimum-width switch, is on the hold side and
    opens first, so the charge of the compensation switch never reaches the hold node. The pedestal is
    now -1.3 to -1.4 mV with a 270 fF hold capacitor.
+
+Hold droop read on a settling line
+   The hold bench compared col_pre 4 us and 3 us after row select closed, while the column's
+   source-gate filter was still recovering and the lines drifted by about 0.6 mV/us, so most of its
+   1.52 mV at fast was the line and not the hold node, which drooped 0.16 to 0.24 mV. The bench now reads
+   the held bank's line at the strobe of its own frame and again at the strobe of the next, with row
+   select closed for the same time before both, and it keeps the other bank written every frame through
+   the shared middle node. It reads 0.384 mV at fast (``hold`` by ``signoff sim`` on the tree of this
+   change, schematic).
 
 Failed operating point faked a hold droop
    In 4 of 10 mismatch samples of the hold bench the operating point failed, and the floating hold node
@@ -450,6 +503,10 @@ Pixel offset above 3 mV
    lines. The events pattern at tt still has no pixel wrong, with 64.4 mV as the smallest large D and
    14.3 mV as the largest small one (``events``). These runs are by ``signoff sim`` at 0a347bd and, for
    the figures before, at af4725c.
+
+   With the two hold banks the still-scene D is taken between the banks' lines, and its sigma over the
+   same 30 samples is 2.02 mV, mean 0.28 mV (``pixel_offset`` by ``signoff sim --samples 30`` at tt on
+   the tree of this change).
 
 Buffer
 ------
@@ -874,6 +931,14 @@ Release near a clock edge
    the fall of clk_d2, and the flow times the synchroniser's output as the reset of every other
    register. rst_n carries no timing. The benches release it 0.3 us into a slot and the logic bench
    at four other instants, among them 1 ns before and after the fall of clk_d2.
+
+Lines swapped at a reset
+   With the two hold banks the bank register and its copy for the previous-frame window were first
+   cleared as rst_n fell, so a reset inside a window of bank b dropped one line and joined the other at
+   the same instant. Both registers now clear only at their own clock edges, while their windows are
+   shut, and the column lines stay off the mux from rst_n falling to the first rising edge after the
+   release. The logic bench checks break before make inside the reset window too, and a planted case
+   with the asynchronous clear fails it.
 
 Test pin moved the mux without a break
    The test pin reaches the mux enables through gates alone, so a change of test inside a mux window

@@ -64,11 +64,11 @@ repository that covers it. A second reading of the plan added the cases R1 to R3
      - Bisection inside one run, and alternating frames of +(40 + s) and -(40 + s) mV on the pixel path.
      - ``offset`` (core, bisection inside one run) and ``testpin`` (whole circuit) benches
    * - 9
-     - With the photocurrent on through read and store, the stored level keeps integrating, so a still
-       scene reads as a difference.
-     - blocks events on a correct circuit
-     - Photocurrent only in the integrate slot, with real edges.
-     - ``events`` (every frame's D measured at the column lines)
+     - Under steady light the store came 2 us after the col_cur sample, so a lit still scene read
+       +161 mV.
+     - false events
+     - Two hold banks in turn, each frame read from its own capacitor.
+     - ``still``, steady light in ``events``
    * - 10
      - A shuffled balanced pattern covers only 0.4 V of the column range, and stimuli aimed exactly at
        60 and 20 mV land on either side of the judging bounds.

@@ -12,7 +12,7 @@ module event_generator_model #(
     parameter integer SEED = 1
 ) (
     input  logic clk, rst_n, strobe, phi2, g2_out, g3_out,
-    input  real  d, vth_h, vth_l,        // D = V(col_cur) - V(col_pre) of the frame being decided
+    input  real  d, vth_h, vth_l,        // D of the frame being decided, current line minus previous line
     output logic cmp_high, cmp_low,      // latched comparator decisions
     output logic evt_high, evt_low       // registered events
 );

@@ -17,13 +17,14 @@ module sequencer (
     output logic       g2_ref,
     output logic       g3_out,
     output logic       g3_ref,
-    output logic       en_cur,
-    output logic       en_pre,
+    output logic       en_a,
+    output logic       en_b,
     output logic       en_tcur,
     output logic       en_tpre,
     output logic       strobe,
     output logic       reset,
-    output logic       store,
+    output logic       store_a,
+    output logic       store_b,
     output logic       comp,
     output logic       sel,
     output logic       evt_high,
@@ -31,7 +32,7 @@ module sequencer (
 );
 
   localparam logic [1:0] READ = 2'd0;
-  localparam logic [1:0] STORE = 2'd1;
+  localparam logic [1:0] DECIDE = 2'd1;
   localparam logic [1:0] RESET = 2'd2;
   localparam logic [1:0] INTEGRATE = 2'd3;
 
@@ -39,6 +40,7 @@ module sequencer (
   logic [1:0] release_sync;
   logic       run_n;
   logic       armed;
+  logic       pd_hold;
   logic       idle;
   logic [7:0] remaining;
   logic       primed;
@@ -48,6 +50,11 @@ module sequencer (
   logic       g3_sel;
   logic       cur_window;
   logic       pre_window;
+  logic       bank;
+  logic       bank_pre;
+  logic       lines_on;
+  logic       track;
+  logic       store;
   logic       idle_d1;
   logic       idle_d2;
   logic       last_integrate;
@@ -80,14 +87,14 @@ module sequencer (
     else idle <= (slot == RESET) && !frame_start;
 
   // The photodiode reset closes only on a rising edge after rst_n falls, so store and compensation,
-  // which open as the slot register resets, are open before it. armed is sampled without a reset
+  // which open as their window register resets, are open before it. armed is sampled without a reset
   // and is unknown until the first edge, while the clock gates it low.
   always_ff @(posedge clk) armed <= ~run_n;
 
-  // the hold node holds an exposed frame only after a whole reset, integrate, read and store since release
+  // a hold bank holds an exposed frame only after a whole reset, integrate, store and read since release
   always_ff @(posedge clk or negedge run_n)
     if (!run_n) primed <= 1'b0;
-    else if (slot == STORE) primed <= 1'b1;
+    else if (slot == DECIDE) primed <= 1'b1;
 
   // strobe only at the end of a primed read slot; the enable moves while clk is low, so the strobe cannot glitch
   always_ff @(negedge clk or negedge run_n)
@@ -126,21 +133,54 @@ module sequencer (
   assign g3_out = phi2 & g3_sel;
   assign g3_ref = phi1 | ~g3_sel;
 
+  // Two hold banks take the frames in turn: bank names the one that takes and reads the current frame,
+  // and the other one holds the frame before it. bank turns as the reset slot starts, while the
+  // current-frame window is shut; the previous-frame window takes its copy at the fall of clk, while
+  // that window is shut, so neither window can glitch. Both clear only at their own edges, and the
+  // column lines stay off the mux from rst_n falling to the first rising edge after the release, so a
+  // reset cannot swap the lines inside a window.
+  always_ff @(posedge clk)
+    if (!run_n) bank <= 1'b0;
+    else if (slot == DECIDE) bank <= ~bank;
+
+  always_ff @(negedge clk) bank_pre <= bank;
+
+  always_ff @(posedge clk or negedge run_n)
+    if (!run_n) lines_on <= 1'b0;
+    else lines_on <= 1'b1;
+
   // mux, break before make on both taps
   assign cur_window = clk_d1 & clk_d2;
   assign pre_window = ~clk_d1 & ~clk_d2;
-  assign en_cur = cur_window & ~test;
-  assign en_pre = pre_window & ~test;
+  assign en_a = ((cur_window & ~bank) | (pre_window & bank_pre)) & lines_on & ~test;
+  assign en_b = ((cur_window & bank) | (pre_window & ~bank_pre)) & lines_on & ~test;
   assign en_tcur = cur_window & test;
   assign en_tpre = pre_window & test;
 
-  // pixel switches; the slot changes only while both taps are low, so these cannot glitch
-  assign store = (slot == STORE) & clk & clk_d2;
-  assign comp = (slot == STORE) & clk_d1 & clk_d2;
+  // The current bank's store closes with row select, in the second half of the last integrate slot,
+  // and opens 40 ns into the read slot; compensation opens 40 ns later. The frame is then held a
+  // whole phase before phi1 samples it, and the same capacitor keeps it for the next read.
+  always_ff @(negedge clk_d2 or negedge run_n)
+    if (!run_n) track <= 1'b0;
+    else track <= (slot == INTEGRATE) && last_integrate;
+
+  // pixel switches; the idle flags fall 40 and 80 ns into the read slot, and each decode changes one
+  // input at a time, so none can glitch
+  assign store = track & idle_d1;
+  assign store_a = store & ~bank;
+  assign store_b = store & bank;
+  assign comp = track & idle_d2;
+
+  // Once a frame is taken the photodiode is held in reset until its next exposure starts, so a bright
+  // pixel never drains to ground under steady light. The hold closes at the early tap's fall in the
+  // read slot, 920 ns after compensation opens, and ends at the same tap's fall in the reset slot.
+  always_ff @(negedge clk_d1 or negedge run_n)
+    if (!run_n) pd_hold <= 1'b0;
+    else pd_hold <= (slot == READ) || (slot == DECIDE);
 
   // The reset opens at the early tap's fall, 40 ns after idle has settled on clk's fall, so a held
   // reset never drops for a gate delay. Within rst_n it closes once a period, from the second tap.
-  assign reset = (slot == RESET) & ((clk_d1 & clk_d2 & (run_n | armed)) | idle);
+  assign reset = pd_hold | ((slot == RESET) & ((clk_d1 & clk_d2 & (run_n | armed)) | idle));
 
   // events, gated ahead of the registers and held for one clock
   always_ff @(negedge clk or negedge run_n)

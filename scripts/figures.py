@@ -81,7 +81,7 @@ def draw(spec, out):
         photodiode, column = read_ramp(spec / "transfer" / corner / "transfer_ramp.txt")
         axes.plot(photodiode, column, style[corner], color="black", label=corner)
     axes.set_xlabel("photodiode (V)")
-    axes.set_ylabel("col_cur (V)")
+    axes.set_ylabel("current line (V)")
     axes.grid(alpha=0.3)
     axes.legend()
     figure.tight_layout()

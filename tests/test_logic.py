@@ -42,9 +42,9 @@ def figure(text, name):
 def test_bench_passes_on_sequencer(tmp_path):
     text = run_bench(tmp_path, ROOT / "rtl" / "sequencer.sv")
     assert figure(text, "failures") == 0
-    assert figure(text, "checks") > 30000
+    assert figure(text, "checks") > 60000
     assert "logic failure" not in text
-    assert text.count("32 frames, 7 high and 7 low events") == 2
+    assert text.count("33 frames, 7 high and 7 low events") == 2
 
 
 def test_bench_catches_swapped_groups(tmp_path):
@@ -64,14 +64,32 @@ def test_bench_catches_unknown_output(tmp_path):
 def test_bench_catches_strobe_before_a_store(tmp_path):
     text = run_bench(tmp_path, patched_sequencer(tmp_path, FAULTS / "sequencer_strobe_unprimed.patch"))
     assert figure(text, "failures") > 0
-    assert "strobe 1 in interval 0 of the store slot, 0 expected" in text
+    assert "strobe 1 in interval 0 of the decide slot, 0 expected" in text
 
 
 def test_bench_catches_reset_closing_with_store(tmp_path):
     text = run_bench(tmp_path, patched_sequencer(tmp_path, CASES / "sequencer_reset_at_once.patch"))
     assert figure(text, "failures") > 0
-    assert "reset rose while store had been 0 for 0.000 ns, store at 0 for 10 ns needed" in text
-    assert "reset rose while comp had been 0 for 0.000 ns, comp at 0 for 10 ns needed" in text
+    # the power-up reset catches it too, as the unknown switches settle, so look for a later one
+    for message in ("reset rose while store_a had been 0 for 0.000 ns, store_a at 0 for 10 ns needed",
+                    "reset rose while comp had been 0 for 0.000 ns, comp at 0 for 10 ns needed"):
+        lines = [line for line in text.splitlines() if message in line]
+        assert any(not line.startswith("logic failure at 0.500 us") for line in lines), message
+
+
+def test_bench_catches_store_to_the_wrong_bank(tmp_path):
+    text = run_bench(tmp_path, patched_sequencer(tmp_path, CASES / "sequencer_store_bank_swapped.patch"))
+    assert figure(text, "failures") > 0
+    assert "store_a 0 in interval 5 of the integrate slot, 1 expected" in text
+    assert "store_b 1 in interval 0 of the read slot, 0 expected" in text
+    assert "store_b fell first after the release, store_a expected" in text
+
+
+def test_bench_catches_lines_swapped_at_reset(tmp_path):
+    # rst_n falls at 100.7 us inside a previous-frame window of bank b
+    text = run_bench(tmp_path, patched_sequencer(tmp_path, CASES / "sequencer_lines_swap_at_reset.patch"))
+    assert figure(text, "failures") > 0
+    assert "logic failure at 100.700 us, taps 30/60 ns: en_b rose while en_a had been 0 for 0.000 ns" in text
 
 
 def test_bench_does_not_build_without_a_port(tmp_path):

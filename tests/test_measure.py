@@ -130,16 +130,17 @@ def test_control_pair_fails_on_overlap():
     assert fails("set ::env(SIGNOFF_VDD) 3.3; whole::control_pair store {{1e-6 2e-6} {1.5e-6 3e-6}} 5e-6")
 
 
-# photodiode reset of the transfer run: pulses within rst_n up to the synchronised release, then one
-# a frame; a release before the late tap's fall at 6.08 us ends the pulses a period earlier
+# photodiode reset of the transfer run: pulses within rst_n up to the synchronised release, then a hold
+# from each read slot's middle to the reset slot's; a release before the late tap's fall at 6.08 us
+# ends the pulses a period earlier
 def test_reset_windows_known_answer():
     late = [[float(v) for v in window.split()] for window in
             value("join [whole::reset_windows 3 7.3e-6] ,").split(",")]
-    assert [w[0] for w in late] == pytest.approx([1.08e-6, 3.08e-6, 5.08e-6, 7.08e-6, 9.08e-6, 17.08e-6, 25.08e-6])
-    assert [w[1] - w[0] for w in late] == pytest.approx([0.96e-6] * 7)
+    assert [w[0] for w in late] == pytest.approx([1.08e-6, 3.08e-6, 5.08e-6, 7.08e-6, 9.08e-6, 14.04e-6, 22.04e-6])
+    assert [w[1] - w[0] for w in late] == pytest.approx([0.96e-6] * 5 + [4e-6] * 2)
     early = [[float(v) for v in window.split()] for window in
              value("join [whole::reset_windows 3 6.0e-6] ,").split(",")]
-    assert [w[0] for w in early] == pytest.approx([1.08e-6, 3.08e-6, 5.08e-6, 7.08e-6, 17.08e-6, 25.08e-6])
+    assert [w[0] for w in early] == pytest.approx([1.08e-6, 3.08e-6, 5.08e-6, 7.08e-6, 14.04e-6, 22.04e-6])
 
 
 def test_reset_windows_fail_on_garbled_release():
@@ -154,37 +155,68 @@ def test_child_cpu_counts_a_busy_child():
     assert 0.05 < seconds < 10
 
 
-# photocurrent steering of the events legs, run in ngspice on column levels given frame by frame
-def steer_run(tmp_path, cur, pre, aims, first):
-    frames = len(cur)
-    text = value(f"whole::steer 100 {{{' '.join(map(str, aims))}}} {{1.0 1.5 2.0}} {{500 300 0}} {first} {frames}")
+# a fake circuit that reads frame k of cur and pre: its store pulses before the read on bank a for odd k
+# (bank b for even k, or on neither or both where asked), its own line holds cur[k], the other pre[k]
+def fake_lines(cur, pre, banks=None):
+    banks = banks or ["a" if k % 2 else "b" for k in range(len(cur))]
+    waves = {"col_a": "0 0", "col_b": "0 0", "store_a": "0 0", "store_b": "0 0"}
+    for k, bank in enumerate(banks):
+        read = 5e-6 + 8e-6 * k
+        start, end = read - 1e-6, read + 6.9e-6
+        own, other = {"a": ("col_a", "col_b"), "b": ("col_b", "col_a")}.get(bank, ("col_a", "col_b"))
+        waves[own] += f" {start:.9e} {cur[k]} {end:.9e} {cur[k]}"
+        waves[other] += f" {start:.9e} {pre[k]} {end:.9e} {pre[k]}"
+        for name in {"a": ["store_a"], "b": ["store_b"], "both": ["store_a", "store_b"]}.get(bank, []):
+            waves[name] += f" {read - 0.92e-6:.9e} 0 {read - 0.918e-6:.9e} 3.3 {read + 0.04e-6:.9e} 3.3 {read + 0.042e-6:.9e} 0"
+    return "".join(f"v{name} {name} ground pwl({wave})\n" for name, wave in waves.items())
 
-    def wave(levels):
-        points = "0 0"
-        for k, level in enumerate(levels):
-            start = 5e-6 + 8e-6 * k - 1e-6
-            points += f" {start:.9e} {level} {start + 7.9e-6:.9e} {level}"
-        return points
 
-    deck = f"""steering test
+def lines_run(tmp_path, body, control):
+    deck = f"""line test
 .subckt dut ground
-vcur col_cur ground pwl({wave(cur)})
-vpre col_pre ground pwl({wave(pre)})
-.ends dut
+{body}.ends dut
 xdut 0 dut
 vlevel level 0 dc 100
 rlevel level 0 1k
 .control
-stop when time ge 1u
-tran 10n {5e-6 + 8e-6 * frames:.9e}
-{text}
+{control}
 .endc
 .end
 """
-    (tmp_path / "steer.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "steer.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert "Error" not in result.stdout + result.stderr, result.stdout
-    return [(int(line.split()[1]), float(line.split()[2])) for line in result.stdout.splitlines()
+    (tmp_path / "lines.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "lines.sp"], cwd=tmp_path, capture_output=True, text=True)
+    return result.stdout + result.stderr
+
+
+def read_frames(tmp_path, cur, pre, banks):
+    measures = value("set ::env(SIGNOFF_VDD) 3.3; join [list [whole::column_measures 1 xdut.] "
+                     "[whole::column_measures 2 xdut.]] {}")
+    control = f"tran 10n 30u\n{measures}\n" 'echo "read $&cur_1 $&pre_1 $&cur_2 $&pre_2"'
+    return lines_run(tmp_path, fake_lines(cur, pre, banks), control)
+
+
+def test_column_measures_follow_the_bank(tmp_path):
+    # frame 1 on bank a, frame 2 on bank b: each frame's current level from its own bank's line
+    text = read_frames(tmp_path, [0, 1.5, 1.7], [0, 1.2, 1.3], ["none", "a", "b"])
+    assert "Error" not in text, text
+    values = [line.split()[1:] for line in text.splitlines() if line.startswith("read ")][0]
+    assert [float(v) for v in values] == pytest.approx([1.5, 1.2, 1.7, 1.3])
+
+
+@pytest.mark.parametrize("banks", [["none", "none", "b"], ["none", "both", "b"]])
+def test_column_measures_fail_without_one_bank(tmp_path, banks):
+    assert "Error: no bank or no line level read for frame 1" in read_frames(tmp_path, [0, 1.5, 1.7], [0, 1.2, 1.3], banks)
+
+
+# photocurrent steering of the events legs, run in ngspice on column levels given frame by frame
+def steer_run(tmp_path, cur, pre, aims, first):
+    frames = len(cur)
+    text = value(f"set ::env(SIGNOFF_VDD) 3.3; "
+                 f"whole::steer 100 {{{' '.join(map(str, aims))}}} {{1.0 1.5 2.0}} {{500 300 0}} {first} {frames}")
+    control = f"stop when time ge 1u\ntran 10n {5e-6 + 8e-6 * frames:.9e}\n{text}"
+    output = lines_run(tmp_path, fake_lines(cur, pre), control)
+    assert "Error" not in output, output
+    return [(int(line.split()[1]), float(line.split()[2])) for line in output.splitlines()
             if line.startswith("photo ")]
 
 
@@ -195,8 +227,8 @@ def parabola(level):
 
 
 def test_steer_known_answer(tmp_path):
-    # frame by frame: col_cur, and col_pre = col_cur of the frame before plus the pedestal, which is
-    # -4 mV after a difference of 4 mV and -4.3 mV after one of 38 mV
+    # frame by frame: the current level, and the previous one = the current level of the frame before
+    # plus the carry, which is -4 mV after a difference of 4 mV and -4.3 mV after one of 38 mV
     cur = [1.45, 1.45, 1.45, 1.45, 1.484, 1.545, 1.6]
     pre = [0.0, 1.446, 1.446, 1.446, 1.446, 1.4797, 1.5]
     steps = dict(steer_run(tmp_path, cur, pre, [0.034, 0.061, 0.019, 0.061], 3))
@@ -204,13 +236,13 @@ def test_steer_known_answer(tmp_path):
     # after frame 2 the target is 1.45 - 0.004 + 0.034 V, where the parabola reads 309.92 nA against
     # 324.5 nA at 1.45 V, which 100 nA gave
     assert steps[2] == pytest.approx(85.42, abs=1e-3)
-    # after frames 3 and 4 the differences before them are equal, so the pedestal has no slope yet
+    # after frames 3 and 4 the differences before them are equal, so the carry has no slope yet
     second = steps[2] + parabola(1.45 - 0.004 + 0.061) - parabola(1.45)
     assert steps[3] == pytest.approx(second, abs=1e-3)
     third = second + parabola(1.484 - 0.004 + 0.019) - parabola(1.484)
     assert steps[4] == pytest.approx(third, abs=1e-3)
-    # after frame 5 the pedestal fell 0.3 mV for 34 mV more difference, and the next store overwrites
-    # 27.3 mV more than the last one did
+    # after frame 5 the carry fell 0.3 mV for 34 mV more difference, and the next frame's difference
+    # is 27.3 mV more than the last one
     slope = -0.0003 / 0.034
     fourth = third + parabola(1.545 - 0.0043 + slope * (0.0653 - 0.038) + 0.061) - parabola(1.545)
     assert steps[5] == pytest.approx(fourth, abs=1e-3)
@@ -251,3 +283,13 @@ def test_still_picks_the_largest_difference_in_both_orders():
 def test_still_fails_on_a_missing_frame(frames):
     log = "frame 3 2.100 2.104 1.88 0.0 0.0\\n"
     assert fails(f'judge::still [whole::records "{log}" frame 5] {frames} 0.6')
+
+
+# steady light: each level from the reset slot after one read to the reset slot after the next
+def test_photocurrent_known_answer():
+    points = [float(v) for v in value("whole::photocurrent {1e-9 2e-9 3e-9}").split()]
+    assert points == pytest.approx([0, 1e-9, 17e-6, 1e-9, 17.02e-6, 2e-9, 25e-6, 2e-9, 25.02e-6, 3e-9])
+
+
+def test_photocurrent_fails_without_levels():
+    assert fails("whole::photocurrent {}")

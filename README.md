@@ -1,18 +1,19 @@
 # hopspan-events
 
 hopspan-events is the temporal-difference event generator of a 64x64 motion-trigger vision chip in IHP SG13G2.
-A pixel holds its previous frame on an in-pixel capacitor, both frames are read through two column pMOS
-followers, and one class-AB buffer passes them in turn to a switched-capacitor amplifier with correlated
-double sampling. The amplifier resets its feedback capacitor to vref while it samples the present frame, so
-its output in the next phase is vref + (C_in/C_fb)·D with D = V(col_cur) − V(col_pre), free of its own
-offset. A pMOS follower lifts that level into the range of two clocked comparators, which flag Evt_high above
+A pixel takes its frames on two hold capacitors in turn, so that each frame is read from the capacitor
+that keeps it for the next read. Both frames are read through two column pMOS followers, and one class-AB
+buffer passes them in turn to a switched-capacitor amplifier with correlated double sampling. The amplifier
+resets its feedback capacitor to vref while it samples the present frame, so its output in the next phase
+is vref + (C_in/C_fb)·D, with D the present frame's column line minus the previous frame's, free of its
+own offset. A pMOS follower lifts that level into the range of two clocked comparators, which flag Evt_high above
 V_th,H and Evt_low below V_th,L. A SystemVerilog sequencer makes the phases from the 500 kHz pixel clock and
 two taps of an RC delay cell, and registers the events.
 
 ```
- iph -> pixel --col_pre--> mux --> buffer --> C_in --> amplifier --> shift follower --> comparator H --+
-        (3T, S/H) --col_cur-->  ^                  (C_fb, phi1/phi2)                  --> comparator L --+
-                   tp_pre, tp_cur (test)                                                               |
+ iph -> pixel --col_a--> mux --> buffer --> C_in --> amplifier --> shift follower --> comparator H -------+
+     (3T, 2 x S/H) --col_b-->  ^                (C_fb, phi1/phi2)                  --> comparator L ------+
+                   tp_pre, tp_cur (test)                                                                  |
  clk -> delay cell -> sequencer (1.2 V) --> level shifters (3.3 V) --> switches       evt_high, evt_low <-+
 ```
 

@@ -148,24 +148,24 @@ frame_start and exposure change 100 to 500 ns after a rising edge of clk, and ex
 end of each reset slot.
 
 The kit's junction model gives the photodiode a fixed dark current of about 0.35 nA at 27 C and 1.1 nA
-at 85 C, so the dark level falls with the exposure. At an exposure of 32 rows (260 us) and 85 C a dark
-pixel drops by 0.382 V and leaves 1.377 V of column range at the read of an 8.2 ms frame, against the
-1.30 V that the events pattern uses (frame bench at fast in the clean-clone run of 6b2b712, schematic). 32 rows is the longest exposure
+at 85 C, so the dark level falls with the exposure. At an exposure of 32 rows (259 us) and 85 C a dark
+pixel drops by 0.383 V and leaves 1.381 V of column range at the read of an 8.2 ms frame, against the
+1.30 V that the events pattern uses (frame bench at fast, schematic). 32 rows is the longest exposure
 given for 85 C; at 27 C the drop is 0.138 V.
 
 A frame is read from the same hold capacitor that keeps it for the next read, so a still scene under
 steady light reads only the mismatch of the two banks and their droop over a frame. At the shortest
-exposure and tt a lit pixel (50 nA, about 0.24 V of column signal) reads D = +0.62 mV and a dark one
-+0.57 mV, with no event in three strobed reads (still_scene row, ``signoff sim`` at tt on the tree that
-brought the hold banks, extracted core). The benches drive light that stays
+exposure and tt a lit pixel (50 nA, about 0.24 V of column signal) reads D = +0.61 mV and a dark one
++0.57 mV, with no event in three strobed reads (still_scene row, extracted core). A still frame of
+32 rows reads +0.61 mV at fast in the frame bench (schematic). The benches drive light that stays
 on through the store and the read and changes only between frames.
 
 The photodiode resets to vrst and both hold capacitors are referred to vss, so no frame follows
 vdda. A vdda sag between a store and the next read moves D by at most 0.49 mV for each 100 mV, worst
 just after the exposure starts (the deck of make supply, pixel and column at slow, run on the tree
-that brought the hold banks, schematic). In the whole circuit a 50 mV sag and its recovery through 1 Ohm
-set no event at gain ten and moved D at the column lines by up to 3.08 mV for each 100 mV at tt
-(startup run by ``signoff sim`` on the same tree, extracted core).
+committed as b6f6f47, schematic). In the whole circuit a 50 mV sag and its recovery through 1 Ohm
+set no event at gain ten and moved D at the column lines by up to 3.03 mV for each 100 mV at tt
+(startup run, extracted core).
 
 An event of a pixel whose read slot starts at a rising clock edge is registered at the falling edge 1.5
 periods later and cleared at the next falling edge.
@@ -191,7 +191,7 @@ change inside a window joins a column line to a test pin for a moment.
 Results
 -------
 
-Every figure below comes from the clean-clone run of 6b2b712 (``.ci/run`` in a fresh clone with an empty HOME, which
+Every figure below comes from the clean-clone run of b6f6f47 (``.ci/run`` in a fresh clone with an empty HOME, which
 runs ``signoff run`` on each configuration) unless the row names another run. "Extracted core" means
 that the buffer and the amplifier are simulated from Magic's extraction of their layout, with the
 fingers of each device merged again, and every other block (the shift follower, comparators and the
@@ -208,7 +208,11 @@ amplifier's phi1 complement among them) from its schematic with estimated wire l
      - source
    * - events_typ, events
      - every +/-60 mV pixel flagged and no +/-20 mV one, gain ten, 64 pixels
-     - 0 wrong at tt, slow and fast; aims of 61 and 19 mV, smallest large D 60.72 mV (slow), largest small D 19.41 mV (fast)
+     - 0 wrong at tt, slow and fast; aims of 62 and 18 mV, smallest large D 61.00 mV (fast), largest small D 19.16 mV (fast)
+     - extracted core
+   * - still_scene (project row)
+     - no event in three strobed reads of a still scene under steady light at tt, gain ten, shortest exposure
+     - no event; D of +0.61 mV lit (50 nA) and +0.57 mV dark
      - extracted core
    * - gain
      - within 6% of C_in/C_fb at ten
@@ -220,11 +224,11 @@ amplifier's phi1 complement among them) from its schematic with estimated wire l
      - extracted core
    * - noise
      - at most 400 uV rms, an estimate
-     - 379.9, 324.8 and 281.8 uV at fast, tt and slow (gain two, the worst)
+     - 364.5, 310.6 and 268.8 uV at fast, tt and slow (gain two, the worst)
      - extracted core
    * - noise_stretch
      - at most 200 uV rms at tt, stretch
-     - 324.8 uV, not met
+     - 310.6 uV, not met
      - extracted core
    * - offset_high, offset_low
      - sigma at most 3 mV over 30 samples, gain ten
@@ -240,11 +244,11 @@ amplifier's phi1 complement among them) from its schematic with estimated wire l
      - extracted core
    * - testpin
      - test-pin and pixel-path trip points within 5 mV, tt and slow
-     - 0.17 mV at tt, 0.14 mV at slow
+     - 0.12 mV at tt, 0.10 mV at slow
      - extracted core
    * - current
      - at most 170 uA over a pixel period at tt
-     - 109.5 uA, averaged over the read slot of the first strobed frame
+     - 109.8 uA, averaged over the read slot of the first strobed frame
      - extracted core
    * - stability_buffer, stability_amplifier
      - phase margin at least 60 degrees
@@ -256,28 +260,28 @@ amplifier's phi1 complement among them) from its schematic with estimated wire l
      - model against the extracted core
    * - guard, edge_gaps, power_up (project rows)
      - at least 30 ns, at least 10 ns, no event after power-up
-     - 40.2 and 30.7 ns at fast, no event at any corner
+     - 36.8 and 34.4 ns at fast, no event at any corner
      - extracted core
    * - power_up_pixel, reset_order (project rows)
-     - no event after power-up and after rst_n inside the store slot, each released mid-slot, pixel path
-       with a lit still scene; store and compensation open at least 10 ns before the photodiode reset closes
-     - no event at any corner; 1575 ns at fast
+     - no event after power-up and after rst_n while a bank takes a frame, each released mid-slot, pixel path
+       with a lit still scene under steady light; store and compensation open at least 10 ns before the photodiode reset closes
+     - no event at any corner; 574 ns at fast
      - extracted core
    * - supply_step (project row)
      - no event at gain ten for a 50 mV vdda sag through 1 ohm just after an exposure starts, and its recovery
-     - no event at any corner; D moved by 3.33 mV per 100 mV at fast (2.91 at tt, 2.47 at slow)
+     - no event at any corner; D moved by 3.03 mV per 100 mV at tt (2.36 at fast, 1.98 at slow)
      - extracted core
    * - frame_range (project row)
      - at least 1.30 V of column range above a dark pixel at the read of an 8.2 ms frame, exposure of 32 rows
-     - 1.377 V at fast, 1.575 V at tt, 1.627 V at slow
+     - 1.381 V at fast, 1.579 V at tt, 1.630 V at slow
      - schematic
    * - hold_droop (project row)
      - at most 10 mV over 8.2 ms at fast
-     - 1.52 mV
+     - 0.41 mV
      - schematic
    * - pixel_offset (project row)
      - sigma of still-scene D at most 3 mV over 30 samples
-     - 2.70 mV, mean 4.02 mV
+     - 2.02 mV, mean 0.25 mV, D between the two banks
      - schematic
    * - decision_time, delay_step (project rows)
      - at most 10 ns, at least 30 ns
@@ -293,7 +297,7 @@ amplifier's phi1 complement among them) from its schematic with estimated wire l
      - RTL with the model
    * - flow_routing, flow_setup, flow_hold
      - no routing violation, no negative slack at slow and fast with a 5% derate
-     - 0, 28.82 ns (slow), 0.120 ns (fast)
+     - 0, 29.02 ns (slow), 0.118 ns (fast)
      - routed sequencer after extraction
 
 Both drawn cells are DRC clean in the kit's KLayout deck and match their schematics in LVS in the same
@@ -311,10 +315,11 @@ Transfer and thresholds
 .. image:: figures/column_transfer.png
    :width: 60%
 
-The column followers have a gain of 0.823 from the photodiode at tt, the dark level is 2.503 V with the
-photodiode reset to vrst, and col_cur keeps 90% of that gain down to 0.996 V (``transfer`` by ``signoff
-sim`` on the tree committed as 193e07d, schematic). The curve is drawn by ``make figures`` from the
-transfer bench's ramp pixel at each corner (schematic, run on the same tree).
+The column followers have a gain of 0.823 from the photodiode at tt, the dark level is 2.501 V with the
+photodiode reset to vrst, and a line keeps 90% of that gain down to 0.994 V (``transfer`` by ``signoff
+sim`` on the tree committed as b6f6f47, schematic). The curve is drawn by ``make figures`` from the
+transfer bench's ramp pixel at each corner (schematic, run on the tree committed as 193e07d, before the
+hold banks, whose transfer bench gives the same levels within 1%).
 
 The shifted rest level, around which the thresholds are placed, and the events pattern's margins, from
 the events bench on the extracted core:
@@ -322,10 +327,10 @@ the events bench on the extracted core:
 ==================================  ========  ========  ========
 figure                              tt        slow      fast
 ==================================  ========  ========  ========
-rest level (V)                      1.8828    1.9780    1.7729
-span of col_cur in the pattern (V)  1.341     1.309     1.422
-smallest large D (mV)               60.89     60.72     60.94
-largest small D (mV)                19.05     19.07     19.41
+rest level (V)                      1.8825    1.9778    1.7722
+span of the present line (V)        1.280     1.279     1.279
+smallest large D (mV)               61.61     61.25     61.00
+largest small D (mV)                18.98     18.64     19.16
 ==================================  ========  ========  ========
 
 Gain and noise
@@ -349,18 +354,20 @@ column lines, in uV rms:
 =============================  ========  ========  ========
 component                      tt        slow      fast
 =============================  ========  ========  ========
-total at gain ten              274.7     241.2     317.2
-total at gain five             283.9     248.4     328.8
-total at gain two              324.8     281.8     379.9
-sampled on C_in, every gain    230.4     203.1     267.0
+total at gain ten              257.8     225.9     298.5
+total at gain five             267.6     233.6     310.8
+total at gain two              310.6     268.8     364.5
+sampled on C_in, every gain    209.9     184.7     244.5
 phi2, gain two                 209.3     177.6     242.0
 decision, gain two             92.7      81.3      120.4
 decision at the comparator     182.4     160.0     236.6
 =============================  ========  ========  ========
 
-The photodiode's own noise is calculated, not bound, and referred through the follower: reset noise
-74.1, 68.0 and 80.9 uV, hold-capacitor noise 102.8, 94.4 and 112.3 uV, and shot noise 393.8 uV at
-every corner (tt, slow and fast).
+The photodiode's own noise is calculated, not bound, and referred through the follower, each for one
+frame: reset noise 74.1, 68.0 and 80.9 uV, hold-capacitor noise 102.8, 94.4 and 112.3 uV, and shot
+noise 393.8 uV at every corner (tt, slow and fast). Both frames of a read are taken on a hold
+capacitor, so D carries the hold-capacitor noise of two samples, and the in-pixel follower's noise
+reaches the column lines through those samples, not in the sample on C_in.
 
 Real-number model
 -----------------
@@ -382,7 +389,7 @@ parameter                                   tt                     slow         
 ==========================================  =====================  =====================  =====================
 G_k at ten, five and two                    9.897, 4.869, 1.966    9.890, 4.876, 1.967    9.897, 4.861, 1.964
 REST_V (V)                                  1.8854                 1.9797                 1.7762
-NOISE_V at ten, five and two (uV rms)       274.7, 283.9, 324.8    241.2, 248.4, 281.8    317.2, 328.8, 379.9
+NOISE_V at ten, five and two (uV rms)       257.8, 267.6, 310.6    225.9, 233.6, 268.8    298.5, 310.8, 364.5
 OFFSET_HIGH_V, OFFSET_LOW_V (mV)            0.094, -0.094          0.094, -0.031          0.156, -0.156
 DECISION_NS                                 6.21                   5.07                   7.67
 transistor trip points (mV)                 40.438, -40.438        40.562, -40.312        40.438, -40.438

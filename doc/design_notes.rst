@@ -48,11 +48,11 @@ Stop at a strobe edge of the unloaded comparators
 Held levels jittered with trapezoidal steps
    Under steady light a bank's hold node still tracks a moving follower output when its store opens.
    With trapezoidal steps (xmu 0.45) the held level of a repeated frame changed by up to 0.9 mV from
-   frame to frame at 290 nA, and with light that changed every frame by up to 1.3 mV even at xmu 0.2,
-   so the steered events legs missed their aims by up to 1.8 mV. Gear integration at the same reltol of
-   1e-3 holds repeated frames to 0.05 mV and costs about a quarter more CPU time (plain ngspice runs of
-   eight-frame whole-circuit decks at tt built by the bench's own procedures, on the tree of this
-   change). The whole-circuit decks now integrate with gear.
+   frame to frame at 290 nA, and with light that changed every frame by up to 1.3 mV even at xmu 0.2.
+   Gear integration at the same reltol of 1e-3 holds repeated frames to 0.05 mV at tt and 0.4 mV at
+   fast and costs about a quarter more CPU time (plain ngspice runs of eight-frame whole-circuit decks
+   built by the bench's own procedures, on work trees before b6f6f47). The whole-circuit decks now
+   integrate with gear.
 
 Events aims under steady light
    With the light on through the store and the read, the steered frames of the events legs landed up to
@@ -347,7 +347,9 @@ Still scene flagged under steady light
    line a phase later. The same capacitor then keeps the frame as the previous one of the next read,
    while the mux takes the other bank's line in phi2. Both frames pass the same switches, so the
    pedestal cancels and a still scene reads the banks' mismatch. The exposure now ends as the store
-   opens, 3.0 us + 8 us x exposure after the reset opens. The mend was the first attempt.
+   opens, 3.0 us + 8 us x exposure after the reset opens. The still_scene row now reads +0.61 mV lit and
+   +0.57 mV dark with no event, and a still frame of 32 rows in the frame bench +0.61 mV at fast against
+   11.89 mV before (clean-clone run of b6f6f47). The mend was the first attempt.
 
 Photodiode drained to ground after the read
    Under steady light the photodiode kept integrating from the store until its reset closed in the reset
@@ -392,7 +394,7 @@ Frames referenced to different supplies
    gives, at tt, slow and fast, -0.27, -0.35 and -0.18 mV just after the store, -0.27, -0.34 and
    -0.17 mV during the reset, -0.41, -0.50 and -0.31 mV just after the exposure starts, -0.39, -0.47
    and -0.30 mV mid exposure, and +0.30, +0.26 and +0.39 mV just before the read, when both frames
-   already sit on their capacitors (``make supply`` on the tree of this change). That deck now runs at
+   already sit on their capacitors (``make supply`` on the tree committed as b6f6f47). That deck now runs at
    a reltol of 1e-6, because at 1e-4 its step error moved D by up to 0.2 mV, the size of the shifts it
    measures.
 
@@ -437,8 +439,7 @@ Hold droop read on a settling line
    1.52 mV at fast was the line and not the hold node, which drooped 0.16 to 0.24 mV. The bench now reads
    the held bank's line at the strobe of its own frame and again at the strobe of the next, with row
    select closed for the same time before both, and it keeps the other bank written every frame through
-   the shared middle node. It reads 0.384 mV at fast (``hold`` by ``signoff sim`` on the tree of this
-   change, schematic).
+   the shared middle node. It reads 0.413 mV at fast (clean-clone run of b6f6f47, schematic).
 
 Failed operating point faked a hold droop
    In 4 of 10 mismatch samples of the hold bench the operating point failed, and the floating hold node
@@ -505,8 +506,7 @@ Pixel offset above 3 mV
    the figures before, at af4725c.
 
    With the two hold banks the still-scene D is taken between the banks' lines, and its sigma over the
-   same 30 samples is 2.02 mV, mean 0.28 mV (``pixel_offset`` by ``signoff sim --samples 30`` at tt on
-   the tree of this change).
+   same 30 samples is 2.02 mV, mean 0.25 mV (clean-clone run of b6f6f47).
 
 Buffer
 ------

@@ -258,6 +258,7 @@ built.
        2 um in moderate inversion; contributions found one group at a time.
      - ``offset_high_two`` and ``offset_low_two`` (2.50 and 1.21 mV in the clean-clone run of 6b2b712);
        the attempts in the design notes
+   * - 30
      - The comparator's decision noise came from two methods with the same bias, 164 uV at fast from
        the noise bench's S-curve and 345 uV from the model bench's density estimate, and with the latter
        the gain-two total at fast passes 400 uV.

@@ -22,62 +22,67 @@ run and source, the model's parameters and the curves.
 
 ## Results
 
-From the clean-clone run of 6b2b712 (`.ci/run` with an empty HOME and the shared folder beside it).
-"Extracted core" means the buffer and the amplifier from their extracted layout and every other block
-from its schematic. Figures not yet met stand in signoff/pending.
+From the clean-clone run of b6f6f47 (`.ci/run` with an empty HOME and the shared folder beside it,
+exit 0, SIGNOFF PASS for amplifier_loop, buffer_core and events). "Extracted core" means the buffer and
+the amplifier from their extracted layout and every other block from its schematic. Figures not yet met
+stand in signoff/pending.
 
 | row | specification | figure, worst corner | source |
 |---|---|---|---|
-| events_typ, events | 64-pixel pattern at gain ten, aims of 61 and 19 mV, no pixel wrong | 0 wrong at tt, slow and fast | extracted core |
+| events_typ, events | 64-pixel pattern at gain ten, aims of 62 and 18 mV, no pixel wrong | 0 wrong at tt, slow and fast | extracted core |
+| still_scene (project row) | no event in three strobed reads of a still scene under steady light, lit (50 nA) and dark, at tt | 0 events, D of +0.61 and +0.57 mV | extracted core |
 | gain | within 6% of C_in/C_fb at ten, every corner | 0.84% at fast | extracted core |
-| noise | at most 400 uV rms, an estimate | 379.9 uV at fast, gain two | extracted core |
+| noise | at most 400 uV rms, an estimate | 364.5 uV at fast, gain two | extracted core |
 | offset_high, offset_low | sigma at most 3 mV, 30 samples | 0.38 and 0.30 mV | extracted core |
 | offset_high_two, offset_low_two (project rows) | the same at gain two | 2.50 and 1.21 mV | extracted core |
 | settling | 1 mV within 400 ns at slow | 299.2 ns | extracted core |
-| testpin | within 5 mV at tt and slow | 0.17 mV at tt | extracted core |
-| current | at most 170 uA at tt | 109.5 uA | extracted core |
+| testpin | within 5 mV at tt and slow | 0.12 mV at tt | extracted core |
+| current | at most 170 uA at tt | 109.8 uA | extracted core |
 | stability_buffer, stability_amplifier | at least 60 degrees | 64.2 and 72.4 degrees at fast | extracted cells |
 | model | model trip points within 4 mV | 0.129 mV at slow | model against the extracted core |
-| power_up_pixel (project row) | no event after power-up and after a reset inside the store slot, pixel path, still scene | 0 events at tt, slow and fast | extracted core |
-| reset_order (project row) | store and compensation open at least 10 ns before the photodiode reset closes | 1575 ns at fast | extracted core |
-| supply_step (project row) | no event for a 50 mV vdda sag and recovery through 1 ohm at gain ten | 0 events at every corner, D moved 3.33 mV per 100 mV at fast | extracted core |
-| frame_range (project row) | at least 1.30 V of column range left above a dark pixel at the read of an 8.2 ms frame, exposure 32 rows | 1.377 V at fast | schematic (pixel and column) |
-| hold_droop, pixel_offset (project rows) | at most 10 mV over 8.2 ms at fast; sigma at most 3 mV | 1.52 mV; 2.70 mV | schematic |
+| power_up_pixel (project row) | no event after power-up and after a reset while a bank takes a frame, pixel path, lit still scene | 0 events at tt, slow and fast | extracted core |
+| reset_order (project row) | store and compensation open at least 10 ns before the photodiode reset closes | 574 ns at fast | extracted core |
+| supply_step (project row) | no event for a 50 mV vdda sag and recovery through 1 ohm at gain ten | 0 events at every corner, D moved 3.03 mV per 100 mV at tt | extracted core |
+| frame_range (project row) | at least 1.30 V of column range left above a dark pixel at the read of an 8.2 ms frame, exposure 32 rows | 1.381 V at fast | schematic (pixel and column) |
+| hold_droop, pixel_offset (project rows) | at most 10 mV over 8.2 ms at fast; sigma at most 3 mV | 0.41 mV; 2.02 mV | schematic |
 | decision_time (project row) | at most 10 ns with 1 mV overdrive, every corner | 9.64 ns at fast | schematic |
 | amplifier_rest (project row) | rest within 3 mV of vref, phases through the level shifters | 0.23 mV at slow | extracted amplifier |
 | logic_reset, logic_bench | no unknown output, no failure | 0 and 0 | RTL with the model |
-| flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0, 28.82 ns, 0.120 ns | routed sequencer |
+| flow_routing, flow_setup, flow_hold | no violation, no negative slack | 0, 29.02 ns, 0.118 ns | routed sequencer |
 
 Both drawn cells pass DRC and LVS, and the four planted faults of signoff/events.toml and the layout
 fault of signoff/amplifier_loop.toml are caught. The noise and model benches print the same decision
 noise of the comparators at each corner (182.4, 160.0 and 236.6 uV at tt, slow and fast).
 
-`signoff run signoff/events.toml --release` was started once on the tree of 6b2b712 and stopped
-before its end, to leave the cores to the clean-clone run. It was not run to its verdict. signoff/pending
-holds cpu_budget, because the clean-clone run is over its 150 CPU minutes, so a release stays barred
-until that item is closed.
+`signoff run signoff/events.toml --release` was not run on this tree. signoff/pending holds
+cpu_budget, because the clean-clone run is over its 150 CPU minutes, so a release stays barred until
+that item is closed.
 
 ### CPU time
 
-The same run took 31.3 minutes on 8 cores and 181.1 CPU minutes (179.7 user and 1.4 system, for the
-whole `.ci/run`), against 150 CPU minutes for a 2-core machine, so cpu_budget stands in signoff/pending.
-About 15 minutes of it shared the host with another sign-off run, which raises the CPU seconds of every
-bench; the run of 3cf4bf7 on a quiet host took 151.3 CPU minutes with the offset decks at a 20 ns
-longest step. The benches print the CPU seconds of their ngspice runs as `cpu_s`:
+The run took 58.8 minutes on 8 cores and 435.2 CPU minutes (432.5 user and 2.7 system, for the whole
+`.ci/run`), against 150 CPU minutes for a 2-core machine, so cpu_budget stands in signoff/pending. The
+host of this run is about twice as slow per CPU second as the host of the earlier runs: the offset
+bench, which the hold banks do not touch, took 133.9 CPU minutes against 67.4, and the startup deck of
+the tree of 558f712 took 274 CPU seconds there by `signoff sim` at tt against 2.4 minutes in the run of
+6b2b712. The benches print the CPU seconds of their ngspice runs as `cpu_s`:
 
-| bench | corners or samples | CPU minutes, run of 3cf4bf7 | CPU minutes, run of 6b2b712 |
+| bench | corners or samples | CPU minutes, run of 6b2b712 | CPU minutes, run of b6f6f47 (slower host) |
 |---|---|---|---|
-| events | tt, slow, fast | 15.6, 15.9, 16.7 | 17.4, 17.7, 18.4 |
-| offset | 30 samples at tt | 50.8 (20 ns step) | 67.4 (5 ns step) |
-| testpin | tt, slow | 5.1, 4.9 | 5.5, 5.6 |
-| noise | tt, slow, fast | 3.1, 3.0, 3.3 | 3.4, 3.3, 3.7 |
-| model | tt, slow, fast | 5.2, 5.2, 5.4 | 5.6, 5.6, 5.9 |
-| startup | tt, slow, fast | 2.1, 2.1, 2.4 | 2.4, 2.4, 2.5 |
-| timing | tt, slow, fast | 0.7, 0.7, 0.8 | 0.7, 0.7, 0.9 |
+| events | tt, slow, fast | 17.4, 17.7, 18.4 | 47.9, 47.7, 48.2 |
+| offset | 30 samples at tt | 67.4 | 133.9 |
+| model | tt, slow, fast | 5.6, 5.6, 5.9 | 12.1, 12.2, 14.0 |
+| testpin | tt, slow | 5.5, 5.6 | 16.3, 16.0 |
+| noise | tt, slow, fast | 3.4, 3.3, 3.7 | 7.7, 7.3, 9.8 |
+| startup | tt, slow, fast | 2.4, 2.4, 2.5 | 7.2, 6.8, 6.9 |
+| still | tt | | 7.4 |
+| timing | tt, slow, fast | 0.7, 0.7, 0.9 | 2.6, 2.5, 2.5 |
 
-The whole-circuit decks run at reltol 1e-3 with a longest step of 5 ns, and the core decks at 1e-4 with
-5 ns (offset) and 20 ns (the model's trip run), all with the KLU solver, for the reasons in the design
-notes (CI over its CPU budget, stops at the first search strobe).
+Against the host factor of about two, the whole-circuit decks cost 40% (events) to 90% (timing) more
+than before. They now integrate with gear, which a still scene under steady light needs
+(design notes), and the events calibration has 19 steps in place of 13. The whole-circuit decks run at
+reltol 1e-3 with a longest step of 5 ns, and the core decks at 1e-4 with 5 ns (offset) and 20 ns (the
+model's trip run), all with the KLU solver.
 
 ## Use
 

@@ -27,8 +27,8 @@ set decision_noise [dict get $decision sigma]
 set follower 0.83
 set reset_noise [expr {$follower * sqrt($boltzmann * $kelvin / 520e-15)}]
 set hold_noise [expr {$follower * sqrt($boltzmann * $kelvin / 270e-15)}]
-# shot noise of 200 nA, mid-range, integrated for 1.9 us
-set shot_noise [expr {$follower * sqrt(1.602177e-19 * 200e-9 * 1.9e-6) / 520e-15}]
+# shot noise of 200 nA, mid-range, over the shortest exposure of 3.0 us
+set shot_noise [expr {$follower * sqrt(1.602177e-19 * 200e-9 * 3.0e-6) / 520e-15}]
 
 set worst 0.0
 foreach gain {ten five two} {
